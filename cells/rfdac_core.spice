@@ -1,0 +1,66 @@
+* RF-DAC core: twelve current-steering slices, tail mirrors, range switch, bias decoupling
+
+* One slice: LO pair, neutraliser, steal device, cascoded tail segment.
+* Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29 nf).
+.subckt rfdac_slice vdd vss gp gn outp outn s vmir vcas
+* LO pair, 17 uA/um at I/2 (moderate inversion, switches fully on 0.25 V per side)
+xlop outp gp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xlon outn gn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+
+* neutraliser, a copy of each LO device held off, gate-drain overlap across to the other output
+xnep outn gp vdd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xnen outp gn vdd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+
+* steal device, low threshold, six LO widths: 5.7 uA/um keeps its Vgs low enough to hold the LO pair off at the crest (bias bench, ss_cold)
+xsteal vdd s tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.9 as=13.9 pd=110 ps=110
+
+* cascode, 25 uA/um, vdsat near 0.11 V
+xcas tail vcas mid vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=11 ad=3.19 as=3.19 pd=28.4 ps=28.4
+* mirror segment, 11 fingers of the 4-finger reference, 6.25 uA/um at L 1 for matching and vdsat near 0.15 V
+xmir mid vmir vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
+
+* wire estimates
+ctail tail vss 8f
+.ends rfdac_slice
+
+.subckt rfdac_core vdd vss gp gn vmir vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn
+
+* U0 (LSB): slices 0 to 3
+xs0 vdd vss gp gn outp outn s0 vmir vcas rfdac_slice
+xs1 vdd vss gp gn outp outn s1 vmir vcasr rfdac_slice
+xs2 vdd vss gp gn outp outn s2 vmir vcasr rfdac_slice
+xs3 vdd vss gp gn outp outn s3 vmir vcasr rfdac_slice
+
+* U1 (MSB, first half): slices 4 to 7
+xs4 vdd vss gp gn outp outn s4 vmir vcas rfdac_slice
+xs5 vdd vss gp gn outp outn s5 vmir vcasr rfdac_slice
+xs6 vdd vss gp gn outp outn s6 vmir vcasr rfdac_slice
+xs7 vdd vss gp gn outp outn s7 vmir vcasr rfdac_slice
+
+* U2 (MSB, second half): slices 8 to 11
+xs8 vdd vss gp gn outp outn s8 vmir vcas rfdac_slice
+xs9 vdd vss gp gn outp outn s9 vmir vcasr rfdac_slice
+xs10 vdd vss gp gn outp outn s10 vmir vcasr rfdac_slice
+xs11 vdd vss gp gn outp outn s11 vmir vcasr rfdac_slice
+
+* range switch: the nine switched cascodes follow VCAS in the high range and sit at VSS in the low range
+xrinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtgn vcasr range vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xtgp vcasr rangeb vcas vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xoff vcasr rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bias-line decoupling: 10 pF on the cascode line, 2 pF on the mirror line (MOS, about 8.5 fF/um2 inverted)
+xdcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=12 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xdmir vss vmir vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=3 ad=2.9 as=2.9 pd=20.6 ps=20.6
+
+* dummies at the array ends
+xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+
+* wire estimates on the RF nets
+coutp outp vss 30f
+coutn outn vss 30f
+cgp gp vss 30f
+cgn gn vss 30f
+.ends rfdac_core

@@ -1,0 +1,202 @@
+"""Post-processors of the levels, steps and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
+
+import argparse
+import math
+import os
+import sys
+from pathlib import Path
+
+from meas import MeasurementError, wave
+from meas.decide import code11_level, decide, mid_samples
+from meas.envelope import envelope
+from meas.levels import level, level_error_pct, power_dbm, range_db, suppression_db
+from meas.power import NGSPICE_SOURCE, average_power
+from meas.transition import transition_time, worst
+
+PORT = "v(port)"
+RANGES = ("high", "low")
+EDGE = 100e-12
+
+# levels bench
+LEVELS_CODES = ("11", "10", "01", "00")
+LEVELS_HOLD = 5e-9
+
+# steps bench: every ordered change of two codes exactly once, after a settle hold at 00
+STEPS_SETTLE = 5e-9
+STEPS_HOLD = 5e-9
+STEPS_SEQUENCE = ("00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00")
+
+# pam4 bench
+PAM4_LEAD_IN = 8e-9
+PAM4_SYMBOL_TIME = 4e-9
+PAM4_DE_BRUIJN = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0)
+PAM4_PRBS_SYMBOLS = 31
+
+
+def prbs9(count):
+    """Bits of x^9 + x^5 + 1 from an all-ones seed, each new bit the output."""
+    state = 0x1FF
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 8) ^ (state >> 4)) & 1
+        state = ((state << 1) | bit) & 0x1FF
+        bits.append(bit)
+    return bits
+
+
+def pairs_to_symbols(bits):
+    return tuple(2 * msb + lsb for msb, lsb in zip(bits[0::2], bits[1::2]))
+
+
+PAM4_SYMBOLS = PAM4_DE_BRUIJN + pairs_to_symbols(prbs9(2 * PAM4_PRBS_SYMBOLS))
+
+
+# schedules as (code, start, end) holds
+def levels_schedule():
+    return [(code, index * LEVELS_HOLD, (index + 1) * LEVELS_HOLD) for index, code in enumerate(LEVELS_CODES)]
+
+
+def steps_schedule():
+    holds = [("00", 0.0, STEPS_SETTLE)]
+    for index, code in enumerate(STEPS_SEQUENCE):
+        start = STEPS_SETTLE + index * STEPS_HOLD
+        holds.append((code, start, start + STEPS_HOLD))
+    return merge(holds)
+
+
+def pam4_schedule():
+    holds = [("00", 0.0, PAM4_LEAD_IN)]
+    for index, symbol in enumerate(PAM4_SYMBOLS):
+        start = PAM4_LEAD_IN + index * PAM4_SYMBOL_TIME
+        holds.append((f"{symbol:02b}", start, start + PAM4_SYMBOL_TIME))
+    return holds
+
+
+SCHEDULES = {"levels": levels_schedule, "steps": steps_schedule, "pam4": pam4_schedule}
+
+
+def merge(holds):
+    merged = [holds[0]]
+    for code, start, end in holds[1:]:
+        if code == merged[-1][0]:
+            merged[-1] = (code, merged[-1][1], end)
+        else:
+            merged.append((code, start, end))
+    return merged
+
+
+def pwl(holds, bit):
+    """PWL source text for data bit D1 or D0, with edges starting at each change."""
+    position = {"D1": 0, "D0": 1}[bit]
+    value = {"0": "0", "1": "{vdd}"}
+    points = [(0.0, holds[0][0][position])]
+    for (old, _, _), (new, start, _) in zip(holds, holds[1:]):
+        if old[position] != new[position]:
+            points += [(start, old[position]), (start + EDGE, new[position])]
+    return "pwl(" + " ".join(f"{time * 1e9:.10g}n {value[state]}" for time, state in points) + ")"
+
+
+def port_envelope(path):
+    waves = wave.read(path)
+    return envelope(waves.time, waves[PORT])
+
+
+# benches
+def levels_bench(folder):
+    amplitude = {}
+    for scale in RANGES:
+        t, env = port_envelope(folder / f"levels_{scale}.dat")
+        for code, start, end in levels_schedule():
+            amplitude[scale, code] = level(t, env, start, end)
+
+    figures = {
+        "p11_high_dbm": power_dbm(amplitude["high", "11"]),
+        "p11_low_dbm": power_dbm(amplitude["low", "11"]),
+        "range_db": range_db(amplitude["high", "11"], amplitude["low", "11"]),
+    }
+    for scale in RANGES:
+        figures[f"c00_{scale}_db"] = suppression_db(amplitude[scale, "11"], amplitude[scale, "00"])
+    for scale in RANGES:
+        for code in ("00", "01", "10"):
+            figures[f"err{code}_{scale}_pct"] = level_error_pct(amplitude[scale, code], amplitude[scale, "11"], code)
+    for scale in RANGES:
+        for code in ("00", "01", "10", "11"):
+            figures[f"a{code}_{scale}_mv"] = amplitude[scale, code] * 1e3
+    return figures, []
+
+
+def steps_bench(folder):
+    holds = steps_schedule()
+    times = {}
+    for scale in RANGES:
+        t, env = port_envelope(folder / f"steps_{scale}.dat")
+        settled = [level(t, env, start, end) for _, start, end in holds]
+        for index in range(1, len(holds)):
+            old, new = holds[index - 1][0], holds[index][0]
+            change, end = holds[index][1], holds[index][2]
+            label = f"{scale} range, {old} to {new} at {change * 1e9:g} ns"
+            try:
+                times[label] = transition_time(t, env, change, end, settled[index - 1], settled[index])
+            except MeasurementError as error:
+                raise MeasurementError(f"{label}: {error}") from None
+
+    unsettled = [label for label, time in times.items() if math.isinf(time)]
+    if unsettled:
+        raise MeasurementError("never settles within its hold: " + "; ".join(unsettled))
+    label, time = worst(times)
+    figures = {"worst_ns": time * 1e9}
+    for scale in RANGES:
+        figures[f"worst_{scale}_ns"] = worst({key: value for key, value in times.items() if key.startswith(scale)})[1] * 1e9
+    return figures, [f"worst change: {label}, {time * 1e9:.3f} ns"]
+
+
+def pam4_bench(folder):
+    waves = wave.read(folder / "pam4.dat")
+    t, env = envelope(waves.time, waves[PORT])
+    sent = PAM4_SYMBOLS
+    decided, errors = decide(t, env, sent, PAM4_LEAD_IN, PAM4_SYMBOL_TIME)
+    a11 = code11_level(mid_samples(t, env, PAM4_LEAD_IN, PAM4_SYMBOL_TIME, len(sent)), sent)
+
+    start = PAM4_LEAD_IN
+    end = PAM4_LEAD_IN + len(sent) * PAM4_SYMBOL_TIME
+    supply = average_power(waves.time, waves["v(vdd)"], waves["i(vsupply)"], start, end, NGSPICE_SOURCE)
+
+    comments = [f"symbol {index} sent {want} decided {got}" for index, (want, got) in enumerate(zip(sent, decided)) if want != got]
+    return {"symbol_errors": errors, "supply_mw": supply * 1e3, "a11_mv": a11 * 1e3}, comments
+
+
+BENCHES = {"levels": levels_bench, "steps": steps_bench, "pam4": pam4_bench}
+
+
+def run(bench):
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set")
+    figures, comments = BENCHES[bench](Path(folder))
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+    lines = [f"# {comment}" for comment in comments]
+    lines += [f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6g}" for name, value in figures.items()]
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--pwl", choices=("D1", "D0"), help="print the data source's PWL for the bench and stop")
+    arguments = parser.parse_args(argv)
+
+    if arguments.pwl:
+        print(pwl(SCHEDULES[arguments.bench](), arguments.pwl))
+        return 0
+    try:
+        print(run(arguments.bench))
+    except (MeasurementError, OSError) as error:
+        print(f"meas.post {arguments.bench}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,80 @@
+* bias: switch-gate common mode, tail headroom at the LO crossing, steal window
+.include $ROOT/cells/rfdac_bias.spice
+.include $ROOT/cells/rfdac_core.spice
+
+vsupply vdd 0 {vdd}
+iref vdd iref 100u
+rref vdd iref 1meg
+xbias vdd 0 iref vmir vcas vcm vli vbt rfdac_bias
+
+* the core at DC, its switch gates set about the common mode
+egp gp 0 vcm 0 1
+egn gn 0 vcm 0 1
+vgp gpx gp 0
+vgn gnx gn 0
+vrange range 0 {vdd}
+vd0 s0 0 0
+vd1 s1 0 0
+vd2 s2 0 0
+vd3 s3 0 0
+vd4 s4 0 0
+vd5 s5 0 0
+vd6 s6 0 0
+vd7 s7 0 0
+vd8 s8 0 0
+vd9 s9 0 0
+vd10 s10 0 0
+vd11 s11 0 0
+voutp vdd outp 0
+voutn vdd outn 0
+xcore vdd 0 gpx gnx vmir vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
+
+.control
+set num_threads=1
+
+* code 11 at the LO crossing
+op
+let vcm_v = v(vcm)
+let vcas_v = v(vcas)
+let vmir_v = v(vmir)
+let vli_v = v(vli)
+let vbt_v = v(vbt)
+let tail_min_v = v(xcore.xs0.tail)
+let mirror_vds_v = v(xcore.xs0.mid)
+let slice_ua = (i(voutp) + i(voutn))/12*1e6
+let bias_ua = -i(vsupply)*1e6 - 12*slice_ua
+
+* code 00, sweep the P-side gate from the LO crest upwards
+alter vd0 dc={vdd}
+alter vd1 dc={vdd}
+alter vd2 dc={vdd}
+alter vd3 dc={vdd}
+alter vd4 dc={vdd}
+alter vd5 dc={vdd}
+alter vd6 dc={vdd}
+alter vd7 dc={vdd}
+alter vd8 dc={vdd}
+alter vd9 dc={vdd}
+alter vd10 dc={vdd}
+alter vd11 dc={vdd}
+alter vgn dc=-0.25
+dc vgp 0 1.0 0.005
+let leak = i(voutp)/(12*op1.slice_ua*1e-6)*100
+let vg = v(gpx) - v(vcm)
+meas dc onset find vg when leak=1
+let tail_stolen_v = v(xcore.xs0.tail)[0]
+* LO crest of 0.25 V per side
+let steal_margin_v = onset - 0.25
+echo "vcm_v = $&op1.vcm_v"
+echo "vcas_v = $&op1.vcas_v"
+echo "vmir_v = $&op1.vmir_v"
+echo "vli_v = $&op1.vli_v"
+echo "vbt_v = $&op1.vbt_v"
+echo "tail_min_v = $&op1.tail_min_v"
+echo "mirror_vds_v = $&op1.mirror_vds_v"
+echo "slice_ua = $&op1.slice_ua"
+echo "bias_ua = $&op1.bias_ua"
+echo "tail_stolen_v = $&tail_stolen_v"
+echo "steal_margin_v = $&steal_margin_v"
+.endc
+.end

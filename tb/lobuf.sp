@@ -1,0 +1,118 @@
+* lobuf: LO swing at the switch gates with the core's LO load
+.include $ROOT/cells/rfdac_lobuf.spice
+
+.param f0=2.45e9 vcm=0.95
+
+* one slice's LO pair and neutralisers, its tail sink ideal
+.subckt lo_slice GP GN OUTP OUTN VDD VSS
+xlop OUTP GP tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xlon OUTN GN tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xnep OUTN GP VDD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+xnen OUTP GN VDD VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
+itail tail VSS 0.275m
+.ends lo_slice
+
+* the core's load on the switch-gate lines
+.subckt lo_load GP GN OUTP OUTN VDD VSS
+x1 GP GN OUTP OUTN VDD VSS lo_slice
+x2 GP GN OUTP OUTN VDD VSS lo_slice
+x3 GP GN OUTP OUTN VDD VSS lo_slice
+x4 GP GN OUTP OUTN VDD VSS lo_slice
+x5 GP GN OUTP OUTN VDD VSS lo_slice
+x6 GP GN OUTP OUTN VDD VSS lo_slice
+x7 GP GN OUTP OUTN VDD VSS lo_slice
+x8 GP GN OUTP OUTN VDD VSS lo_slice
+x9 GP GN OUTP OUTN VDD VSS lo_slice
+x10 GP GN OUTP OUTN VDD VSS lo_slice
+x11 GP GN OUTP OUTN VDD VSS lo_slice
+x12 GP GN OUTP OUTN VDD VSS lo_slice
+* wire estimate
+cwp GP VSS 30f
+cwn GN VSS 30f
+.ends lo_load
+
+* supplies, the buffer's own so its current is measured alone
+vdd vdd 0 {vdd}
+vddc vddc 0 {vdd}
+
+* bias
+* VLI is built as proposed for rfdac_bias, a diode at 100 uA, with vdvli to move it.
+ili 0 vlid 100u
+xli vlid vlid 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+vdvli vli vlid 0
+vcm vcm 0 {vcm}
+ibt 0 vbt 100u
+xbt vbt vbt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* LO, 0 dBm available from 50 ohm on each side, ground referenced
+vlop sp 0 dc 0 sin(0 0.6325 {f0})
+vlon sn 0 dc 0 sin(0 -0.6325 {f0})
+rsp sp lop 50
+rsn sn lon 50
+
+xdut vdd 0 lop lon vli vbt vcm gp gn rfdac_lobuf
+
+* load
+xload gp gn outp outn vddc 0 lo_load
+rop vddc outp 100
+ron vddc outn 100
+
+.control
+set num_threads=1
+save v(gp) v(gn) i(vdd) v(vli)
+let period = 1/2.45e9
+let tstop = 5n
+let tfrom = tstop - 2*period
+
+* nominal VLI
+tran 1p 5n
+meas tran gp_max max v(gp) from=$&tfrom to=$&tstop
+meas tran gp_min min v(gp) from=$&tfrom to=$&tstop
+meas tran gn_max max v(gn) from=$&tfrom to=$&tstop
+meas tran gn_min min v(gn) from=$&tfrom to=$&tstop
+meas tran gp_mean avg v(gp) from=$&tfrom to=$&tstop
+meas tran gn_mean avg v(gn) from=$&tfrom to=$&tstop
+meas tran idd avg i(vdd) from=$&tfrom to=$&tstop
+meas tran vli_dc avg v(vli) from=$&tfrom to=$&tstop
+meas tran t_gp when v(gp)=gp_mean rise=1 td=$&tfrom
+meas tran t_gn when v(gn)=gn_mean rise=1 td=$&tfrom
+let swing_p = (gp_max - gp_min)/2
+let swing_n = (gn_max - gn_min)/2
+let swing_min = min(swing_p, swing_n)
+let supply = -idd*1e3
+let phase = 360*(t_gn - t_gp)/period
+if phase < 0
+  let phase = phase + 360
+end
+let balance = 100*(swing_p - swing_n)/swing_min
+echo "swing_p_v = $&swing_p"
+echo "swing_n_v = $&swing_n"
+echo "swing_min_v = $&swing_min"
+echo "supply_ma = $&supply"
+echo "vcm_gate_v = $&gp_mean"
+echo "vli_v = $&vli_dc"
+echo "phase_deg = $&phase"
+echo "balance_pct = $&balance"
+
+* VLI 50 mV low
+alter vdvli dc=-0.05
+tran 1p 5n
+meas tran lo_gp_max max v(gp) from=$&tfrom to=$&tstop
+meas tran lo_gp_min min v(gp) from=$&tfrom to=$&tstop
+meas tran lo_gn_max max v(gn) from=$&tfrom to=$&tstop
+meas tran lo_gn_min min v(gn) from=$&tfrom to=$&tstop
+let swing_lo = min(lo_gp_max - lo_gp_min, lo_gn_max - lo_gn_min)/2
+echo "swing_min_vli_low_v = $&swing_lo"
+
+* VLI 50 mV high
+alter vdvli dc=0.05
+tran 1p 5n
+meas tran hi_gp_max max v(gp) from=$&tfrom to=$&tstop
+meas tran hi_gp_min min v(gp) from=$&tfrom to=$&tstop
+meas tran hi_gn_max max v(gn) from=$&tfrom to=$&tstop
+meas tran hi_gn_min min v(gn) from=$&tfrom to=$&tstop
+let swing_hi = min(hi_gp_max - hi_gp_min, hi_gn_max - hi_gn_min)/2
+echo "swing_min_vli_high_v = $&swing_hi"
+.endc
+
+.end

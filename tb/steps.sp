@@ -1,0 +1,43 @@
+* steps: all twelve code changes once, each code held 5 ns, in each range
+.include $ROOT/cells/rfdac.spice
+.include $ROOT/tb/balun.spice
+.include $ROOT/tb/ctune.spice
+
+vsupply vdd 0 {vdd}
+
+* reference: 100 uA with 1 Mohm in parallel
+iref vdd iref 100u
+rref vdd iref 1meg
+
+* LO: 0 dBm available from a ground-referenced 50 ohm source on each side
+vlop lops 0 sin(0 0.6325 2.45e9)
+rlop lops lop 50
+vlon lons 0 sin(0 -0.6325 2.45e9)
+rlon lons lon 50
+
+* data and range through 1 kohm
+rd1 d1s d1 1k
+rd0 d0s d0 1k
+vrange ranges 0 {vdd}
+rrange ranges range 1k
+
+xdut vdd 0 iref lop lon d1 d0 range outp outn rfdac
+xbalun outp outn vdd port balun ctune={ctune}
+rport port 0 50
+
+* code sequence of meas.post (python3 -m meas.post steps --pwl D1 and D0)
+vd1 d1s 0 pwl(0n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 65n {vdd} 65.1n 0)
+vd0 d0s 0 pwl(0n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 30n 0 30.1n {vdd} 40n {vdd} 40.1n 0 45n 0 45.1n {vdd} 55n {vdd} 55.1n 0 60n 0 60.1n {vdd} 65n {vdd} 65.1n 0)
+
+.control
+set num_threads=1
+set wr_vecnames
+tran 6.25p 70.1n
+linearize v(port)
+wrdata steps_high.dat v(port)
+alter vrange dc=0
+tran 6.25p 70.1n
+linearize v(port)
+wrdata steps_low.dat v(port)
+.endc
+.end
