@@ -12,16 +12,19 @@ xrvm iref vmir vss sky130_fd_pr__res_high_po w=0.69 l=4.3
 xcm pd iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
-* 100 uA sources from VDD, one per bias voltage
+* 100 uA sources from VDD, one per bias voltage: pfet_01v8 L 1 for output resistance
 xpcas vcas pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xpcm vcm pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xpli vli pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 xpbt vbt pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 
-* cascode bias: narrow diode, 100 uA at 100 uA/um sets VCAS near 1.34 V, mirror Vds 0.22 to 0.31 V over corners (bias bench)
+* cascode bias: nfet_01v8 L 0.5 table, 100 uA/um is gm/ID 2.3, Vgs 1.32 V. VCAS near 1.34 V
+* leaves the mirrors 0.22 to 0.31 V over the corners (bias bench).
 xbcas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* switch-gate common mode: LO-type replica at 143 uA/um, tail 0.31 to 0.4 V at the LO crossing over corners (bias bench)
+* switch-gate common mode: LO-type replica, nfet_01v8 L 0.15 table, 143 uA/um is gm/ID 3.2.
+* Its overdrive covers an LO device at I/2, its body effect, the tail's 0.3 V and 50 mV, so the
+* tail sits 0.30 to 0.40 V at the LO crossing over the corners (bias bench).
 xbcm vcm vcm vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 xdcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 

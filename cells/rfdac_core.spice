@@ -3,7 +3,7 @@
 * One slice: LO pair, neutraliser, steal device, cascoded tail segment.
 * Junction areas: ad = as = 0.29 W, pd = ps = 2 (W + 0.29 nf).
 .subckt rfdac_slice vdd vss gp gn outp outn s vmir vcas
-* LO pair, 17 uA/um at I/2 (moderate inversion, switches fully on 0.25 V per side)
+* LO pair: nfet_01v8 L 0.15 table, 17 uA/um at I/2 is gm/ID 12, so 0.25 V per side switches it fully
 xlop outp gp tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 xlon outn gn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 
@@ -11,12 +11,15 @@ xlon outn gn tail vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd
 xnep outn gp vdd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 xnen outp gn vdd vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 
-* steal device, low threshold, six LO widths: 5.7 uA/um keeps its Vgs low enough to hold the LO pair off at the crest (bias bench, ss_cold)
+* steal device: nfet_01v8_lvt L 0.15 table, 5.7 uA/um is gm/ID 18 and Vgs 0.62 V, low enough
+* to hold the LO pair off at its crest. Three times the width first planned, for the steal
+* window at ss_cold and ss_hot (bias bench).
 xsteal vdd s tail vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.9 as=13.9 pd=110 ps=110
 
-* cascode, 25 uA/um, vdsat near 0.11 V
+* cascode: nfet_01v8 L 0.15 table, 25 uA/um is gm/ID 10.3 and vdsat 0.11 V
 xcas tail vcas mid vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=11 ad=3.19 as=3.19 pd=28.4 ps=28.4
-* mirror segment, 11 fingers of the 4-finger reference, 6.25 uA/um at L 1 for matching and vdsat near 0.15 V
+* mirror segment: 11 fingers against the reference's 4 for 275 uA from 100 uA. nfet_01v8 L 1
+* table, 6.25 uA/um is gm/ID 8.4 and vdsat 0.19 V, and 44 um2 of gate keeps a slice near 1% sigma.
 xmir mid vmir vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
 
 * wire estimates

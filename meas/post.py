@@ -1,4 +1,4 @@
-"""Post-processors of the levels, steps and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
+"""Post-processors of the levels, steps, rangestep and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
 
 import argparse
 import math
@@ -25,6 +25,9 @@ LEVELS_HOLD = 5e-9
 STEPS_SETTLE = 5e-9
 STEPS_HOLD = 5e-9
 STEPS_SEQUENCE = ("00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "10", "11", "00")
+
+# rangestep bench: code 11 throughout, RANGE low, high, then low again
+RANGE_HOLDS = (("low", 0.0, 10e-9), ("high", 10e-9, 40e-9), ("low", 40e-9, 70e-9))
 
 # pam4 bench
 PAM4_LEAD_IN = 8e-9
@@ -150,6 +153,20 @@ def steps_bench(folder):
     return figures, [f"worst change: {label}, {time * 1e9:.3f} ns"]
 
 
+def rangestep_bench(folder):
+    t, env = port_envelope(folder / "rangestep.dat")
+    settled = [level(t, env, start, end) for _, start, end in RANGE_HOLDS]
+    figures = {}
+    for index in range(1, len(RANGE_HOLDS)):
+        old, new = RANGE_HOLDS[index - 1][0], RANGE_HOLDS[index][0]
+        change, end = RANGE_HOLDS[index][1], RANGE_HOLDS[index][2]
+        time = transition_time(t, env, change, end, settled[index - 1], settled[index])
+        if math.isinf(time):
+            raise MeasurementError(f"range {old} to {new} at {change * 1e9:g} ns never settles within its hold")
+        figures[f"range_{'up' if new == 'high' else 'down'}_ns"] = time * 1e9
+    return figures, []
+
+
 def pam4_bench(folder):
     waves = wave.read(folder / "pam4.dat")
     t, env = envelope(waves.time, waves[PORT])
@@ -165,7 +182,7 @@ def pam4_bench(folder):
     return {"symbol_errors": errors, "supply_mw": supply * 1e3, "a11_mv": a11 * 1e3}, comments
 
 
-BENCHES = {"levels": levels_bench, "steps": steps_bench, "pam4": pam4_bench}
+BENCHES = {"levels": levels_bench, "steps": steps_bench, "rangestep": rangestep_bench, "pam4": pam4_bench}
 
 
 def run(bench):
@@ -188,6 +205,8 @@ def main(argv=None):
     arguments = parser.parse_args(argv)
 
     if arguments.pwl:
+        if arguments.bench not in SCHEDULES:
+            parser.error(f"the {arguments.bench} bench holds its data")
         print(pwl(SCHEDULES[arguments.bench](), arguments.pwl))
         return 0
     try:

@@ -43,7 +43,7 @@ xl8 s8 vcm vdds 0 steal_load
 
 .control
 set num_threads=1
-save v(dsrc) v(d) v(s1) i(vdd) i(vdata)
+save v(dsrc) v(s1) i(vdd) i(vdata)
 tran 1p 18n
 meas tran vhigh max v(dsrc) > /dev/null
 let v10 = 0.1*vhigh

@@ -1,7 +1,8 @@
 * lobuf: LO swing at the switch gates with the core's LO load
 .include $ROOT/cells/rfdac_lobuf.spice
+.include $ROOT/cells/rfdac_bias.spice
 
-.param f0=2.45e9 vcm=0.95
+.param f0=2.45e9
 
 * one slice's LO pair and neutralisers, its tail sink ideal
 .subckt lo_slice GP GN OUTP OUTN VDD VSS
@@ -35,14 +36,12 @@ cwn GN VSS 30f
 vdd vdd 0 {vdd}
 vddc vddc 0 {vdd}
 
-* bias
-* VLI is built as proposed for rfdac_bias, a diode at 100 uA, with vdvli to move it.
-ili 0 vlid 100u
-xli vlid vlid 0 0 sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
-vdvli vli vlid 0
-vcm vcm 0 {vcm}
-ibt 0 vbt 100u
-xbt vbt vbt 0 0 sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* bias from the IP's own bias block, VLI moved by vdvli
+vddb vddb 0 {vdd}
+iref vddb iref 100u
+rref vddb iref 1meg
+xbias vddb 0 iref vmir vcas vcm vlib vbt rfdac_bias
+vdvli vli vlib 0
 
 * LO, 0 dBm available from 50 ohm on each side, ground referenced
 vlop sp 0 dc 0 sin(0 0.6325 {f0})
@@ -66,16 +65,16 @@ let tfrom = tstop - 2*period
 
 * nominal VLI
 tran 1p 5n
-meas tran gp_max max v(gp) from=$&tfrom to=$&tstop
-meas tran gp_min min v(gp) from=$&tfrom to=$&tstop
-meas tran gn_max max v(gn) from=$&tfrom to=$&tstop
-meas tran gn_min min v(gn) from=$&tfrom to=$&tstop
-meas tran gp_mean avg v(gp) from=$&tfrom to=$&tstop
-meas tran gn_mean avg v(gn) from=$&tfrom to=$&tstop
-meas tran idd avg i(vdd) from=$&tfrom to=$&tstop
-meas tran vli_dc avg v(vli) from=$&tfrom to=$&tstop
-meas tran t_gp when v(gp)=gp_mean rise=1 td=$&tfrom
-meas tran t_gn when v(gn)=gn_mean rise=1 td=$&tfrom
+meas tran gp_max max v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran gp_min min v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran gn_max max v(gn) from=$&tfrom to=$&tstop > /dev/null
+meas tran gn_min min v(gn) from=$&tfrom to=$&tstop > /dev/null
+meas tran gp_mean avg v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran gn_mean avg v(gn) from=$&tfrom to=$&tstop > /dev/null
+meas tran idd avg i(vdd) from=$&tfrom to=$&tstop > /dev/null
+meas tran vli_dc avg v(vli) from=$&tfrom to=$&tstop > /dev/null
+meas tran t_gp when v(gp)=gp_mean rise=1 td=$&tfrom > /dev/null
+meas tran t_gn when v(gn)=gn_mean rise=1 td=$&tfrom > /dev/null
 let swing_p = (gp_max - gp_min)/2
 let swing_n = (gn_max - gn_min)/2
 let swing_min = min(swing_p, swing_n)
@@ -97,20 +96,20 @@ echo "balance_pct = $&balance"
 * VLI 50 mV low
 alter vdvli dc=-0.05
 tran 1p 5n
-meas tran lo_gp_max max v(gp) from=$&tfrom to=$&tstop
-meas tran lo_gp_min min v(gp) from=$&tfrom to=$&tstop
-meas tran lo_gn_max max v(gn) from=$&tfrom to=$&tstop
-meas tran lo_gn_min min v(gn) from=$&tfrom to=$&tstop
+meas tran lo_gp_max max v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran lo_gp_min min v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran lo_gn_max max v(gn) from=$&tfrom to=$&tstop > /dev/null
+meas tran lo_gn_min min v(gn) from=$&tfrom to=$&tstop > /dev/null
 let swing_lo = min(lo_gp_max - lo_gp_min, lo_gn_max - lo_gn_min)/2
 echo "swing_min_vli_low_v = $&swing_lo"
 
 * VLI 50 mV high
 alter vdvli dc=0.05
 tran 1p 5n
-meas tran hi_gp_max max v(gp) from=$&tfrom to=$&tstop
-meas tran hi_gp_min min v(gp) from=$&tfrom to=$&tstop
-meas tran hi_gn_max max v(gn) from=$&tfrom to=$&tstop
-meas tran hi_gn_min min v(gn) from=$&tfrom to=$&tstop
+meas tran hi_gp_max max v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran hi_gp_min min v(gp) from=$&tfrom to=$&tstop > /dev/null
+meas tran hi_gn_max max v(gn) from=$&tfrom to=$&tstop > /dev/null
+meas tran hi_gn_min min v(gn) from=$&tfrom to=$&tstop > /dev/null
 let swing_hi = min(hi_gp_max - hi_gp_min, hi_gn_max - hi_gn_min)/2
 echo "swing_min_vli_high_v = $&swing_hi"
 .endc

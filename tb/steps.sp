@@ -32,11 +32,21 @@ vd0 d0s 0 pwl(0n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 30n 0 30.1n {vdd} 40n {vd
 .control
 set num_threads=1
 set wr_vecnames
+
+* cascode line excursion over the code changes
 tran 6.25p 70.1n
+let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
+meas tran vcas_high max vcas_dev from=5n to=70n
+let vcas_high_mv = vcas_high*1e3
+echo "vcas_excursion_high_mv = $&vcas_high_mv"
 linearize v(port)
 wrdata steps_high.dat v(port)
 alter vrange dc=0
 tran 6.25p 70.1n
+let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
+meas tran vcas_low max vcas_dev from=5n to=70n
+let vcas_low_mv = vcas_low*1e3
+echo "vcas_excursion_low_mv = $&vcas_low_mv"
 linearize v(port)
 wrdata steps_low.dat v(port)
 .endc

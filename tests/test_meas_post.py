@@ -202,6 +202,33 @@ def test_steps_post_fails_when_a_change_never_settles(tmp_path):
     assert figures == {}
 
 
+def write_rangestep(folder, tau_up, tau_down):
+    t = np.arange(0, 70e-9 + STEP / 2, STEP)
+    envelope = np.full_like(t, 0.075)
+    up = (t >= 10e-9) & (t < 40e-9)
+    envelope[up] = 0.3 - 0.225 * np.exp(-(t[up] - 10e-9) / tau_up)
+    down = t >= 40e-9
+    envelope[down] = 0.075 + 0.225 * np.exp(-(t[down] - 40e-9) / tau_down)
+    write_wrdata(folder / "rangestep.dat", t, {"v(port)": carrier(t, envelope)})
+
+
+@pytest.mark.parametrize("tau_up, tau_down", [(0.2e-9, 0.5e-9), (0.5e-9, 0.2e-9)])
+def test_rangestep_post_times_each_change(tmp_path, tau_up, tau_down):
+    write_rangestep(tmp_path, tau_up, tau_down)
+    result, figures = run_post(tmp_path, "rangestep")
+    assert result.returncode == 0, result.stderr
+
+    # tau ln 9 plus up to one carrier period of averaging
+    for name, tau in (("range_up_ns", tau_up), ("range_down_ns", tau_down)):
+        assert tau * 1e9 * np.log(9) - 0.1 < figures[name] < tau * 1e9 * np.log(9) + 0.41
+    assert (figures["range_up_ns"] > figures["range_down_ns"]) == (tau_up > tau_down)
+
+
+def test_rangestep_post_fails_without_its_file(tmp_path):
+    result, figures = run_post(tmp_path, "rangestep")
+    assert result.returncode != 0 and figures == {}
+
+
 def write_pam4(folder, wrong=None):
     t = np.arange(0, 201e-9, STEP)
     holds = pam4_schedule()

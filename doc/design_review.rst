@@ -1,0 +1,49 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from one whole run of ``signoff run signoff/rfdac.toml`` on the schematic, unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 10 24 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - One tail node per unit kept its whole capacitance in the low range, so the pair slewed at 2f0 and ran class C. The range step came out near 9 to 10.3 dB and the low-range turn-on delay near 0.5 ns.
+     - blocks the design
+     - Four identical slices per unit, each with its own LO pair, neutraliser, steal device and tail. The low range turns off three slices' cascodes and holds their steal gates high.
+     - Row ``range`` at every corner: 12.22 to 12.39 dB. Low-range worst transition at tt: 0.73 ns (steps bench, ``worst_low_ns``). The model row in both ranges waits for the model.
+   * - R2
+     - A diode replica on a copy of the tail, forced from both ends, moved 0.17 V for a 2% current mismatch and ate either the steal margin or the tail headroom.
+     - costs a row
+     - Feedforward replica with no loop: a diode-connected LO-type device on a 100 uA copy of IREF, narrow enough that its overdrive covers the LO device, the tail's 0.3 V and 50 mV.
+     - Bias bench at every corner. Common mode 1.10 to 1.25 V. Tail at the LO crossing 0.35 V at tt and 0.296 to 0.396 V over the corners. Steal window 0.36 V at tt, 0.138 V at ss_cold and 0.065 V at ss_hot. The two misses (0.296 V at ff_cold, the steal window at both slow corners) are listed in ``signoff/pending``.
+   * - R3
+     - Turn-on steps of the tail nodes kicked the cascode line down by 45 to 120 mV, and a RANGE change from low to high dropped it for 3 to 25 ns by charge sharing.
+     - costs margin
+     - 10 pF of MOS decoupling on the cascode line and 2 pF on the mirror line, inside the core. The levels bench sets RANGE before the run.
+     - Steps bench: the cascode line moves at most 3.0 mV at tt and 5.3 mV over the corners (row ``cascode_line``). Rangestep bench: code 11 settles 14.3 ns after RANGE goes high at tt (11.9 to 14.9 ns over the corners) and 0.62 ns after it goes low. The slow recovery is printed by a stretch row and described in the design notes.
+   * - R4
+     - The buffer swing follows its load resistor, and the locked slow corners pair slow transistors with high resistors, so CI never sees slow transistors with low resistors.
+     - costs margin
+     - The LO budget is at least 0.2 V per side at every corner and crossing, and the buffer is sized for the low end.
+     - Row ``lo_swing`` at every corner: 0.26 V at tt, 0.23 V at ff_cold. The crossings are run on the buffer bench once, outside CI, before the corners are closed.
+   * - R5
+     - The balun loss was taken from the matched-source formula, while the DAC drives the tank with a current, so the loss was 1.94 dB and not 0.97 dB.
+     - costs margin
+     - The balun shows the port as 250 ohm across the primary, so the tank is 200 ohm with the 1000 ohm inductor loss.
+     - Balun bench: inductor Q 10, loaded Q 1.99, loss 0.96 dB.
+   * - R6
+     - A RANGE inversion planted inside the core also enters the simulations that the model takes its parameters from, so the model row could not see it.
+     - costs a fault
+     - The model's fault is RANGE inverted in the top level, outside the blocks that feed the model.
+     - The fault entry that comes with the model bench (``fault_range_inverted`` in ``signoff/pending``).
+   * - S1
+     - Nothing set the DC level at the LO buffer's input. From a ground-referenced 50 ohm source at 0 dBm the pair's gates sit at 0 V with 0.32 V peaks, so the buffer is off and there is no carrier. A bench with a DC offset on the LO would hide it.
+     - blocks the design
+     - The buffer terminates each pin by 50 ohm to VSS, AC couples it through 1 pF to the pair's gate, and biases the gate from VLI, a pair-type diode in the bias block. The port table states that the LO needs no DC level.
+     - Every bench drives the LO from ground-referenced 50 ohm sources. Row ``lo_swing`` at every corner (0.23 to 0.29 V), and every whole-circuit row (levels, steps, pam4) at every corner.

@@ -1,0 +1,96 @@
+# Pamrad RF-DAC: 2-bit PAM-4 at 2.45 GHz in SKY130
+
+This IP is a 2-bit RF-DAC for the transmitter of a short-range radio. It puts unipolar PAM-4 straight onto a 2.45 GHz carrier, for a receiver that demodulates with a power detector and no carrier recovery. Each bit steers a tail current either into an LO-switched differential pair, which drives the output, or into a low-threshold steal device, which sends it to VDD. The LSB is one unit cell and the MSB two, so the four envelope amplitudes sit at 0, 1/3, 2/3 and 1 of full scale by construction, and their accuracy rests on matching with no trim. A pin selects a high range and a low range 12 dB down.
+
+```
+             IREF        RANGE
+              |            |
+          +---v----+   +---v------------------------------------+
+          | bias   |-->| core                                   |
+          +---+----+   |  U0 (LSB)    U1 (MSB)    U2 (MSB)      |     +-------+
+              |        |  4 slices    4 slices    4 slices      |---->| balun |--> 50 ohm
+LOP/LON --> lobuf ---->|  each slice: LO pair, neutraliser,     |     +-------+
+                       |  steal device, tail segment            |  OUTP/OUTN
+D0 -----> 4 drv -------|--> U0 steal gates                      |
+D1 -----> 8 drv -------|--> U1, U2 steal gates                  |
+RANGE --> every drv    +----------------------------------------+
+```
+
+Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. The balun is a lumped model and the benches' load, not part of the IP.
+
+## Results
+
+Schematic with estimated wire loads, from one whole run of `make signoff` (`signoff run signoff/rfdac.toml`) on 2026-12-20. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of the five locked corners.
+
+| Figure | Limit | Typical | Worst (corner) | Bench |
+|---|---|---|---|---|
+| Code 11 power, high range | at least -10 dBm | -2.95 dBm | -3.41 dBm (ff_hot) | levels |
+| Range step | 10.5 to 13.5 dB | 12.34 dB | 12.39 dB (ss_cold) | levels |
+| Code 00 below code 11, high range | at least 30 dB | 66.2 dB | 42.4 dB (ss_hot) | levels |
+| Code 00 below code 11, low range | at least 30 dB | 66.4 dB | 42.3 dB (ss_hot) | levels |
+| Level error 00 / 01 / 10, high range | within 10% of a step | 0.15 / -1.76 / -1.70 % | -2.64% (01, ss_cold) | levels |
+| Level error 00 / 01 / 10, low range | within 10% of a step | 0.14 / -0.50 / -0.55 % | 2.30% (00, ss_hot) | levels |
+| Level error under mismatch, mean and 3 sigma of 30 samples | within 10% of a step | -2.48% (10, high range) | | levels, tt |
+| Worst 10-90% transition of the twelve code changes | at most 1.2 ns | 0.73 ns | 0.75 ns (ss_hot) | steps |
+| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) | pam4 |
+| Supply power, high range | at most 24 mW | 16.7 mW | | pam4, tt |
+| Balun inductor Q, loaded Q, loss | Q 10, loaded Q at most 3 | 10, 1.99, 0.96 dB | | balun |
+| Verilog-A model against transistors | within 1 dB | not built | | model |
+
+The block benches print the plan's budgets at every corner in the same run: the LO swing at the switch gates (0.26 V at tt, 0.23 V at ff_cold), the tail headroom at the LO crossing (0.35 V at tt, 0.296 V at ff_cold), the steal window (0.36 V at tt, 0.065 V at ss_hot), the steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000). The tail headroom and the steal window miss their budgets at some corners and stand in `signoff/pending`. After RANGE goes from low to high, code 11 takes 14 ns to settle at tt, because the cascode line recovers slowly (see `doc/notes.md`).
+
+![Levels in each range at the five corners](doc/levels.png)
+
+![PAM-4 at 250 Mbaud, tt](doc/pam4.png)
+
+## Ports
+
+The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/rfdac.spice`.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V |
+| IREF | input | 100 uA sunk by the IP from an external reference |
+| LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
+| D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
+| RANGE | input | high selects the high range, low the low range (12 dB down); a change takes about 14 ns to settle |
+| OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap |
+
+## Blocks
+
+| Block | File | Contents |
+|---|---|---|
+| rfdac | cells/rfdac.spice | top level, instances only |
+| rfdac_bias | cells/rfdac_bias.spice | reference diode, cascode bias, switch-gate common mode, buffer input and tail biases |
+| rfdac_lobuf | cells/rfdac_lobuf.spice | 50 ohm termination per side, input AC coupling, resistively loaded NMOS pair, AC coupling to the switch gates |
+| rfdac_drv | cells/rfdac_drv.spice | one slice's driver, a NAND2 with RANGE followed by two inverters and an edge resistor |
+| rfdac_core | cells/rfdac_core.spice | twelve slices, their tail mirrors, the range switch, bias decoupling, dummies |
+| balun | tb/balun.spice | lumped balun and centre-tap feed, the benches' load |
+
+Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
+
+## Tools and commands
+
+The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part not built yet. The project also needs ngspice 45 and Python 3.11 with numpy and pytest (matplotlib for `make plots` only).
+
+Run the PAM-4 demonstration at typical:
+
+    make demo
+
+Run everything that CI runs (table regeneration check, Python tests, `signoff run` on every configuration):
+
+    make ci
+
+`.ci/run` installs the Python packages and calls `make ci`. A whole run takes about 4 minutes on 8 cores.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | the IP's blocks, hand-written SPICE |
+| tb/ | benches (plain ngspice decks) and the balun |
+| meas/ | envelope, levels, transitions, symbol decisions and supply power, and the benches' post-processors |
+| sizing/, tables/ | the table generator, its lookup and the generated tables |
+| signoff/ | the configuration, the locked limits (copied, never edited) and the pending list |
+| tests/ | Python tests, and the planted faults in tests/faults/ |
+| doc/ | design review, design notes and plots |

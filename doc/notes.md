@@ -1,0 +1,31 @@
+# Design notes
+
+Failures met while building the first cut, each with its cause and fix.
+
+## Steal window too small at the slow corners
+
+The first slice had a steal device twice the LO width (`nfet_01v8_lvt`, W = 16 um). The bias bench put its margin at -0.045 V at ss_cold, so a stolen slice's LO device conducted at the LO crest. The cause is the steal device's body effect: its source sits near 0.8 V, which lifts its threshold by about 0.15 V, and at 1.62 V the tail can't rise far enough. We widened the steal device to W = 48 um, which brings its Vgs down by about 0.1 V, and narrowed the switch-gate replica so that the tail keeps 0.3 V at the crossing. The margin is now 0.36 V at tt and 0.14 V at ss_cold, but only 0.065 V at ss_hot, which stays on the pending list (see the design review).
+
+## Driver edges spread over the corners
+
+Inverter sizes tuned to a 115 ps edge at tt gave 78 to 178 ps over the corners, because the edge follows the transistors' drive. A series `res_high_po` between the last inverter and the steal gate makes the edge an RC set mostly by poly, which moves less than the transistors.
+
+## Driver bench without the LO pair
+
+With only a current sink on the tail node, the tail fell to -0.5 V while the steal gate was low, so the steal device worked as a source follower and bootstrapped its own gate. The edges read 10 to 20% faster than in the core. The driver bench now carries a stand-in for the LO pair at its crossing on the tail node.
+
+## One wide buffer tail read high
+
+A single `nf = 112` tail device carried 17% more than 56 copies of the two-finger bias diode, because the kit's model depends on the finger count. The buffer tail is written as 56 copies of the diode's own geometry.
+
+## Bias loop with no current
+
+The copy of IREF that feeds the PMOS mirror was first cascoded from VCAS, which that mirror itself makes. With VCAS at zero the copy carries nothing, so the loop had a state with no current. The copy is now a plain mirror device, so VCAS always starts.
+
+## Slow settling after RANGE goes high
+
+When RANGE goes from low to high, nine cascode gates join the cascode line, and charge sharing pulls it down. The line then recovers through the 100 uA bias diode against its 10 pF decoupling, which takes about 14 ns at tt (rangestep bench). The levels bench sets RANGE before the run, and no row of the specification times a range change, so the figure is printed by a stretch row. A faster recovery needs a lower-impedance cascode bias or a precharged switched line.
+
+## Delay-table runs stop at their last step
+
+ngspice 45 stops the two delay transients of the table generator with "timestep too small" at exactly the stop time. The generator accepts that one message only when it comes at the stop time and the data reaches it. Every other failure is an error.
