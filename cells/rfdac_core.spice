@@ -46,14 +46,17 @@ xs9 vdd vss gp gn outp outn s9 vmir vcasr rfdac_slice
 xs10 vdd vss gp gn outp outn s10 vmir vcasr rfdac_slice
 xs11 vdd vss gp gn outp outn s11 vmir vcasr rfdac_slice
 
-* range switch: the nine switched cascodes follow VCAS in the high range and sit at VSS in the low range
+* range switch: the nine switched cascodes follow VCAS in the high range and sit at VSS in the low
+* range. The transmission gate's few hundred ohms against nine cascode gates (about 0.2 pF) settle
+* the switched line well inside a symbol.
 xrinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xrinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xtgn vcasr range vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xtgp vcasr rangeb vcas vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xoff vcasr rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* bias-line decoupling: 10 pF on the cascode line, 2 pF on the mirror line (MOS, about 8.5 fF/um2 inverted)
+* bias-line decoupling: 10 pF on the cascode line, 2 pF on the mirror line. An inverted gate gives
+* about 8.4 fF/um2 (nfet_01v8_l1.csv reads 6 fF/um in saturation, two thirds of the full oxide).
 xdcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=12 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xdmir vss vmir vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 

@@ -26,11 +26,12 @@ cwip inp VSS 20f
 cwin inn VSS 20f
 
 * switching pair
-* 33 uA/um at balance, so the 0.56 V peak differential at the gates switches it fully
+* nfet_01v8 L 0.15 table, 33 uA/um at balance is gm/ID 9.1 and fT 38 GHz, so the 0.56 V peak
+* differential at the gates switches it fully
 xm1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2
 xm2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2
 
-* tail, 56 copies of the VBT diode for 5.6 mA
+* tail, 56 copies of the VBT diode for 5.6 mA: nfet_01v8 L 0.5 table, 25 uA/um is vdsat 0.24 V
 * Copies keep the diode's two-finger geometry because one nf=112 device reads 17% high.
 xm3 tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 m=56 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
