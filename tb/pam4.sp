@@ -1,29 +1,8 @@
 * pam4: 48 symbols at 250 Mbaud after an 8 ns lead-in, high range
-.include $ROOT/cells/rfdac.spice
-.include $ROOT/tb/balun.spice
-.include $ROOT/tb/ctune.spice
+.include $ROOT/tb/harness.spice
 
-vsupply vdd 0 {vdd}
-
-* reference: 100 uA with 1 Mohm in parallel
-iref vdd iref 100u
-rref vdd iref 1meg
-
-* LO: 0 dBm available from a ground-referenced 50 ohm source on each side
-vlop lops 0 sin(0 0.6325 2.45e9)
-rlop lops lop 50
-vlon lons 0 sin(0 -0.6325 2.45e9)
-rlon lons lon 50
-
-* data and range through 1 kohm
-rd1 d1s d1 1k
-rd0 d0s d0 1k
+* range, through the harness's 1 kohm
 vrange ranges 0 {vdd}
-rrange ranges range 1k
-
-xdut vdd 0 iref lop lon d1 d0 range outp outn rfdac
-xbalun outp outn vdd port balun ctune={ctune}
-rport port 0 50
 
 * symbols of meas.post (python3 -m meas.post pam4 --pwl D1 and D0)
 vd1 d1s 0 pwl(0n 0 24n 0 24.1n {vdd} 28n {vdd} 28.1n 0 32n 0 32.1n {vdd} 36n {vdd} 36.1n 0 44n 0 44.1n {vdd} 48n {vdd} 48.1n 0 52n 0 52.1n {vdd} 72n {vdd} 72.1n 0 88n 0 88.1n {vdd} 108n {vdd} 108.1n 0 112n 0 112.1n {vdd} 124n {vdd} 124.1n 0 128n 0 128.1n {vdd} 132n {vdd} 132.1n 0 152n 0 152.1n {vdd} 160n {vdd} 160.1n 0 164n 0 164.1n {vdd} 168n {vdd} 168.1n 0 172n 0 172.1n {vdd} 180n {vdd} 180.1n 0 184n 0 184.1n {vdd} 192n {vdd} 192.1n 0 196n 0 196.1n {vdd})

@@ -1,29 +1,8 @@
 * steps: all twelve code changes once, each code held 5 ns, in each range
-.include $ROOT/cells/rfdac.spice
-.include $ROOT/tb/balun.spice
-.include $ROOT/tb/ctune.spice
+.include $ROOT/tb/harness.spice
 
-vsupply vdd 0 {vdd}
-
-* reference: 100 uA with 1 Mohm in parallel
-iref vdd iref 100u
-rref vdd iref 1meg
-
-* LO: 0 dBm available from a ground-referenced 50 ohm source on each side
-vlop lops 0 sin(0 0.6325 2.45e9)
-rlop lops lop 50
-vlon lons 0 sin(0 -0.6325 2.45e9)
-rlon lons lon 50
-
-* data and range through 1 kohm
-rd1 d1s d1 1k
-rd0 d0s d0 1k
+* range, through the harness's 1 kohm
 vrange ranges 0 {vdd}
-rrange ranges range 1k
-
-xdut vdd 0 iref lop lon d1 d0 range outp outn rfdac
-xbalun outp outn vdd port balun ctune={ctune}
-rport port 0 50
 
 * code sequence of meas.post (python3 -m meas.post steps --pwl D1 and D0)
 vd1 d1s 0 pwl(0n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 65n {vdd} 65.1n 0)
@@ -36,7 +15,7 @@ set wr_vecnames
 * cascode line excursion over the code changes
 tran 6.25p 70.1n
 let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
-meas tran vcas_high max vcas_dev from=5n to=70n
+meas tran vcas_high max vcas_dev from=5n to=70n > /dev/null
 let vcas_high_mv = vcas_high*1e3
 echo "vcas_excursion_high_mv = $&vcas_high_mv"
 linearize v(port)
@@ -44,7 +23,7 @@ wrdata steps_high.dat v(port)
 alter vrange dc=0
 tran 6.25p 70.1n
 let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
-meas tran vcas_low max vcas_dev from=5n to=70n
+meas tran vcas_low max vcas_dev from=5n to=70n > /dev/null
 let vcas_low_mv = vcas_low*1e3
 echo "vcas_excursion_low_mv = $&vcas_low_mv"
 linearize v(port)
