@@ -20,7 +20,7 @@ Every unit is four identical slices. In the low range three slices of each unit 
 
 ## Results
 
-Schematic with estimated wire loads, from one whole run of `make signoff` (`signoff run signoff/rfdac.toml`) on 2026-12-20. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of the five locked corners.
+Schematic with estimated wire loads, from one whole run of `make signoff` (`signoff run signoff/rfdac.toml`) on 2026-12-20. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of the five locked corners. That run ends SIGNOFF OPEN: every failure is on the pending list.
 
 | Figure | Limit | Typical | Worst (corner) | Bench |
 |---|---|---|---|---|
@@ -37,11 +37,11 @@ Schematic with estimated wire loads, from one whole run of `make signoff` (`sign
 | Balun inductor Q, loaded Q, loss | Q 10, loaded Q at most 3 | 10, 1.99, 0.96 dB | | balun |
 | Verilog-A model against transistors | within 1 dB | not built | | model |
 
-The block benches print the plan's budgets at every corner in the same run: the LO swing at the switch gates (0.26 V at tt, 0.23 V at ff_cold), the tail headroom at the LO crossing (0.35 V at tt, 0.296 V at ff_cold), the steal window (0.36 V at tt, 0.065 V at ss_hot), the steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000). The tail headroom and the steal window miss their budgets at some corners and stand in `signoff/pending`. After RANGE goes from low to high, code 11 takes 14 ns to settle at tt, because the cascode line recovers slowly (see `doc/notes.md`).
+The block benches print the plan's budgets at every corner in the same run: the LO swing at the switch gates (0.26 V at tt, 0.23 V at ff_cold), the tail headroom at the LO crossing (0.35 V at tt, 0.296 V at ff_cold), the steal window (0.36 V at tt, 0.065 V at ss_hot), the steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000). The tail headroom and the steal window miss their budgets at some corners and stand in `signoff/pending`. After RANGE goes from low to high, code 11 takes 14 ns to settle at tt (rangestep bench, same run), because the cascode line recovers slowly (see `doc/notes.md`).
 
-![Levels in each range at the five corners](doc/levels.png)
+![Levels in each range at the five corners, schematic, from the run above (make plots)](doc/levels.png)
 
-![PAM-4 at 250 Mbaud, tt](doc/pam4.png)
+![PAM-4 at 250 Mbaud, tt, schematic, from the run above (make plots)](doc/pam4.png)
 
 ## Ports
 
@@ -53,7 +53,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/r
 | IREF | input | 100 uA sunk by the IP from an external reference |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
-| RANGE | input | high selects the high range, low the low range (12 dB down); a change takes about 14 ns to settle |
+| RANGE | input | high selects the high range, low the low range (12 dB down); a change from low to high takes about 14 ns to settle (rangestep bench, tt, schematic, the run above) |
 | OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap |
 
 ## Blocks

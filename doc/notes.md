@@ -1,22 +1,30 @@
 # Design notes
 
-Failures met while building the first cut, each with its cause and fix.
+Failures met while building the first cut, each with its cause and fix. Every figure is from the schematic. Where a note names the bench alone, the figure is from `signoff sim signoff/rfdac.toml BENCH --corner CORNER` on the design of that moment; the other figures are from the whole run that the README's results come from.
 
 ## Steal window too small at the slow corners
 
-The first slice had a steal device twice the LO width (`nfet_01v8_lvt`, W = 16 um). The bias bench put its margin at -0.045 V at ss_cold, so a stolen slice's LO device conducted at the LO crest. The cause is the steal device's body effect: its source sits near 0.8 V, which lifts its threshold by about 0.15 V, and at 1.62 V the tail can't rise far enough. We widened the steal device to W = 48 um, which brings its Vgs down by about 0.1 V, and narrowed the switch-gate replica so that the tail keeps 0.3 V at the crossing. The margin is now 0.36 V at tt and 0.14 V at ss_cold, but only 0.065 V at ss_hot, which stays on the pending list (see the design review).
+The first slice had a steal device twice the LO width (`nfet_01v8_lvt`, W = 16 um). The bias bench put its margin at -0.045 V at ss_cold, so a stolen slice's LO device conducted at the LO crest. The cause is the steal device's body effect: its source sits near 0.8 V, which lifts its threshold by about 0.15 V, and at 1.62 V the tail can't rise far enough. We widened the steal device to W = 48 um, which brings its Vgs down by about 0.1 V, and narrowed the switch-gate replica so that the tail keeps 0.3 V at the crossing. In the whole run the margin is 0.36 V at tt and 0.14 V at ss_cold, but only 0.065 V at ss_hot, which stays on the pending list (see the design review).
+
+## First bias wasted the tail's headroom
+
+The first cascode-bias and replica diodes (W = 0.5 um) set VCAS at 1.58 V and the switch-gate common mode at 1.30 V at tt (bias bench), so the mirrors sat at 0.40 V of drain voltage and the tail at 0.45 V at the crossing. Both are headroom that the steal window needs. Wider diodes (1 um at L 0.5, 0.7 um at L 0.15) brought the mirrors to 0.28 V and the tail to 0.35 V at tt.
+
+## Balun tuned for too much core capacitance
+
+The balun's tuning capacitor was first set for 0.15 pF of core output capacitance across the primary. An AC run of the core with its switch gates at the common mode put the resonance at 2.59 GHz, because the core adds only about 0.08 pF. The tuning capacitor is now 0.57 pF (tb/ctune.spice), which brings the resonance to 2.45 GHz in that run.
 
 ## Driver edges spread over the corners
 
-Inverter sizes tuned to a 115 ps edge at tt gave 78 to 178 ps over the corners, because the edge follows the transistors' drive. A series `res_high_po` between the last inverter and the steal gate makes the edge an RC set mostly by poly, which moves less than the transistors.
+Inverter sizes tuned to a 115 ps edge at tt gave 78 to 178 ps over the corners in the driver bench, because the edge follows the transistors' drive. A series `res_high_po` between the last inverter and the steal gate makes the edge an RC set mostly by poly, which moves less than the transistors. In the whole run the edges are 83 to 142 ps over the corners.
 
 ## Driver bench without the LO pair
 
-With only a current sink on the tail node, the tail fell to -0.5 V while the steal gate was low, so the steal device worked as a source follower and bootstrapped its own gate. The edges read 10 to 20% faster than in the core. The driver bench now carries a stand-in for the LO pair at its crossing on the tail node.
+With only a current sink on the tail node, the tail fell to -0.5 V while the steal gate was low, so the steal device worked as a source follower and bootstrapped its own gate. The edges read 10 to 20% faster than in the core (driver bench). The driver bench now carries a stand-in for the LO pair at its crossing on the tail node.
 
 ## One wide buffer tail read high
 
-A single `nf = 112` tail device carried 17% more than 56 copies of the two-finger bias diode, because the kit's model depends on the finger count. The buffer tail is written as 56 copies of the diode's own geometry.
+A single `nf = 112` tail device carried 17% more than 56 copies of the two-finger bias diode (buffer bench), because the kit's model depends on the finger count. The buffer tail is written as 56 copies of the diode's own geometry.
 
 ## Bias loop with no current
 
@@ -24,7 +32,11 @@ The copy of IREF that feeds the PMOS mirror was first cascoded from VCAS, which 
 
 ## Slow settling after RANGE goes high
 
-When RANGE goes from low to high, nine cascode gates join the cascode line, and charge sharing pulls it down. The line then recovers through the 100 uA bias diode against its 10 pF decoupling, which takes about 14 ns at tt (rangestep bench). The levels bench sets RANGE before the run, and no row of the specification times a range change, so the figure is printed by a stretch row. A faster recovery needs a lower-impedance cascode bias or a precharged switched line.
+When RANGE goes from low to high, nine cascode gates join the cascode line, and charge sharing pulls it down. The line then recovers through the 100 uA bias diode against its 10 pF decoupling, which takes 14.3 ns at tt in the whole run (rangestep bench). The levels bench sets RANGE before the run, and no row of the specification times a range change, so the figure is printed by a stretch row. A faster recovery needs a lower-impedance cascode bias or a precharged switched line.
+
+## Bench traps in ngspice control blocks
+
+Three bench faults were found on their first runs. A vector made with `let` belongs to the plot of its analysis, so the bias bench's operating-point figures had to be read back as `op1.NAME` after the DC sweep. A `dc` sweep takes only an independent source, so the swept switch-gate offset is a voltage source after the controlled one. `linearize` makes a new plot with only the vectors it names, so the steps bench measures the cascode line before it linearizes the port voltage.
 
 ## Delay-table runs stop at their last step
 
