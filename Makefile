@@ -2,8 +2,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
+CORE_VIEW := schematic core
 
-.PHONY: all tables tables-check test signoff demo ci plots clean
+.PHONY: all tables tables-check test signoff demo ci plots clean ctune
 
 all: test
 
@@ -23,6 +24,14 @@ demo:
 	signoff sim signoff/rfdac.toml pam4 --corner tt
 
 ci: tables-check test signoff
+
+# balun tuning at code 11, high range, tt: rewrites tb/ctune.spice from the cout and ctune benches
+TUNE_RUNS := build/signoff/rfdac.sim
+ctune:
+	signoff sim signoff/rfdac.toml cout --corner tt --samples 0
+	signoff sim signoff/rfdac.toml ctune --corner tt --samples 0
+	$(PYTHON) -m meas.tuning --ctune $(TUNE_RUNS).ctune/spec/ctune/tt --cout $(TUNE_RUNS).cout/spec/cout/tt/run.log \
+		--write tb/ctune.spice --source "signoff sim signoff/rfdac.toml cout and ctune at tt ($(CORE_VIEW))"
 
 plots:
 	$(PYTHON) doc/plots.py

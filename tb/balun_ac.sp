@@ -2,9 +2,7 @@
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
 
-* the core's output capacitance across the primary at code 11
-.param ccore=0.08p
-
+* ccore, the core's own output capacitance across the primary at code 11, comes with ctune
 * inductor half alone
 iq 0 qa ac 1
 xq qa 0 balun_half
