@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables tables-check test signoff demo ci plots clean
+.PHONY: all tables tables-check test signoff demo ci plots clean startup-lo
 
 all: test
 
@@ -26,6 +26,11 @@ ci: tables-check test signoff
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the startup bench with the LO resolved through the supply ramp, outside CI because it takes
+# about 30 minutes of CPU a corner
+startup-lo:
+	signoff sim signoff/rfdac.toml startup_lo --corner tt,ss_cold --samples 0 -j 2
 
 clean:
 	rm -rf build

@@ -1,88 +1,7 @@
-* startup: core current after a supply ramp, with the reference present and with it arriving late
-.include $ROOT/cells/rfdac.spice
-.include $ROOT/tb/balun.spice
-.include $ROOT/tb/ctune.spice
+* startup: core current 1 us after a supply ramp, with the reference present and with it late
 
-* timing: supply ramp, the late reference's delay and rise, and the reading 1 us after both are up
-.param tramp=2u
-.param tlate=1u
-.param tedge=1u
-.param tready=1u
+* the LO runs for 100 ns before each reading, because resolving it through the ramps costs
+* about 200 s of CPU a microsecond (startup_lo does, outside CI)
 .param tlead=100n
-.param f0=2.45e9
-
-* runs: 0 starts from the operating point at full supply and reference, 1 has the reference
-* rise with the supply, 2 has it start tlate after the supply is up. The LO starts tlead before
-* the reading.
-.param run=0
-.param vstart={run == 0 ? 1 : 0}
-.param istart={run == 0 ? 1 : 0}
-.param tiref={run == 2 ? tramp + tlate : 1p}
-.param trise={run == 2 ? tedge : tramp}
-.param tread={run == 0 ? tlead : tiref + trise + tready}
-.csparam tread={tread}
-.csparam tfrom={tread - 10/f0}
-
-* supply, and the logic that drives code 11 and the high range from it through 1 kohm
-vsupply vdd 0 pwl(0 {vstart*vdd} {tramp} {vdd})
-vlogic logic 0 pwl(0 {vstart*vdd} {tramp} {vdd})
-rd1 logic d1 1k
-rd0 logic d0 1k
-rrange logic range 1k
-
-* reference: 100 uA mirrored from the supply by a PMOS pair, with 1 Mohm in parallel
-* A current source alone drove IREF to 7 V while the supply was at 0.9 V, so the output
-* must stop at the supply as a real reference does.
-iref0 rgate 0 pwl(0 {istart*100u} {tiref} {istart*100u} {tiref + trise} 100u)
-xrefd rgate rgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-xrefo iref rgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
-rref vdd iref 1meg
-
-* LO: 0 dBm available from a ground-referenced 50 ohm source on each side
-vlop lops 0 sin(0 0.6325 {f0} {tread - tlead})
-rlop lops lop 50
-vlon lons 0 sin(0 -0.6325 {f0} {tread - tlead})
-rlon lons lon 50
-
-* A breakpoint where the LO starts restarts the time step small. Without it the steps stayed
-* near 7 ns for 50 ns and the LO went unresolved.
-vmark mark 0 pwl(0 0 {tread - tlead} 0 {tread - tlead + 1p} 1)
-rmark mark 0 1k
-
-* the balun's centre-tap feed carries the core's current, decoupled as on a board so that
-* the reading holds no 2f0 ripple
-xdut vdd 0 iref lop lon d1 d0 range outp outn rfdac
-vfeed vdd feed 0
-rfeed feed tap 1
-cfeed tap 0 1n
-xbalun outp outn tap port balun ctune={ctune}
-rport port 0 50
-
-.control
-set num_threads=1
-save i(vfeed)
-
-* working state, then the two ramps, each read as the core current over the last ten LO periods
-tran 1n $&tread 0 10n
-meas tran core_a avg i(vfeed) from=$&tfrom to=$&tread > /dev/null
-let final_ma = core_a*1e3
-set final_plot = $curplot
-echo "core_final_ma = $&final_ma"
-
-* reference present
-alterparam run=1
-reset
-tran 1n $&tread 0 10n
-meas tran core_a avg i(vfeed) from=$&tfrom to=$&tread > /dev/null
-let with_pct = core_a*1e3/{$final_plot}.final_ma*100
-echo "core_with_pct = $&with_pct"
-
-* reference late
-alterparam run=2
-reset
-tran 1n $&tread 0 10n
-meas tran core_a avg i(vfeed) from=$&tfrom to=$&tread > /dev/null
-let late_pct = core_a*1e3/{$final_plot}.final_ma*100
-echo "core_late_pct = $&late_pct"
-.endc
+.include $ROOT/tb/startup.spice
 .end
