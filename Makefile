@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables tables-check test signoff demo ci plots clean startup-lo
+.PHONY: all tables tables-check test signoff demo ci plots clean crossings crossing-runs startup-lo
 
 all: test
 
@@ -31,6 +31,26 @@ plots:
 # about 30 minutes of CPU a corner
 startup-lo:
 	signoff sim signoff/rfdac.toml startup_lo --corner tt,ss_cold --samples 0 -j 2
+
+# the shortest benches once at each crossing of the specification's ranges, outside CI,
+# two runs at a time, tabled in doc/crossings.md
+CROSSINGS = $(shell $(PYTHON) crossings/collect.py --list corners)
+CROSSING_BENCHES = $(shell $(PYTHON) crossings/collect.py --list benches)
+CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).out))
+
+crossings:
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j2 crossing-runs
+	$(PYTHON) crossings/collect.py build/crossings doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A failed run is kept with its exit status and tabled as a miss.
+build/crossings/%.out:
+	@mkdir -p $(@D)
+	@echo "== $(notdir $*) at $(notdir $(@D))"
+	@signoff sim crossings/rfdac.toml $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
+	@mv $@.part $@
 
 clean:
 	rm -rf build
