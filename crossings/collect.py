@@ -91,12 +91,12 @@ def limit_text(entries):
 
 
 def misses(value, entries):
-    """Names of the rows that (low, high) misses, stretch rows included."""
+    """Names of the rows that (low, high) misses, stretch rows marked so."""
     low, high = value
     missed = []
-    for name, least, most, _ in entries:
+    for name, least, most, stretch in entries:
         if math.isnan(low) or math.isnan(high) or least is not None and low < least or most is not None and high > most:
-            missed.append(name)
+            missed.append(name + " (stretch)" * stretch)
     return missed
 
 

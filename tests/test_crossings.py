@@ -68,7 +68,7 @@ def test_known_answer(tmp_path, files):
     assert "| bias.vcm_v |  | 1.06 | **failed** |" in text
     assert sorted(found) == sorted([
         "slow: bias.tail_min_v = 0.252 misses tail_headroom",
-        "fast: levels.core_vds_max_v = 1.9819 misses device_vds",
+        "fast: levels.core_vds_max_v = 1.9819 misses device_vds (stretch)",
         "fast: levels.p11_high_dbm = -10.5 misses p11_high",
         "fast: bias.tail_min_v not measured, the run failed",
     ])
@@ -78,6 +78,7 @@ def test_known_answer(tmp_path, files):
 def test_range_and_bounds():
     rows = [("r", 99, 101, False)]
     assert misses((99.5, 100.5), rows) == []
+    assert misses((1.99, 1.99), [("s", None, 1.98, True)]) == ["s (stretch)"]
     assert misses((98.9, 100.0), rows) == ["r"]
     assert misses((100.0, 101.2), rows) == ["r"]
     assert misses((float("nan"), float("nan")), rows) == ["r"]
