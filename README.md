@@ -39,6 +39,18 @@ Schematic with estimated wire loads, from one whole run of `make signoff` (`sign
 
 The block benches print the plan's budgets at every corner in the same run: the LO swing at the switch gates (0.26 V at tt, 0.23 V at ff_cold), the tail headroom at the LO crossing (0.35 V at tt, 0.296 V at ff_cold), the steal window (0.36 V at tt, 0.065 V at ss_hot), the steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000). The tail headroom and the steal window miss their budgets at some corners and stand in `signoff/pending`. After RANGE goes from low to high, code 11 takes 14 ns to settle at tt (rangestep bench, same run), because the cascode line recovers slowly (see `doc/notes.md`).
 
+The start-up and device-voltage rows came after that run. Their figures are from `signoff sim signoff/rfdac.toml startup` and `levels` at each locked corner, schematic, 2026-12-20.
+
+| Figure | Limit | Typical | Worst (corner) | Bench |
+|---|---|---|---|---|
+| Core current 1 us after a 2 us supply ramp, reference rising with the supply | within 1% of the working state | 100.01% | 99.996% (ss_hot) | startup |
+| The same, reference arriving 1 us after the supply and rising over 1 us | within 1% of the working state | 100.01% | 99.999% (ss_hot) | startup |
+| Largest drain-source voltage of a core device, both ranges | 1.98 V, stretch | 1.803 V | 1.983 V (ff_hot) | levels |
+| Largest drain-gate voltage of a core device, both ranges | 1.98 V, stretch | 1.820 V | 2.003 V (ff_hot) | levels |
+| Largest drain-source voltage of a device on the outputs | none | 1.719 V | 1.944 V (ff_cold) | levels |
+
+The kit on this machine states no voltage rating for its 1.8 V devices, so the device voltages are printed against the supply's top, 1.98 V, and gate nothing. The largest figures are the supply itself plus a few millivolts: the range inverter's output and a steal gate dip that far below VSS. The outputs swing above VDD at code 11, but the LO device that is off sees at most 1.94 V.
+
 ![Levels in each range at the five corners, schematic, from the run above (make plots)](doc/levels.png)
 
 ![PAM-4 at 250 Mbaud, tt, schematic, from the run above (make plots)](doc/pam4.png)
@@ -81,6 +93,14 @@ Run everything that CI runs (table regeneration check, Python tests, `signoff ru
 
     make ci
 
+Run the shortest benches once at the nine crossings of the specification's ranges (slow and cold, fast and hot at low supply, passives against transistors), outside CI, and table them with their misses in `doc/crossings.md`:
+
+    make crossings
+
+Run the start-up bench with the LO resolved through the supply ramp, at tt and ss_cold, outside CI:
+
+    make startup-lo
+
 `.ci/run` installs the Python packages and calls `make ci`. A whole run takes about 4 minutes on 8 cores.
 
 ## Layout of the repository
@@ -88,9 +108,10 @@ Run everything that CI runs (table regeneration check, Python tests, `signoff ru
 | Folder | Contents |
 |---|---|
 | cells/ | the IP's blocks, hand-written SPICE |
-| tb/ | benches (plain ngspice decks) and the balun |
+| tb/ | benches (plain ngspice decks), the balun, and the cells and benches shared by the configurations |
 | meas/ | envelope, levels, transitions, symbol decisions and supply power, and the benches' post-processors |
 | sizing/, tables/ | the table generator, its lookup and the generated tables |
 | signoff/ | the configuration, the locked limits (copied, never edited) and the pending list |
+| crossings/ | the crossings configuration and the script that tables its runs |
 | tests/ | Python tests, and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and plots |

@@ -41,3 +41,23 @@ Three bench faults were found on their first runs. A vector made with `let` belo
 ## Delay-table runs stop at their last step
 
 ngspice 45 stops the two delay transients of the table generator with "timestep too small" at exactly the stop time. The generator accepts that one message only when it comes at the stop time and the data reaches it. Every other failure is an error.
+
+## Start-up bench: reference above the supply
+
+The first start-up bench fed IREF from an ideal 100 uA source that rose with the supply. Before VCAS is up the reference's cascode carries nothing, so the source drove IREF to 7.3 V while the supply was at 0.9 V (startup bench, tt). A real reference can't lift its output above its own supply. The bench's reference is now a PMOS mirror from VDD, with the harness's 1 Mohm in parallel, and the ideal current sits only in the mirror's input.
+
+## Start-up bench: LO unresolved after a late start
+
+The start-up runs take steps of up to 10 ns while the supply ramps, and the LO starts 100 ns before the reading. ngspice kept steps near 7 ns for the first 50 ns of the LO, so the carrier was not resolved and the reading depended on where the steps fell. A breakpoint at the LO's start (a dummy PWL source) restarts the step small, and from there the LO runs at about 45 ps steps as in a run that starts with it.
+
+## Start-up bench: ripple in the core current
+
+The balun's centre-tap current carries the 2f0 of both outputs, about as large as its mean. Averaged over ten LO periods at 45 ps steps, the reading moved by about 0.5% with the position of the window's ends, so a run read 100.8% of the working state where the same waveform read 99.9% from a window one step shorter. The bench now feeds the centre tap through 1 ohm with 1 nF to ground, as a board would decouple it, and reads the DC current in the 1 ohm. Both cases then read within 0.02% of the working state at every corner.
+
+## Start-up bench: the LO through the ramp
+
+Resolving the 2.45 GHz LO costs about 200 s of CPU for each microsecond simulated, so a 2 us ramp with the LO running would take 10 to 17 minutes a corner. The start-up bench in CI therefore starts the LO 100 ns before each reading, in the working-state run too, so the reading compares like with like. The bench startup_lo (`make startup-lo`) runs the same cases with the LO from t = 0, outside CI.
+
+## Tail headroom at the sf crossing
+
+The first run of the crossings (`make crossings`, schematic, 2026-12-20) put the tail at the LO crossing at 0.253 V at sf, -40 C and 1.62 V, against the 0.3 V budget. The locked corners never pair slow NMOS with fast PMOS, and there the switch-gate common mode is at its lowest (1.06 V) while the mirror keeps 0.19 V. The same run misses the steal window at the ss and fs crossings by the amount already known at the locked slow corners. Both stand in the pending list. Their fix goes together, because the same common mode sets the tail headroom and the steal window.
