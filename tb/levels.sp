@@ -33,7 +33,8 @@ foreach run $run_high $run_low
   let out_vds = 0
   let out_vdg = 0
 
-  * nets inside the core. An extracted core is flat, so there they are xs0_tail and xs0_mid.
+  * Nets inside the core are named here and in the slice loop below. An extracted core is
+  * flat, so there a slice's nets are xs0_tail and xs0_mid.
   let rangeb = v(xdut.xcore.rangeb)
   let vcasr = v(xdut.xcore.vcasr)
 
