@@ -56,4 +56,4 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The reference's cascode takes its gate from VCAS, which the PMOS copy of IREF makes, and that copy's gate is the reference node. The operating point finds the working state, but nothing showed that a supply ramp does.
      - costs a start-up row
      - The startup bench ramps the whole circuit's supply over 2 us with the reference rising alongside, and again with the reference arriving 1 us after the supply and rising over 1 us. It reads the core's current 1 us after both are up, with the LO running for the last 100 ns, against the working state from the operating point with the same LO start.
-     - Rows ``startup_with`` and ``startup_late`` at every corner (``signoff sim signoff/rfdac.toml startup`` per corner, schematic, 2026-12-20): 99.996 to 100.01% of the working state, worst 99.996% at ss_hot, against 99 to 101%. The bias starts in both cases at every corner.
+     - Rows ``startup_with`` and ``startup_late`` at every corner (``signoff sim signoff/rfdac.toml startup`` per corner, schematic, 2026-12-20): 99.996 to 100.01% of the working state, worst 99.996% at ss_hot, against 99 to 101%. The bias starts in both cases at every corner and at the nine crossings (``make crossings``, 99.983 to 100.01%). With the LO running through the ramp (``make startup-lo``, tt and ss_cold) both cases read 100.000 to 100.003%. The first bias's loop, with the IREF copy cascoded from VCAS, reads 0.0004% on the same bench at ff_hot.

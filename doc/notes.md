@@ -56,7 +56,9 @@ The balun's centre-tap current carries the 2f0 of both outputs, about as large a
 
 ## Start-up bench: the LO through the ramp
 
-Resolving the 2.45 GHz LO costs about 200 s of CPU for each microsecond simulated, so a 2 us ramp with the LO running would take 10 to 17 minutes a corner. The start-up bench in CI therefore starts the LO 100 ns before each reading, in the working-state run too, so the reading compares like with like. The bench startup_lo (`make startup-lo`) runs the same cases with the LO from t = 0, outside CI.
+Resolving the 2.45 GHz LO costs about 200 s of CPU for each microsecond simulated, so a 2 us ramp with the LO running would take 10 to 17 minutes a corner. The start-up bench in CI therefore starts the LO 100 ns before each reading, in the working-state run too, so the reading compares like with like. The bench startup_lo (`make startup-lo`) runs the same cases with the LO from t = 0, outside CI. Its first run (tt and ss_cold, schematic, 2026-12-20, 15 minutes on two cores) read 100.003% and 100.002% at tt and 100.000% in both cases at ss_cold, against 100.01% and 99.999% to 100% from the startup bench, so the LO during the ramp changes nothing that the reading can see.
+
+To check that the bench sees the failure it was built for, the startup run at ff_hot was repeated once by hand with the IREF copy cascoded from VCAS again, as in the first bias. The operating point still found the working state (3.27 mA), but both ramps left the core at 0.0004% of it.
 
 ## Tail headroom at the sf crossing
 
