@@ -115,7 +115,7 @@ def collect(runs, config=CONFIG, row_files=ROW_FILES, benches=BENCHES):
     crossings = corners(config)
     names = [corner["name"] for corner in crossings]
     rows = load_rows(row_files)
-    figures, failures, schematic, newest = {}, {}, set(), 0.0
+    figures, failures, schematic, newest, found = {}, {}, set(), 0.0, []
     for crossing in names:
         for bench in benches:
             path = runs / crossing / f"{bench}.out"
@@ -124,6 +124,7 @@ def collect(runs, config=CONFIG, row_files=ROW_FILES, benches=BENCHES):
             schematic.update(cells or [])
             if failure:
                 failures[crossing, bench] = failure
+                found.append(f"{crossing}: the {bench} run failed")
             for name, value in (values or {}).items():
                 figures.setdefault(f"{bench}.{name}", {})[crossing] = value
 
@@ -134,7 +135,6 @@ def collect(runs, config=CONFIG, row_files=ROW_FILES, benches=BENCHES):
         order += printed + sorted(name for name in rows if name.startswith(bench + ".") and name not in printed)
 
     table = ["| Figure | Rows | " + " | ".join(names) + " |", "|---|---|" + "---|" * len(names)]
-    found = []
     for figure in order:
         bench = figure.split(".")[0]
         cells = []

@@ -71,6 +71,7 @@ def test_known_answer(tmp_path, files):
         "fast: levels.core_vds_max_v = 1.9819 misses device_vds (stretch)",
         "fast: levels.p11_high_dbm = -10.5 misses p11_high",
         "fast: bias.tail_min_v not measured, the run failed",
+        "fast: the bias run failed",
     ])
     assert "- fast, bias: exit 1: ngspice: Error: RHS invalid" in text
 

@@ -48,11 +48,11 @@ The first start-up bench fed IREF from an ideal 100 uA source that rose with the
 
 ## Start-up bench: LO unresolved after a late start
 
-The start-up runs take steps of up to 10 ns while the supply ramps, and the LO starts 100 ns before the reading. ngspice kept steps near 7 ns for the first 50 ns of the LO, so the carrier was not resolved and the reading depended on where the steps fell. A breakpoint at the LO's start (a dummy PWL source) restarts the step small, and from there the LO runs at about 45 ps steps as in a run that starts with it.
+The start-up runs take steps of up to 10 ns while the supply ramps, and the LO starts 100 ns before the reading. ngspice kept steps near 7 ns for the first 50 ns of the LO (startup bench, tt), so the carrier was not resolved and the reading depended on where the steps fell. A breakpoint at the LO's start (a dummy PWL source) restarts the step small, and from there the LO runs at about 45 ps steps as in a run that starts with it.
 
 ## Start-up bench: ripple in the core current
 
-The balun's centre-tap current carries the 2f0 of both outputs, about as large as its mean. Averaged over ten LO periods at 45 ps steps, the reading moved by about 0.5% with the position of the window's ends, so a run read 100.8% of the working state where the same waveform read 99.9% from a window one step shorter. The bench now feeds the centre tap through 1 ohm with 1 nF to ground, as a board would decouple it, and reads the DC current in the 1 ohm. Both cases then read within 0.02% of the working state at every corner.
+The balun's centre-tap current carries the 2f0 of both outputs, about as large as its mean. Averaged over ten LO periods at 45 ps steps, the reading moved by about 0.5% with the position of the window's ends, so one run read 100.8% of the working state where the same waveform read 99.9% from a window one step shorter (startup bench, tt). The bench now feeds the centre tap through 1 ohm with 1 nF to ground, as a board would decouple it, and reads the DC current in the 1 ohm. Both cases then read within 0.02% of the working state at every corner (startup bench, signoff sim per corner).
 
 ## Start-up bench: the LO through the ramp
 
