@@ -1,5 +1,6 @@
-* bias: switch-gate common mode, tail headroom at the LO crossing, steal window
+* bias: switch-gate common mode, tail headroom at the LO crossing, steal window at the buffer's own LO crest
 .include $ROOT/cells/rfdac_bias.spice
+.include $ROOT/cells/rfdac_lobuf.spice
 .include $ROOT/cells/rfdac_core.spice
 
 vsupply vdd 0 {vdd}
@@ -29,8 +30,32 @@ voutp vdd outp 0
 voutn vdd outn 0
 xcore vdd 0 gpx gnx vmir vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 
+* LO crest: the buffer as in the whole circuit, driving a second core held at code 00
+vddl vddl 0 {vdd}
+irefl vddl irefl 100u
+rrefl vddl irefl 1meg
+xbiasl vddl 0 irefl vmirl vcasl vcml vlil vbtl rfdac_bias
+vlop lops 0 dc 0 sin(0 0.6325 2.45e9)
+rlop lops lop 50
+vlon lons 0 dc 0 sin(0 -0.6325 2.45e9)
+rlon lons lon 50
+xlobuf vddl 0 lop lon vlil vbtl vcml lgp lgn rfdac_lobuf
+xcorel vddl 0 lgp lgn vmirl vcasl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl loutp loutn rfdac_core
+vloutp vddl loutp 0
+vloutn vddl loutn 0
+
 .control
 set num_threads=1
+
+* LO crest above the gates' mean, larger side, over the last two periods
+tran 1p 5n
+let tfrom = 5n - 2/2.45e9
+meas tran gp_max max v(lgp) from=$&tfrom to=5n > /dev/null
+meas tran gn_max max v(lgn) from=$&tfrom to=5n > /dev/null
+meas tran gp_mean avg v(lgp) from=$&tfrom to=5n > /dev/null
+meas tran gn_mean avg v(lgn) from=$&tfrom to=5n > /dev/null
+let crest_v = max(gp_max - gp_mean, gn_max - gn_mean)
+let trough = -crest_v
 
 * code 11 at the LO crossing
 op
@@ -44,7 +69,8 @@ let mirror_vds_v = v(xcore.xs0.mid)
 let slice_ua = (i(voutp) + i(voutn))/12*1e6
 let bias_ua = -i(vsupply)*1e6 - 12*slice_ua
 
-* code 00, sweep the P-side gate from the LO crest upwards
+
+* code 00, the N-side gate at the LO trough, the P-side gate swept from the common mode upwards
 alter vd0 dc={vdd}
 alter vd1 dc={vdd}
 alter vd2 dc={vdd}
@@ -57,14 +83,13 @@ alter vd8 dc={vdd}
 alter vd9 dc={vdd}
 alter vd10 dc={vdd}
 alter vd11 dc={vdd}
-alter vgn dc=-0.25
+alter vgn dc=$&tran1.trough
 dc vgp 0 1.0 0.005
 let leak = i(voutp)/(12*op1.slice_ua*1e-6)*100
 let vg = v(gpx) - v(vcm)
 meas dc onset find vg when leak=1
 let tail_stolen_v = v(xcore.xs0.tail)[0]
-* LO crest of 0.25 V per side
-let steal_margin_v = onset - 0.25
+let steal_margin_v = onset - tran1.crest_v
 echo "vcm_v = $&op1.vcm_v"
 echo "vcas_v = $&op1.vcas_v"
 echo "vmir_v = $&op1.vmir_v"
@@ -74,6 +99,7 @@ echo "tail_min_v = $&op1.tail_min_v"
 echo "mirror_vds_v = $&op1.mirror_vds_v"
 echo "slice_ua = $&op1.slice_ua"
 echo "bias_ua = $&op1.bias_ua"
+echo "crest_v = $&tran1.crest_v"
 echo "tail_stolen_v = $&tail_stolen_v"
 echo "steal_margin_v = $&steal_margin_v"
 .endc
