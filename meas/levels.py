@@ -22,6 +22,34 @@ def level(t, envelope, start, end):
     return float(np.mean(envelope[inside]))
 
 
+def level_drift(t, envelope, start, end, step):
+    """Drift of the level held from start to end, as (spread, end minus start) in percent of step.
+
+    The level is the envelope averaged over each 1.6 ns window that lies inside [start, end].
+    """
+    if not step > 0:
+        raise MeasurementError(f"step is {step:.4g}, not a positive amplitude")
+    if end - start < 2 * SETTLE_WINDOW:
+        raise MeasurementError(f"span {start:.4g} to {end:.4g} s holds fewer than two {SETTLE_WINDOW:.3g} s windows")
+    t = np.asarray(t, dtype=float)
+    envelope = np.asarray(envelope, dtype=float)
+    sample = (t[-1] - t[0]) / max(len(t) - 1, 1)
+    if start < t[0] - 0.5 * sample or end > t[-1] + 0.5 * sample:
+        raise MeasurementError(f"the envelope from {t[0]:.4g} to {t[-1]:.4g} s does not cover {start:.4g} to {end:.4g} s")
+
+    inside = (t >= start) & (t <= end)
+    values = envelope[inside]
+    width = int(round(SETTLE_WINDOW / sample))
+    if width < 2 or len(values) < 2 * width:
+        raise MeasurementError(f"too few envelope points in {start:.4g} to {end:.4g} s")
+    cumulative = np.concatenate(([0.0], np.cumsum(values)))
+    averages = (cumulative[width:] - cumulative[:-width]) / width
+    return (
+        float((averages.max() - averages.min()) / step * 100),
+        float((averages[-1] - averages[0]) / step * 100),
+    )
+
+
 def positive(value, what):
     if not value > 0:
         raise MeasurementError(f"{what} is {value:.4g}, not a positive amplitude")

@@ -1,4 +1,4 @@
-"""Post-processors of the levels, steps, rangestep and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
+"""Post-processors of the levels, steps, rangestep, drift and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
 
 import argparse
 import math
@@ -9,7 +9,7 @@ from pathlib import Path
 from meas import MeasurementError, wave
 from meas.decide import code11_level, decide, mid_samples
 from meas.envelope import envelope
-from meas.levels import level, level_error_pct, power_dbm, range_db, suppression_db
+from meas.levels import level, level_drift, level_error_pct, positive, power_dbm, range_db, suppression_db
 from meas.power import NGSPICE_SOURCE, average_power
 from meas.transition import transition_time, worst
 
@@ -28,6 +28,11 @@ STEPS_SEQUENCE = ("00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "1
 
 # rangestep bench: code 11 throughout, RANGE low, high, then low again
 RANGE_HOLDS = (("low", 0.0, 10e-9), ("high", 10e-9, 40e-9), ("low", 40e-9, 70e-9))
+
+# drift bench: code 11 from the LO's start, then code 01, drift read 4 ns to 200 ns after the change
+DRIFT_CHANGE = 20e-9
+DRIFT_FROM = 4e-9
+DRIFT_TO = 200e-9
 
 # pam4 bench
 PAM4_LEAD_IN = 8e-9
@@ -167,6 +172,13 @@ def rangestep_bench(folder):
     return figures, []
 
 
+def drift_bench(folder):
+    t, env = port_envelope(folder / "drift.dat")
+    a11 = level(t, env, 0.0, DRIFT_CHANGE)
+    spread, signed = level_drift(t, env, DRIFT_CHANGE + DRIFT_FROM, DRIFT_CHANGE + DRIFT_TO, positive(a11, "code 11 level") / 3)
+    return {"drift_pct": spread, "drift_signed_pct": signed, "a11_mv": a11 * 1e3}, []
+
+
 def pam4_bench(folder):
     waves = wave.read(folder / "pam4.dat")
     t, env = envelope(waves.time, waves[PORT])
@@ -182,7 +194,13 @@ def pam4_bench(folder):
     return {"symbol_errors": errors, "supply_mw": supply * 1e3, "a11_mv": a11 * 1e3}, comments
 
 
-BENCHES = {"levels": levels_bench, "steps": steps_bench, "rangestep": rangestep_bench, "pam4": pam4_bench}
+BENCHES = {
+    "levels": levels_bench,
+    "steps": steps_bench,
+    "rangestep": rangestep_bench,
+    "drift": drift_bench,
+    "pam4": pam4_bench,
+}
 
 
 def run(bench):

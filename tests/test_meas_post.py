@@ -255,3 +255,33 @@ def test_pam4_post_counts_a_wrong_symbol(tmp_path):
     assert result.returncode == 0, result.stderr
     assert figures["symbol_errors"] == 1
     assert f"# symbol {index} sent 3 decided 1" in result.stdout
+
+
+def write_drift(folder, tau=40e-9, size=0.002):
+    t = np.arange(0, 221e-9 + STEP / 2, STEP)
+    envelope = np.where(t < 20e-9, 0.3, 0.1 + size * np.exp(-(t - 20e-9) / tau))
+    write_wrdata(folder / "drift.dat", t, {"v(port)": carrier(t, envelope)})
+
+
+def test_drift_post(tmp_path):
+    write_drift(tmp_path)
+    result, figures = run_post(tmp_path, "drift")
+    assert result.returncode == 0, result.stderr
+
+    # 2% of a step decaying with 40 ns, read from 4 ns to 200 ns in 1.6 ns windows
+    assert figures["drift_pct"] == pytest.approx(1.76, abs=0.02)
+    assert figures["drift_signed_pct"] == pytest.approx(-1.76, abs=0.02)
+    assert figures["a11_mv"] == pytest.approx(300, abs=0.3)
+
+
+def test_drift_post_fails_on_short_file(tmp_path):
+    write_drift(tmp_path)
+    path = tmp_path / "drift.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    result, figures = run_post(tmp_path, "drift")
+    assert result.returncode != 0 and "does not cover" in result.stderr
+    assert figures == {}
+    path.unlink()
+    result, figures = run_post(tmp_path, "drift")
+    assert result.returncode != 0 and "drift.dat" in result.stderr
