@@ -1,6 +1,6 @@
 * RF-DAC top level
 .subckt rfdac vdd vss iref lop lon d1 d0 range outp outn
-xbias vdd vss iref vmir vcas vcm vli vbt rfdac_bias
+xbias vdd vss iref vcas vcm vli vbt rfdac_bias
 xlobuf vdd vss lop lon vli vbt vcm gp gn rfdac_lobuf
 
 * one driver per slice; the first slice of each unit stays on in the low range
@@ -17,5 +17,5 @@ xdrv9 vdd vss d1 range s9 rfdac_drv
 xdrv10 vdd vss d1 range s10 rfdac_drv
 xdrv11 vdd vss d1 range s11 rfdac_drv
 
-xcore vdd vss gp gn vmir vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
+xcore vdd vss gp gn iref vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 .ends rfdac
