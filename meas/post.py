@@ -1,4 +1,4 @@
-"""Post-processors of the levels, steps, rangestep, drift and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
+"""Post-processors of the levels, steps, rangestep, drift, levelsplit and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
 
 import argparse
 import math
@@ -33,6 +33,10 @@ RANGE_HOLDS = (("low", 0.0, 10e-9), ("high", 10e-9, 40e-9), ("low", 40e-9, 70e-9
 DRIFT_CHANGE = 20e-9
 DRIFT_FROM = 4e-9
 DRIFT_TO = 200e-9
+
+# levelsplit bench: the levels bench's high-range run on six copies, and the switch-gate swing
+SPLIT_COPIES = ("full", "fixedlo", "held", "fixedlo_held", "fixedlo_res", "res")
+SPLIT_GATES = ("gates", "fixed_gates")
 
 # pam4 bench
 PAM4_LEAD_IN = 8e-9
@@ -172,6 +176,21 @@ def rangestep_bench(folder):
     return figures, []
 
 
+def levelsplit_bench(folder):
+    waves = wave.read(folder / "levelsplit.dat")
+    figures = {}
+    for name in SPLIT_COPIES + SPLIT_GATES:
+        t, env = envelope(waves.time, waves[name])
+        amplitude = {code: level(t, env, start, end) for code, start, end in levels_schedule()}
+        if name in SPLIT_GATES:
+            for code in ("01", "10"):
+                figures[f"{name}_{code}_over_11_pct"] = (amplitude[code] / positive(amplitude["11"], f"{name} at code 11") - 1) * 100
+        else:
+            for code in ("01", "10"):
+                figures[f"{name}_err{code}_pct"] = level_error_pct(amplitude[code], amplitude["11"], code)
+    return figures, []
+
+
 def drift_bench(folder):
     t, env = port_envelope(folder / "drift.dat")
     a11 = level(t, env, 0.0, DRIFT_CHANGE)
@@ -199,6 +218,7 @@ BENCHES = {
     "steps": steps_bench,
     "rangestep": rangestep_bench,
     "drift": drift_bench,
+    "levelsplit": levelsplit_bench,
     "pam4": pam4_bench,
 }
 

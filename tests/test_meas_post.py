@@ -285,3 +285,38 @@ def test_drift_post_fails_on_short_file(tmp_path):
     path.unlink()
     result, figures = run_post(tmp_path, "drift")
     assert result.returncode != 0 and "drift.dat" in result.stderr
+
+
+def write_levelsplit(folder, drop=None):
+    t = np.arange(0, 20e-9 + STEP / 2, STEP)
+    vectors = {}
+    for index, name in enumerate(("full", "fixedlo", "held", "fixedlo_held", "fixedlo_res", "res")):
+        levels = dict(HIGH)
+        levels["01"] = HIGH["11"] * (1 / 3 - 0.01 * index / 3)
+        vectors[name] = carrier(t, amplitude(t, levels_schedule(), levels))
+    vectors["gates"] = carrier(t, amplitude(t, levels_schedule(), {"11": 0.5, "10": 0.505, "01": 0.51, "00": 0.515}))
+    vectors["fixed_gates"] = carrier(t, np.full_like(t, 0.5))
+    if drop:
+        del vectors[drop]
+    write_wrdata(folder / "levelsplit.dat", t, vectors)
+
+
+def test_levelsplit_post(tmp_path):
+    write_levelsplit(tmp_path)
+    result, figures = run_post(tmp_path, "levelsplit")
+    assert result.returncode == 0, result.stderr
+    assert figures["full_err01_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["held_err01_pct"] == pytest.approx(-2.0, abs=0.05)
+    assert figures["res_err01_pct"] == pytest.approx(-5.0, abs=0.05)
+    assert figures["res_err10_pct"] == pytest.approx(0.0, abs=0.05)
+    assert figures["gates_01_over_11_pct"] == pytest.approx(2.0, abs=0.05)
+    assert figures["gates_10_over_11_pct"] == pytest.approx(1.0, abs=0.05)
+    assert figures["fixed_gates_01_over_11_pct"] == pytest.approx(0.0, abs=0.01)
+    assert len(figures) == 16
+
+
+def test_levelsplit_post_fails_without_a_copy(tmp_path):
+    write_levelsplit(tmp_path, drop="fixedlo_held")
+    result, figures = run_post(tmp_path, "levelsplit")
+    assert result.returncode != 0 and "fixedlo_held" in result.stderr
+    assert figures == {}
