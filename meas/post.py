@@ -34,8 +34,8 @@ DRIFT_CHANGE = 20e-9
 DRIFT_FROM = 4e-9
 DRIFT_TO = 200e-9
 
-# levelsplit bench: the levels bench's high-range run on six copies, and the switch-gate swing
-SPLIT_COPIES = ("full", "fixedlo", "held", "fixedlo_held", "fixedlo_res", "res")
+# levelsplit bench: the levels bench's high-range run on eight copies, and the switch-gate swing
+SPLIT_COPIES = ("full", "fixedlo", "held", "fixedlo_held", "fixedlo_res", "res", "outcm_held", "gatecm_held")
 SPLIT_GATES = ("gates", "fixed_gates")
 
 # pam4 bench

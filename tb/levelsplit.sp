@@ -1,10 +1,10 @@
-* levelsplit: the levels bench's high-range run on six copies, each with one cause of level error removed
+* levelsplit: the levels bench's high-range run on eight copies, each with one cause of level error removed
 .include $ROOT/cells/rfdac.spice
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
 
 * The IP without its buffer, its switch gates taken from outside
-.subckt dac_gates vdd vss iref gp gn d1 d0 range outp outn
+.subckt dac_gates vdd vss iref gp gn d1 d0 range outp outn vcm vli vbt
 xbias vdd vss iref vcas vcm vli vbt rfdac_bias
 xdrv0 vdd vss d0 vdd s0 rfdac_drv
 xdrv1 vdd vss d0 range s1 rfdac_drv
@@ -58,7 +58,7 @@ rrefb vdd irefb 1meg
 rd1b d1s d1b 1k
 rd0b d0s d0b 1k
 rrangb vdd rangb 1k
-xdutb vdd 0 irefb fgp fgn d1b d0b rangb outpb outnb dac_gates
+xdutb vdd 0 irefb fgp fgn d1b d0b rangb outpb outnb vcmb vlib vbtb dac_gates
 xbalunb outpb outnb vdd portb balun ctune={ctune}
 rportb portb 0 50
 
@@ -80,7 +80,7 @@ rrefd vdd irefd 1meg
 rd1d d1s d1d 1k
 rd0d d0s d0d 1k
 rrangd vdd rangd 1k
-xdutd vdd 0 irefd fgp fgn d1d d0d rangd outpd outnd dac_gates
+xdutd vdd 0 irefd fgp fgn d1d d0d rangd outpd outnd vcmd vlid vbtd dac_gates
 vopd vdd outpd 0
 vond vdd outnd 0
 
@@ -90,7 +90,7 @@ rrefe vdd irefe 1meg
 rd1e d1s d1e 1k
 rd0e d0s d0e 1k
 rrange vdd rrange_n 1k
-xdute vdd 0 irefe fgp fgn d1e d0e rrange_n outpe outne dac_gates
+xdute vdd 0 irefe fgp fgn d1e d0e rrange_n outpe outne vcme vlie vbte dac_gates
 rlpe vdd outpe 100
 rlne vdd outne 100
 
@@ -106,10 +106,39 @@ xdutf vdd 0 ireff lopf lonf d1f d0f rangf outpf outnf rfdac
 rlpf vdd outpf 100
 rlnf vdd outnf 100
 
+* g: the whole circuit and its balun, the outputs' common mode held by 10 ohm to VDD
+irefg vdd irefg 100u
+rrefg vdd irefg 1meg
+rlopg lops lopg 50
+rlong lons long 50
+rd1g d1s d1g 1k
+rd0g d0s d0g 1k
+rrangg vdd rangg 1k
+xdutg vdd 0 irefg lopg long d1g d0g rangg outpg outng rfdac
+xbalung outpg outng vdd portg balun ctune={ctune}
+rportg portg 0 50
+bcmpg outpg vdd i=0.1*((v(outpg)+v(outng))/2-v(vdd))
+bcmng outng vdd i=0.1*((v(outpg)+v(outng))/2-v(vdd))
+
+* h: the whole circuit and its balun, the switch gates' common mode held by 10 ohm to VCM
+irefh vdd irefh 100u
+rrefh vdd irefh 1meg
+rloph lops loph 50
+rlonh lons lonh 50
+rd1h d1s d1h 1k
+rd0h d0s d0h 1k
+rrangh vdd rangh 1k
+xbufh vdd 0 loph lonh vlih vbth vcmh gph gnh rfdac_lobuf
+xduth vdd 0 irefh gph gnh d1h d0h rangh outph outnh vcmh vlih vbth dac_gates
+xbalunh outph outnh vdd porth balun ctune={ctune}
+rporth porth 0 50
+bcmph gph vcmh i=0.1*((v(gph)+v(gnh))/2-v(vcmh))
+bcmnh gnh vcmh i=0.1*((v(gph)+v(gnh))/2-v(vcmh))
+
 .control
 set num_threads=1
 set wr_vecnames
-save v(porta) v(portb) i(vopc) i(vonc) i(vopd) i(vond) v(outpe) v(outne) v(outpf) v(outnf) v(lgp) v(lgn) v(xduta.gp) v(xduta.gn)
+save v(porta) v(portb) v(portg) v(porth) i(vopc) i(vonc) i(vopd) i(vond) v(outpe) v(outne) v(outpf) v(outnf) v(lgp) v(lgn) v(xduta.gp) v(xduta.gn)
 tran 6.25p 20.1n
 let full = v(porta)
 let fixedlo = v(portb)
@@ -119,7 +148,9 @@ let fixedlo_res = v(outpe) - v(outne)
 let res = v(outpf) - v(outnf)
 let gates = v(xduta.gp) - v(xduta.gn)
 let fixed_gates = v(lgp) - v(lgn)
-linearize full fixedlo held fixedlo_held fixedlo_res res gates fixed_gates
-wrdata levelsplit.dat full fixedlo held fixedlo_held fixedlo_res res gates fixed_gates
+let outcm_held = v(portg)
+let gatecm_held = v(porth)
+linearize full fixedlo held fixedlo_held fixedlo_res res outcm_held gatecm_held gates fixed_gates
+wrdata levelsplit.dat full fixedlo held fixedlo_held fixedlo_res res outcm_held gatecm_held gates fixed_gates
 .endc
 .end

@@ -290,7 +290,7 @@ def test_drift_post_fails_on_short_file(tmp_path):
 def write_levelsplit(folder, drop=None):
     t = np.arange(0, 20e-9 + STEP / 2, STEP)
     vectors = {}
-    for index, name in enumerate(("full", "fixedlo", "held", "fixedlo_held", "fixedlo_res", "res")):
+    for index, name in enumerate(("full", "fixedlo", "held", "fixedlo_held", "fixedlo_res", "res", "outcm_held", "gatecm_held")):
         levels = dict(HIGH)
         levels["01"] = HIGH["11"] * (1 / 3 - 0.01 * index / 3)
         vectors[name] = carrier(t, amplitude(t, levels_schedule(), levels))
@@ -312,7 +312,8 @@ def test_levelsplit_post(tmp_path):
     assert figures["gates_01_over_11_pct"] == pytest.approx(2.0, abs=0.05)
     assert figures["gates_10_over_11_pct"] == pytest.approx(1.0, abs=0.05)
     assert figures["fixed_gates_01_over_11_pct"] == pytest.approx(0.0, abs=0.01)
-    assert len(figures) == 16
+    assert figures["gatecm_held_err01_pct"] == pytest.approx(-7.0, abs=0.05)
+    assert len(figures) == 20
 
 
 def test_levelsplit_post_fails_without_a_copy(tmp_path):
