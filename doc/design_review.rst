@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from one whole run of ``signoff run signoff/rfdac.toml`` on the schematic, unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from one whole run of ``signoff run signoff/rfdac.toml`` on the schematic, unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A diode replica on a copy of the tail, forced from both ends, moved 0.17 V for a 2% current mismatch and ate either the steal margin or the tail headroom.
      - costs a row
      - Feedforward replica with no loop: a diode-connected LO-type device on a 100 uA copy of IREF, narrow enough that its overdrive covers the LO device, the tail's 0.3 V and 50 mV.
-     - Bias bench at every corner. Common mode 1.10 to 1.25 V. Tail at the LO crossing 0.35 V at tt and 0.296 to 0.396 V over the corners. Steal window 0.36 V at tt, 0.138 V at ss_cold and 0.065 V at ss_hot. The two misses (0.296 V at ff_cold, the steal window at both slow corners) are listed in ``signoff/pending``.
+     - Bias bench at every corner (``signoff sim``, schematic, after F1). Common mode 1.15 to 1.23 V. Tail at the LO crossing 0.362 V at tt and 0.320 to 0.397 V over the corners. Steal window at each corner's own crest 0.343 V at tt and 0.160 V at ss_cold, the smallest. The replica is now an LO device at I/2 on a resistor share of VDD (see F1).
    * - R3
      - Turn-on steps of the tail nodes kicked the cascode line down by 45 to 120 mV, and a RANGE change from low to high dropped it for 3 to 25 ns by charge sharing.
      - costs margin
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The buffer swing follows its load resistor, and the locked slow corners pair slow transistors with high resistors, so CI never sees slow transistors with low resistors.
      - costs margin
      - The LO budget is at least 0.2 V per side at every corner and crossing, and the buffer is sized for the low end.
-     - Row ``lo_swing`` at every corner: 0.26 V at tt, 0.23 V at ff_cold. The crossings are run on the buffer bench once, outside CI, before the corners are closed.
+     - Row ``lo_swing`` at every corner (buffer bench, ``signoff sim``, schematic, after F1): 0.257 V at tt, 0.223 V at ss_cold, the smallest. The buffer's tail is now set by VDD less a Vgs across poly (see F1). The crossings were run once on the buffer and bias benches outside CI: 0.205 V of swing with slow transistors and low resistors at 1.62 V, 0.206 V with fast transistors at 1.62 V and 125 C, both within the budget (design notes).
    * - R5
      - The balun loss was taken from the matched-source formula, while the DAC drives the tank with a current, so the loss was 1.94 dB and not 0.97 dB.
      - costs margin
@@ -47,3 +47,18 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - blocks the design
      - The buffer terminates each pin by 50 ohm to VSS, AC couples it through 1 pF to the pair's gate, and biases the gate from VLI, a pair-type diode in the bias block. The port table states that the LO needs no DC level.
      - Every bench drives the LO from ground-referenced 50 ohm sources. Row ``lo_swing`` at every corner (0.23 to 0.29 V), and every whole-circuit row (levels, steps, pam4) at every corner.
+   * - F1
+     - The bias bench opened the steal window from a fixed 0.25 V crest, while the buffer gave 0.275 to 0.293 V at the slow corners. The window at the real crest was about 0.02 V at ss_hot and code 00 was 42.4 dB down there. The buffer's swing followed the poly resistor and the common mode rose with temperature, so no common mode could meet both the window and the headroom at the slow corners.
+     - costs a row
+     - The bias bench takes the crest from the buffer, driven from 50 ohm at 0 dBm into a core at code 00, in the same deck. The buffer's tail is VDD less a Vgs across poly, so its swing is a resistor ratio that follows VDD. The common mode is an LO device at I/2 on a resistor share of VDD.
+     - Rows ``steal_window`` and ``tail_headroom`` at every corner (bias bench, ``signoff sim``, schematic): window 0.160 V at ss_cold and 0.178 V at ss_hot, headroom 0.320 V at ss_cold and 0.394 V at ff_cold. Row ``lo_swing``: 0.223 V at ss_cold. Code 00 is 49.8 dB down at ss_hot (levels bench).
+   * - F3
+     - Codes 01 and 10 lay about 2% of a step low at every corner but ss_hot, a shared mechanism and not matching.
+     - costs margin
+     - Separated: the outputs' common mode at 2f0, which the balun's uncoupled primary halves let swing, reaches the switch-gate lines through the buffer's output impedance. Not fixed inside the IP. A load that holds the centre tap's common mode at 2f0, or a much stiffer switch-gate drive, is needed.
+     - Levelsplit bench at tt (``signoff sim``, schematic): -2.05% whole circuit, -0.01% with the gates copied from a fixed-load buffer, 0.12% with the outputs' common mode held, -1.06% with the gates' common mode held. Stretch row ``level_error_systematic`` at tt, missed.
+   * - F6
+     - After a change from code 11 to code 01 the level fell by 1.35% of a step between 4 ns and 200 ns at tt, because a filter resistor left the mirror line recovering from the mirrors' overlap kick with a time constant near 20 ns.
+     - costs accuracy
+     - The mirror line is tied straight to the reference diode, with 20 pF of MOS gate on it.
+     - Row ``drift`` at every corner (drift bench, ``signoff sim``, schematic): 0.41% at tt, 0.68% at ss_hot, the largest.

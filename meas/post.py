@@ -29,7 +29,7 @@ STEPS_SEQUENCE = ("00", "01", "00", "10", "00", "11", "01", "10", "01", "11", "1
 # rangestep bench: code 11 throughout, RANGE low, high, then low again
 RANGE_HOLDS = (("low", 0.0, 10e-9), ("high", 10e-9, 40e-9), ("low", 40e-9, 70e-9))
 
-# drift bench: code 11 from the LO's start, then code 01, drift read 4 ns to 200 ns after the change
+# drift bench: code 11 from the LO's start, then code 01, drift read from 4 ns after the LO starts and 4 ns to 200 ns after the change
 DRIFT_CHANGE = 20e-9
 DRIFT_FROM = 4e-9
 DRIFT_TO = 200e-9
@@ -194,8 +194,10 @@ def levelsplit_bench(folder):
 def drift_bench(folder):
     t, env = port_envelope(folder / "drift.dat")
     a11 = level(t, env, 0.0, DRIFT_CHANGE)
-    spread, signed = level_drift(t, env, DRIFT_CHANGE + DRIFT_FROM, DRIFT_CHANGE + DRIFT_TO, positive(a11, "code 11 level") / 3)
-    return {"drift_pct": spread, "drift_signed_pct": signed, "a11_mv": a11 * 1e3}, []
+    step = positive(a11, "code 11 level") / 3
+    spread, signed = level_drift(t, env, DRIFT_CHANGE + DRIFT_FROM, DRIFT_CHANGE + DRIFT_TO, step)
+    start_spread, _ = level_drift(t, env, DRIFT_FROM, DRIFT_CHANGE, step)
+    return {"drift_pct": spread, "drift_signed_pct": signed, "lo_start_drift_pct": start_spread, "a11_mv": a11 * 1e3}, []
 
 
 def pam4_bench(folder):

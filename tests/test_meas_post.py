@@ -271,6 +271,7 @@ def test_drift_post(tmp_path):
     # 2% of a step decaying with 40 ns, read from 4 ns to 200 ns in 1.6 ns windows
     assert figures["drift_pct"] == pytest.approx(1.76, abs=0.02)
     assert figures["drift_signed_pct"] == pytest.approx(-1.76, abs=0.02)
+    assert figures["lo_start_drift_pct"] == pytest.approx(0.0, abs=0.01)
     assert figures["a11_mv"] == pytest.approx(300, abs=0.3)
 
 

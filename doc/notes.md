@@ -4,7 +4,7 @@ Failures met while building the first cut, each with its cause and fix. Every fi
 
 ## Steal window too small at the slow corners
 
-The first slice had a steal device twice the LO width (`nfet_01v8_lvt`, W = 16 um). The bias bench put its margin at -0.045 V at ss_cold, so a stolen slice's LO device conducted at the LO crest. The cause is the steal device's body effect: its source sits near 0.8 V, which lifts its threshold by about 0.15 V, and at 1.62 V the tail can't rise far enough. We widened the steal device to W = 48 um, which brings its Vgs down by about 0.1 V, and narrowed the switch-gate replica so that the tail keeps 0.3 V at the crossing. In the whole run the margin is 0.36 V at tt and 0.14 V at ss_cold, but only 0.065 V at ss_hot, which stays on the pending list (see the design review).
+The first slice had a steal device twice the LO width (`nfet_01v8_lvt`, W = 16 um). The bias bench put its margin at -0.045 V at ss_cold, so a stolen slice's LO device conducted at the LO crest. The cause is the steal device's body effect: its source sits near 0.8 V, which lifts its threshold by about 0.15 V, and at 1.62 V the tail can't rise far enough. We widened the steal device to W = 48 um, which brings its Vgs down by about 0.1 V, and narrowed the switch-gate replica so that the tail keeps 0.3 V at the crossing. That was the first of the recorded attempts at the window and the headroom, and it left 0.138 V at ss_cold and 0.065 V at ss_hot for a 0.25 V crest, and 0.296 V of headroom at ff_cold. The second attempt, below, closes both rows.
 
 ## First bias wasted the tail's headroom
 
@@ -41,3 +41,44 @@ Three bench faults were found on their first runs. A vector made with `let` belo
 ## Delay-table runs stop at their last step
 
 ngspice 45 stops the two delay transients of the table generator with "timestep too small" at exactly the stop time. The generator accepts that one message only when it comes at the stop time and the data reaches it. Every other failure is an error.
+
+## Steal window read at a fixed crest
+
+The bias bench opened the steal window from a fixed 0.25 V LO crest, while the buffer gave 0.275 V at ss_cold and 0.293 V at ss_hot (buffer bench, first cut). The window at the real crest was about 0.11 V at ss_cold and 0.02 V at ss_hot, and code 00 was only 42.4 dB down at ss_hot (levels bench). The bench now runs the buffer from ground-referenced 50 ohm sources into a second core held at code 00, takes the larger crest above the gates' mean over the last two periods, and sweeps the stolen pair's gate from there, with the other gate at the trough.
+
+## Switch-gate common mode and LO swing against the corners
+
+The sum of the tail headroom and the steal window does not depend on the common mode. It is the stolen tail plus the LO device's leak Vgs, less its Vgs at I/2 and the crest. At the slow corners that sum was about 0.42 V against the 0.45 V the two rows need, so no choice of common mode could meet both. Two things were wrong. The buffer's tail came from IREF, so its swing followed the poly resistor and was largest at the slow corners, where the window is smallest. The common-mode replica ran at gm/ID 3.2, so it rose by about 35 mV from cold to hot while the LO device's Vgs at I/2 fell by about 50 mV.
+
+The second attempt fixes both in the bias block. The buffer's tail diode is fed through 8.8 kohm of `res_high_po` from VDD, so the swing is a ratio of two poly resistors times VDD less a Vgs, which has nearly no tempco at that diode. The swing now follows VDD, and so does the window. The common mode is an LO device at the LO pair's I/2 density, stacked on a node held at a resistor share of VDD (4.5 kohm over 0.8 kohm, 0.34 mA), so that VCM less the LO device's Vgs is about 0.31 V at 1.62 V at both temperatures and larger at 1.98 V. The figures are in the table below (bias and lobuf benches, `signoff sim --samples 0`, schematic).
+
+| Corner | Crest in code 00 | Tail headroom | Steal window | LO swing (lo_swing) | Common mode |
+|---|---|---|---|---|---|
+| tt | 0.251 V | 0.362 V | 0.343 V | 0.257 V | 1.195 V |
+| ss_cold | 0.213 V | 0.320 V | 0.160 V | 0.223 V | 1.225 V |
+| ss_hot | 0.216 V | 0.329 V | 0.178 V | 0.224 V | 1.164 V |
+| ff_cold | 0.281 V | 0.394 V | 0.511 V | 0.290 V | 1.210 V |
+| ff_hot | 0.267 V | 0.397 V | 0.563 V | 0.274 V | 1.154 V |
+
+The crossings were run once on the bias and buffer benches, outside CI, with our own copy of the kit's corner headers. Slow transistors at 1.62 V with low resistors and capacitors give 0.205 V of LO swing, 0.307 V of tail headroom and a 0.191 V window at -40 C (0.315 V and 0.216 V at 125 C). Fast transistors at 1.62 V and 125 C with low resistors give 0.206 V of swing, 0.325 V of headroom and a 0.330 V window. Fast transistors at 1.98 V and -40 C with high resistors give 0.410 V and 0.471 V. The swing still moves about 8% with the resistor corner because the head resistance, the MIM coupling and the gate line's pole do not cancel. The low-resistor crossings are the thinnest points of both budgets.
+
+## Level drift after a code change
+
+After a change from code 11 to code 01 the level kept falling for tens of nanoseconds: 1.35% of a step between 4 ns and 200 ns at tt (drift bench). The stolen slices' mirror drains step up by about 65 mV, because the cascode at L 0.15 has strong DIBL, and the mirrors' overlap kicks the mirror line. A 2 kohm filter resistor sat between the reference diode and that line, which carries about 7 pF of mirror gates and MOS decoupling, so the line recovered with a time constant near 20 ns. Moving the reference's cascode gate off VCAS changed nothing (1.35% again), so VCAS was not the path. With the resistor removed the drift fell to 0.64% at tt but read 1.01% at ff_hot. With the line tied straight to the reference diode and 20 pF of MOS gate added on it, the kick is about a fifth of what it was and the drift is 0.41% at tt, 0.33% at ss_cold, 0.68% at ss_hot, 0.31% at ff_cold and 0.57% at ff_hot (drift bench, schematic). The bias block no longer has a separate mirror-line port, and the core's mirror line is the IREF net. The levels bench now reads settled levels, and its code 01 error at tt moved from -1.75% to -2.05% of a step, which is the value that the separating bench finds too.
+
+## Systematic level error from the outputs' common mode
+
+Codes 01 and 10 sat about 2% of a step low at tt in the high range. The separating bench (levelsplit) runs the levels sequence on eight copies of the circuit at once and gives the high-range errors of codes 01 and 10 in percent of a step at tt:
+
+| Copy | Code 01 | Code 10 |
+|---|---|---|
+| whole circuit, balun | -2.05 | -2.06 |
+| switch gates copied from a buffer whose core stays at code 11, balun | -0.01 | 0.01 |
+| buffer, outputs held at VDD | -0.60 | -0.60 |
+| copied gates, outputs held at VDD | -0.08 | -0.10 |
+| copied gates, 100 ohm from each output to VDD | 1.12 | 1.16 |
+| buffer, 100 ohm from each output to VDD | 1.08 | 1.22 |
+| whole circuit, balun, outputs' common mode held by 10 ohm | 0.12 | 0.17 |
+| whole circuit, balun, switch gates' common mode held by 10 ohm | -1.06 | -1.00 |
+
+The error comes through the LO path and needs the balun. The pairs' currents carry a large common-mode part at 2f0, and the balun's two uncoupled primary halves show it about j50 ohm, so the outputs swing in common mode at 2f0 in proportion to the code. That swing reaches the switch-gate lines through the LO pairs' and neutralisers' overlap, and the buffer's output impedance lets the gates follow it. With the outputs' common mode held, the error is gone. With the gates held stiff at their code 11 waveform, it is gone too. The tank's tuning with code and the junctions' nonlinearity are not the cause: with copied gates and the balun they give 0.01%, and the 1.1% behind a plain resistor appears only where the outputs carry harmonics. Two attempts at a fix inside the IP did not reach 1%. A buffer with 0.6 of the load resistance at 1.67 times the current gave -1.20% and -1.25% (levels bench, tt, a private copy), for about 4 mW more. Data-switched MOS loads on the gate lines, to keep their load constant with code, gave -1.79% and -1.92% at two sizes. The fix lies either in the load, a balun whose centre tap holds the common mode at 2f0 as a real centre-tapped transformer does, or in a switch-gate drive much stiffer than the buffer. The stretch row `level_error_systematic` prints the figure at tt.
