@@ -37,7 +37,7 @@ Schematic with estimated wire loads, from one whole run of `make signoff` (`sign
 | Balun inductor Q, loaded Q, loss | Q 10, loaded Q at most 3 | 10, 1.99, 0.96 dB | | balun |
 | Verilog-A model against transistors | within 1 dB | not built | | model |
 
-The block benches print the plan's budgets at every corner. After the bias changes of the design review's findings F1 and F6 they were rerun one bench at a time (`signoff sim signoff/rfdac.toml BENCH --corner CORNER --samples 0`, schematic), so these figures are newer than the table: the LO swing at the switch gates (0.257 V at tt, 0.223 V at ss_cold), the tail headroom at the LO crossing (0.362 V at tt, 0.320 V at ss_cold), the steal window at each corner's own LO crest (0.343 V at tt, 0.160 V at ss_cold), and the drift of the code 01 level from 4 ns to 200 ns after a change (0.41% of a step at tt, 0.68% at ss_hot). The levels bench in the same runs gives code 00 at least 49.8 dB down (ss_hot) and high-range level errors of -2.05% and -2.06% of a step for codes 01 and 10 at tt. That systematic part is traced in the design notes. The steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000) are from the whole run.
+The block benches print the plan's budgets at every corner. After the bias changes of the design review's findings F1 and F6 they were rerun one bench at a time (`signoff sim signoff/rfdac.toml BENCH --corner CORNER --samples 0`, schematic), so these figures are newer than the table: the LO swing at the switch gates (0.257 V at tt, 0.223 V at ss_cold), the tail headroom at the LO crossing (0.362 V at tt, 0.320 V at ss_cold), the steal window at each corner's own LO crest (0.343 V at tt, 0.160 V at ss_cold), and the drift of the code 01 level from 4 ns to 200 ns after a change (0.41% of a step at tt, 0.68% at ss_hot). The levels bench in the same runs gives code 00 at least 49.8 dB down (ss_hot) and high-range level errors of -2.05% and -2.06% of a step for codes 01 and 10 at tt. That systematic part is traced in the design notes. The steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000) are from the whole run. After RANGE goes from low to high, code 11 now settles in 0.56 ns at tt and at most 0.64 ns over the corners (rangestep bench, same single runs).
 
 ![Levels in each range at the five corners, schematic, from the run above (make plots)](doc/levels.png)
 
@@ -53,7 +53,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/r
 | IREF | input | 100 uA sunk by the IP from an external reference |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
-| RANGE | input | high selects the high range, low the low range (12 dB down); a change from low to high takes about 14 ns to settle (rangestep bench, tt, schematic, the run above) |
+| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 0.64 ns of a change either way at every corner (rangestep bench, `signoff sim`, schematic, after the bias change of finding F6) |
 | OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap |
 
 ## Blocks

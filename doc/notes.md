@@ -32,7 +32,7 @@ The copy of IREF that feeds the PMOS mirror was first cascoded from VCAS, which 
 
 ## Slow settling after RANGE goes high
 
-When RANGE goes from low to high, nine cascode gates join the cascode line, and charge sharing pulls it down. The line then recovers through the 100 uA bias diode against its 10 pF decoupling, which takes 14.3 ns at tt in the whole run (rangestep bench). The levels bench sets RANGE before the run, and no row of the specification times a range change, so the figure is printed by a stretch row. A faster recovery needs a lower-impedance cascode bias or a precharged switched line.
+When RANGE goes from low to high, code 11 took 14.3 ns to settle at tt in the whole run of the first cut (rangestep bench). We first put this down to the cascode line, which recovers through the 100 uA bias diode against its 10 pF. The mirror line was the slow one: nine cascodes turning on step their mirrors' drains, and the filter resistor of the mirror line held the recovery near 20 ns, as after a code change (see the level drift note below). With the mirror line tied straight to the reference diode and decoupled there, code 11 settles in 0.56 ns at tt and at most 0.64 ns over the corners (rangestep bench, `signoff sim`, schematic).
 
 ## Bench traps in ngspice control blocks
 
