@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Turn-on steps of the tail nodes kicked the cascode line down by 45 to 120 mV, and a RANGE change from low to high dropped it for 3 to 25 ns by charge sharing.
      - costs margin
      - 10 pF of MOS decoupling on the cascode line and 2 pF on the mirror line, inside the core. The levels bench sets RANGE before the run.
-     - Steps bench: the cascode line moves at most 3.0 mV at tt and 5.3 mV over the corners (row ``cascode_line``). Rangestep bench (``signoff sim``, schematic, after F6): code 11 settles 0.56 ns after RANGE goes high at tt and at most 0.64 ns over the corners, and 0.65 to 0.73 ns after it goes low. The slow recovery of the first cut was the mirror line's (see F6).
+     - Steps bench (``signoff sim``, schematic, after F6): the cascode line moves at most 2.9 mV at tt and 4.6 mV over the corners (row ``cascode_line``). Rangestep bench, same runs: code 11 settles 0.56 ns after RANGE goes high at tt and at most 0.64 ns over the corners, and 0.65 to 0.73 ns after it goes low. The slow recovery of the first cut was the mirror line's (see F6).
    * - R4
      - The buffer swing follows its load resistor, and the locked slow corners pair slow transistors with high resistors, so CI never sees slow transistors with low resistors.
      - costs margin
