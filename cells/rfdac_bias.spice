@@ -6,11 +6,10 @@
 xrc iref vcas rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.3 ps=10.3
 xrm rmid iref vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 * mirror line decoupling, about 20 pF of MOS gate on the reference node itself
-* A change of code moves the stolen slices' mirror drains by about 65 mV, which kicks the core's
-* mirror line through the mirrors' overlap. The line then settles at the reference diode's 1/gm
-* against its capacitance. A series filter resistor here had stretched that to about 20 ns, so
-* the line is now tied straight to the diode, and the added capacitance cuts the kick to a fifth
-* of what it was (drift bench).
+* The mirror line is tied straight to the diode, with no filter resistor. The stolen slices' mirror
+* drains step about 65 mV at a code change and kick the line through the mirrors' overlap, and a
+* series resistor against the line's 7 pF held the recovery near 20 ns (drift bench). The 20 pF
+* cuts the kick to about a fifth.
 xdref vss iref vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=24 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * copy of IREF into the PMOS mirror, uncascoded so that VCAS, which it feeds, can start
