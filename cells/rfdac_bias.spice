@@ -33,8 +33,8 @@ xbcas vcas vcas vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 p
 * 100 uA in 6 um is the LO pair's 17 uA/um at I/2 (nfet_01v8 L 0.15 table, gm/ID 12)
 xbcm vcm vcm vcx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
 * divider, 4.5k over 0.8k: 0.34 mA keeps the replica's 100 uA to 68 mV of X (bias bench)
-xrca vdd vcx vss sky130_fd_pr__res_high_po w=1 l=12.8
-xrcc vcx vss vss sky130_fd_pr__res_high_po w=1 l=1.3
+xrca vdd vcx vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+xrcc vcx vss vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 xdcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * buffer input common mode: pair-type diode at the pair's L, so VLI tracks the pair's threshold

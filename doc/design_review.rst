@@ -21,7 +21,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A diode replica on a copy of the tail, forced from both ends, moved 0.17 V for a 2% current mismatch and ate either the steal margin or the tail headroom.
      - costs a row
      - Feedforward replica with no loop: a diode-connected LO-type device on a 100 uA copy of IREF, narrow enough that its overdrive covers the LO device, the tail's 0.3 V and 50 mV.
-     - Bias bench at every corner (``signoff sim``, schematic, after F1). Common mode 1.15 to 1.23 V. Tail at the LO crossing 0.362 V at tt and 0.320 to 0.397 V over the corners. Steal window at each corner's own crest 0.343 V at tt and 0.160 V at ss_cold, the smallest. The replica is now an LO device at I/2 on a resistor share of VDD (see F1).
+     - Bias bench at every corner (``signoff sim``, schematic, after F1). Common mode 1.15 to 1.22 V. Tail at the LO crossing 0.361 V at tt and 0.319 to 0.397 V over the corners. Steal window at each corner's own crest 0.343 V at tt and 0.161 V at ss_cold, the smallest. The replica is now an LO device at I/2 on a resistor share of VDD (see F1).
    * - R3
      - Turn-on steps of the tail nodes kicked the cascode line down by 45 to 120 mV, and a RANGE change from low to high dropped it for 3 to 25 ns by charge sharing.
      - costs margin
@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The bias bench opened the steal window from a fixed 0.25 V crest, while the buffer gave 0.275 to 0.293 V at the slow corners. The window at the real crest was about 0.02 V at ss_hot and code 00 was 42.4 dB down there. The buffer's swing followed the poly resistor and the common mode rose with temperature, so no common mode could meet both the window and the headroom at the slow corners.
      - costs a row
      - The bias bench takes the crest from the buffer, driven from 50 ohm at 0 dBm into a core at code 00, in the same deck. The buffer's tail is VDD less a Vgs across poly, so its swing is a resistor ratio that follows VDD. The common mode is an LO device at I/2 on a resistor share of VDD.
-     - Rows ``steal_window`` and ``tail_headroom`` at every corner (bias bench, ``signoff sim``, schematic): window 0.160 V at ss_cold and 0.178 V at ss_hot, headroom 0.320 V at ss_cold and 0.394 V at ff_cold. Row ``lo_swing``: 0.223 V at ss_cold. Code 00 is 49.8 dB down at ss_hot (levels bench).
+     - Rows ``steal_window`` and ``tail_headroom`` at every corner (bias bench, ``signoff sim``, schematic): window 0.161 V at ss_cold and 0.177 V at ss_hot, headroom 0.319 V at ss_cold and 0.392 V at ff_cold. Row ``lo_swing``: 0.223 V at ss_cold. Code 00 is 49.8 dB down at ss_hot (levels bench).
    * - F3
      - Codes 01 and 10 lay about 2% of a step low at every corner but ss_hot, a shared mechanism and not matching.
      - costs margin

@@ -54,13 +54,13 @@ The second attempt fixes both in the bias block. The buffer's tail diode is fed 
 
 | Corner | Crest in code 00 | Tail headroom | Steal window | LO swing (lo_swing) | Common mode |
 |---|---|---|---|---|---|
-| tt | 0.251 V | 0.362 V | 0.343 V | 0.257 V | 1.195 V |
-| ss_cold | 0.213 V | 0.320 V | 0.160 V | 0.223 V | 1.225 V |
-| ss_hot | 0.216 V | 0.329 V | 0.178 V | 0.224 V | 1.164 V |
-| ff_cold | 0.281 V | 0.394 V | 0.511 V | 0.290 V | 1.210 V |
-| ff_hot | 0.267 V | 0.397 V | 0.563 V | 0.274 V | 1.154 V |
+| tt | 0.251 V | 0.361 V | 0.343 V | 0.257 V | 1.194 V |
+| ss_cold | 0.213 V | 0.319 V | 0.161 V | 0.223 V | 1.224 V |
+| ss_hot | 0.216 V | 0.330 V | 0.177 V | 0.224 V | 1.165 V |
+| ff_cold | 0.281 V | 0.392 V | 0.513 V | 0.290 V | 1.208 V |
+| ff_hot | 0.267 V | 0.397 V | 0.562 V | 0.274 V | 1.155 V |
 
-The crossings were run once on the bias and buffer benches, outside CI, with our own copy of the kit's corner headers. Slow transistors at 1.62 V with low resistors and capacitors give 0.205 V of LO swing, 0.307 V of tail headroom and a 0.191 V window at -40 C (0.315 V and 0.216 V at 125 C). Fast transistors at 1.62 V and 125 C with low resistors give 0.206 V of swing, 0.325 V of headroom and a 0.330 V window. Fast transistors at 1.98 V and -40 C with high resistors give 0.410 V and 0.471 V. The swing still moves about 8% with the resistor corner because the head resistance, the MIM coupling and the gate line's pole do not cancel. The low-resistor crossings are the thinnest points of both budgets.
+The crossings were run once on the bias and buffer benches, outside CI, with our own copy of the kit's corner headers. Slow transistors at 1.62 V with low resistors and capacitors give 0.205 V of LO swing, 0.306 V of tail headroom and a 0.193 V window at -40 C (0.316 V and 0.216 V at 125 C). Fast transistors at 1.62 V and 125 C with low resistors give 0.206 V of swing, 0.325 V of headroom and a 0.330 V window. Fast transistors at 1.98 V and -40 C with high resistors give 0.410 V and 0.471 V. The swing still moves about 8% with the resistor corner because the head resistance, the MIM coupling and the gate line's pole do not cancel. The low-resistor crossings are the thinnest points of both budgets.
 
 ## Level drift after a code change
 
