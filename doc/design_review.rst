@@ -51,7 +51,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The bias bench opened the steal window from a fixed 0.25 V crest, while the buffer gave 0.275 to 0.293 V at the slow corners. The window at the real crest was about 0.02 V at ss_hot and code 00 was 42.4 dB down there. The buffer's swing followed the poly resistor and the common mode rose with temperature, so no common mode could meet both the window and the headroom at the slow corners.
      - costs a row
      - The bias bench takes the crest from the buffer, driven from 50 ohm at 0 dBm into a core at code 00, in the same deck. The buffer's tail is VDD less a Vgs across poly, so its swing is a resistor ratio that follows VDD. The common mode is an LO device at I/2 on a resistor share of VDD.
-     - Rows ``steal_window`` and ``tail_headroom`` at every corner (bias bench, ``signoff sim``, schematic): window 0.161 V at ss_cold and 0.177 V at ss_hot, headroom 0.319 V at ss_cold and 0.392 V at ff_cold. Row ``lo_swing``: 0.223 V at ss_cold. Code 00 is 49.8 dB down at ss_hot (levels bench).
+     - Rows ``steal_window`` and ``tail_headroom`` at every corner (bias bench, ``signoff sim``, schematic): window 0.161 V at ss_cold and 0.177 V at ss_hot, headroom 0.319 V at ss_cold and 0.392 V at ff_cold. Row ``lo_swing``: 0.223 V at ss_cold. Code 00 is 49.7 dB down at ss_hot (levels bench).
    * - F3
      - Codes 01 and 10 lay about 2% of a step low at every corner but ss_hot, a shared mechanism and not matching.
      - costs margin

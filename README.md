@@ -37,7 +37,7 @@ Schematic with estimated wire loads, from one whole run of `make signoff` (`sign
 | Balun inductor Q, loaded Q, loss | Q 10, loaded Q at most 3 | 10, 1.99, 0.96 dB | | balun |
 | Verilog-A model against transistors | within 1 dB | not built | | model |
 
-The block benches print the plan's budgets at every corner. After the bias changes of the design review's findings F1 and F6 they were rerun one bench at a time (`signoff sim signoff/rfdac.toml BENCH --corner CORNER --samples 0`, schematic), so these figures are newer than the table: the LO swing at the switch gates (0.257 V at tt, 0.223 V at ss_cold), the tail headroom at the LO crossing (0.361 V at tt, 0.319 V at ss_cold), the steal window at each corner's own LO crest (0.343 V at tt, 0.161 V at ss_cold), and the drift of the code 01 level from 4 ns to 200 ns after a change (0.41% of a step at tt, 0.68% at ss_hot). The levels bench in the same runs gives code 00 at least 49.8 dB down (ss_hot) and high-range level errors of -2.05% and -2.06% of a step for codes 01 and 10 at tt. That systematic part is traced in the design notes. The steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000) are from the whole run. After RANGE goes from low to high, code 11 now settles in 0.56 ns at tt and at most 0.64 ns over the corners (rangestep bench, same single runs).
+The block benches print the plan's budgets at every corner. After the bias changes of the design review's findings F1 and F6 they were rerun one bench at a time (`signoff sim signoff/rfdac.toml BENCH --corner CORNER --samples 0`, schematic), so these figures are newer than the table: the LO swing at the switch gates (0.257 V at tt, 0.223 V at ss_cold), the tail headroom at the LO crossing (0.361 V at tt, 0.319 V at ss_cold), the steal window at each corner's own LO crest (0.343 V at tt, 0.161 V at ss_cold), and the drift of the code 01 level from 4 ns to 200 ns after a change (0.41% of a step at tt, 0.68% at ss_hot). The levels bench in the same runs gives code 00 at least 49.7 dB down (ss_hot) and high-range level errors of -2.05% and -2.06% of a step for codes 01 and 10 at tt. That systematic part is traced in the design notes. The steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000) are from the whole run. After RANGE goes from low to high, code 11 now settles in 0.56 ns at tt and at most 0.64 ns over the corners (rangestep bench, same single runs).
 
 ![Levels in each range at the five corners, schematic, from the run above (make plots)](doc/levels.png)
 
