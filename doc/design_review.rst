@@ -56,7 +56,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Codes 01 and 10 lay about 2% of a step low at every corner but ss_hot, a shared mechanism and not matching.
      - costs margin
      - Separated: the outputs' common mode at 2f0, which the balun's uncoupled primary halves let swing, reaches the switch-gate lines through the buffer's output impedance. Not fixed inside the IP. A load that holds the centre tap's common mode at 2f0, or a much stiffer switch-gate drive, is needed.
-     - Levelsplit bench at tt (``signoff sim``, schematic): -2.05% whole circuit, -0.01% with the gates copied from a fixed-load buffer, 0.12% with the outputs' common mode held, -1.05% with the gates' common mode held. With the balun's primary halves coupled at k = 0.8 (a private copy, levels bench, tt): -0.02% and 0.03%. Stretch row ``level_error_systematic`` at tt, missed.
+     - Levelsplit bench at tt (``signoff sim``, schematic): -2.05% whole circuit, -0.01% with the gates copied from a fixed-load buffer, 0.13% with the outputs' common mode held, -1.05% with the gates' common mode held. With the balun's primary halves coupled at k = 0.8 (a private copy, levels bench, tt): -0.02% and 0.03%. Stretch row ``level_error_systematic`` at tt, missed.
    * - F6
      - After a change from code 11 to code 01 the level fell by 1.35% of a step between 4 ns and 200 ns at tt, because a filter resistor left the mirror line recovering from the mirrors' overlap kick with a time constant near 20 ns.
      - costs accuracy
