@@ -2,7 +2,8 @@
 .include $ROOT/tb/harness.spice
 
 * range, through the harness's 1 kohm
-vrange ranges 0 {vdd}
+.param range_level={vdd}
+vrange ranges 0 {range_level}
 
 * codes 11, 10, 01, 00, 5 ns each (python3 -m meas.post levels --pwl D1 and D0)
 vd1 d1s 0 pwl(0n {vdd} 10n {vdd} 10.1n 0)
@@ -15,7 +16,10 @@ tran 6.25p 20.1n
 set run_high = $curplot
 linearize v(port)
 wrdata levels_high.dat v(port)
-alter vrange dc=0
+* A second transient after alter starts the balun's coupled halves from a false operating
+* point in ngspice 45, so the low range reloads the circuit with its new parameter.
+alterparam range_level=0
+reset
 tran 6.25p 20.1n
 set run_low = $curplot
 linearize v(port)

@@ -2,7 +2,8 @@
 .include $ROOT/tb/harness.spice
 
 * range, through the harness's 1 kohm
-vrange ranges 0 {vdd}
+.param range_level={vdd}
+vrange ranges 0 {range_level}
 
 * code sequence of meas.post (python3 -m meas.post steps --pwl D1 and D0)
 vd1 d1s 0 pwl(0n 0 20n 0 20.1n {vdd} 25n {vdd} 25.1n 0 30n 0 30.1n {vdd} 35n {vdd} 35.1n 0 40n 0 40.1n {vdd} 45n {vdd} 45.1n 0 50n 0 50.1n {vdd} 65n {vdd} 65.1n 0)
@@ -20,7 +21,10 @@ let vcas_high_mv = vcas_high*1e3
 echo "vcas_excursion_high_mv = $&vcas_high_mv"
 linearize v(port)
 wrdata steps_high.dat v(port)
-alter vrange dc=0
+* A second transient after alter starts the balun's coupled halves from a false operating
+* point in ngspice 45, so the low range reloads the circuit with its new parameter.
+alterparam range_level=0
+reset
 tran 6.25p 70.1n
 let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
 meas tran vcas_low max vcas_dev from=5n to=70n > /dev/null

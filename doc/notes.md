@@ -103,3 +103,7 @@ Codes 01 and 10 sat about 2% of a step low at tt in the high range. The separati
 | whole circuit, balun, switch gates' common mode held by 10 ohm | -1.05 | -0.99 |
 
 The error comes through the LO path and needs the balun. The pairs' currents carry a large common-mode part at 2f0, and the balun's two uncoupled primary halves show it about j50 ohm, so the outputs swing in common mode at 2f0 in proportion to the code. That swing reaches the switch-gate lines through the LO pairs' and neutralisers' overlap, and the buffer's output impedance lets the gates follow it. With the outputs' common mode held, the error is gone. With the gates held stiff at their code 11 waveform, it is gone too. The tank's tuning with code and the junctions' nonlinearity are not the cause: with copied gates and the balun they give 0.01%, and the 1.1% behind a plain resistor appears only where the outputs carry harmonics. Two attempts at a fix inside the IP did not reach 1%. A buffer with 0.6 of the load resistance at 1.67 times the current gave -1.20% and -1.25% (levels bench, tt, a private copy), for about 4 mW more. Data-switched MOS loads on the gate lines, to keep their load constant with code, gave -1.79% and -1.92% at two sizes. The fix lies either in the load, a balun whose centre tap holds the common mode at 2f0 as a real centre-tapped transformer does, or in a switch-gate drive much stiffer than the buffer. A private copy of the balun with its two primary halves coupled at k = 0.8, at the same differential reactance and loss, gave -0.02% and 0.03% in the high range and -0.15% and -0.23% in the low range, with code 11 at -3.34 dBm (levels bench, tt, schematic). The benches' balun is left as it is, because it is the load that every row is judged on. The stretch row `level_error_systematic` prints the figure at tt.
+
+## False start of the coupled balun in the low-range runs
+
+Once the balun's primary halves were coupled, the levels bench at ff_cold printed 2.57 V drain-source in the low range (device_vds row), while the high range gave 1.98 V. The low-range transient started from a false operating point, with OUTP at 0.40 V and the inductor's two ends 1.6 V apart, and rang up to 3.2 V in its first nanosecond. A four-line deck showed the cause: in ngspice 45 a second `tran` after `alter` starts coupled inductors from a wrong solution. The levels and steps benches now set RANGE by a parameter, `alterparam` and `reset` between the two ranges, which gives 1.98 V in both ranges at ff_cold (levels bench, `signoff sim`, schematic).
