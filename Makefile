@@ -3,7 +3,7 @@ PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: all tables tables-check test signoff demo ci plots clean
+.PHONY: all tables tables-check test signoff demo ci plots layout layout-png clean
 
 all: test
 
@@ -26,6 +26,14 @@ ci: tables-check test signoff
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# the drawn core, build/gds/rfdac_core.gds
+layout:
+	$(PYTHON) layout/rfdac_core.py
+
+# its picture for the docs, doc/layout.png
+layout-png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
 
 clean:
 	rm -rf build

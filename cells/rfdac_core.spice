@@ -22,8 +22,6 @@ xcas tail vcas mid vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=11 ad=3.19 as=3.19
 * table, 6.25 uA/um is gm/ID 8.4 and vdsat 0.19 V, and 44 um2 of gate keeps a slice near 1% sigma.
 xmir mid vmir vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
 
-* wire estimates
-ctail tail vss 8f
 .ends rfdac_slice
 
 .subckt rfdac_core vdd vss gp gn vmir vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn
@@ -64,9 +62,4 @@ xdmir vss vmir vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=3 ad=2.9 as=2.9 
 xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 
-* wire estimates on the RF nets
-coutp outp vss 30f
-coutn outn vss 30f
-cgp gp vss 30f
-cgn gn vss 30f
 .ends rfdac_core
