@@ -41,10 +41,14 @@ ZONE_START = 0.7     # a row's diffusion top to its first track
 ORDER = [9, 5, 10, 4, 1, 2, 0, 3, 6, 8, 7, 11]
 ALWAYS_ON = {0, 4, 8}
 
-# Output, switch-gate and supply tracks are 2 um of met2. The kit's met2 allows 2.8 mA/um
-# average at Tj 90 C (DCCURRENTDENSITY in sky130_fd_sc_hd__nom.tlef), so 3.3 mA needs 1.2 um.
+# Line widths for 3.3 mA. The kit's met2 allows 2.8 mA/um average at Tj 90 C (the technology
+# LEF's DCCURRENTDENSITY), so 3.3 mA needs 1.2 um. Outputs and supplies get 2 um. The switch-gate
+# lines carry only the LO's charging current, and each um of them loads the LO buffer, so they
+# get the 1.2 um.
 WIDE = 2.0
+GATE = 1.2
 NARROW = 0.5
+PAIR_GAP = 0.5       # switch-gate and output lines, each between two VSS lines
 SHARED = 0.8         # met by strips from both sides, each with its own via
 
 BODY = 14.5          # a slice column, as wide as its mirror row
@@ -93,13 +97,13 @@ class Track:
         return self
 
 
-def stack(y, widths):
+def stack(y, widths, gap=TRACK_GAP):
     """Tracks upwards from y; returns them and the y above the last."""
     tracks = []
     for width in widths:
         tracks.append(Track(y, width))
-        y = tracks[-1].y1 + TRACK_GAP
-    return tracks, y - TRACK_GAP
+        y = tracks[-1].y1 + gap
+    return tracks, y - gap
 
 
 def via1(x, y0, y1):
@@ -205,7 +209,8 @@ y_cascode = y + ROW_GAP
 y_steal = y + ROW_GAP
 (sgate, vdd, tail_lo), y = stack(y_steal + 2 + ZONE_START, [NARROW, WIDE, NARROW])
 y_lo = y + ROW_GAP
-(gp, gn, vss_shield, outp, outn), top = stack(y_lo + 2 + ZONE_START, [WIDE, WIDE, 1.0, WIDE, WIDE])
+(vss_under, gp, vss_gates, gn, vss_shield, outp, vss_outputs, outn, vss_top), top = stack(
+    y_lo + 2 + ZONE_START, [NARROW, GATE, NARROW, GATE, NARROW, WIDE, NARROW, WIDE, NARROW], PAIR_GAP)
 
 first = DUMMY_BODY + PITCH - BODY
 columns = [first + index * PITCH for index in range(len(ORDER))]
@@ -215,7 +220,8 @@ left, right = -1.5, dummies[1] + DUMMY_BODY + 1.5
 middle = (left + right) / 2
 
 # global lines along the array
-for track in (vss_low, vss, vmir, vcas, vcasr, vdd, gp, gn, vss_shield, outp, outn):
+for track in (vss_low, vss, vmir, vcas, vcasr, vdd, vss_under, gp, vss_gates, gn, vss_shield, outp, vss_outputs, outn,
+              vss_top):
     track.draw(left - 0.5, right + 0.5)
 
 # substrate taps, VSS only
@@ -267,15 +273,17 @@ for position, (x, number) in enumerate(zip(columns, ORDER)):
 # dummies at the array ends, every terminal on VSS
 for x, outer in ((dummies[0], left), (dummies[1], right)):
     dummy = Mos(x + (DUMMY_BODY - 2.05) / 2, y_lo, 2, 0.15, 4)
-    dummy.up(dummy.drains, vss_shield)
-    dummy.gates(vss_shield)
+    dummy.up(dummy.drains, vss_under)
+    dummy.gates(vss_under)
     dummy.down(dummy.sources, tail_lo)
     tail_lo.draw(min(outer, dummy.left) - 0.3, max(outer, dummy.right) + 0.3)
 
-# VSS risers join the low line, the main line, the dummies and the shield
+# VSS risers join every VSS line and the dummies. Each switch-gate and output line lies
+# between two VSS lines, so the lines of a pair see equal loads and little of each other.
 for x in [left] + [gap - 0.8 for gap in gaps] + [right]:
-    joined = [vss_low, vss, vss_shield] + ([tail_lo] if x in (left, right) else [])
-    riser(x, [vss_low, vss_shield], joined)
+    joined = [vss_low, vss, vss_under, vss_gates, vss_shield, vss_outputs, vss_top]
+    joined += [tail_lo] if x in (left, right) else []
+    riser(x, [vss_low, vss_top], joined)
 
 # decoupling: 10 pF on VCAS (12 units) and 2 pF on VMIR (3 units), 10 x 10 um gates
 decap_pitch = 11.6
