@@ -41,3 +41,19 @@ Three bench faults were found on their first runs. A vector made with `let` belo
 ## Delay-table runs stop at their last step
 
 ngspice 45 stops the two delay transients of the table generator with "timestep too small" at exactly the stop time. The generator accepts that one message only when it comes at the stop time and the data reaches it. Every other failure is an error.
+
+## Layout of the core
+
+The core is drawn by `layout/rfdac_core.py` (`make layout`). Each row of fingers has its source strips running down and its drain strips and gate contacts running up to horizontal met2 lines, so a line that two rows share is met by metal from both sides. The first cut of the script met three DRC failures and a loading problem, noted below.
+
+### Strips from two rows on one line
+
+The mirror drains and cascode sources both land on the slice's mid line, and the same holds for the tail line, the main VSS line and VDD. Strips from the row below and the row above ran across the whole line at unrelated x positions, so where two of them came closer than 0.14 um they broke the met1 spacing rule (m1.2), and their via cuts overlapped into oversized vias (via.1a_b, via.2). Shared lines are now 0.8 um wide (or the 2 um supply lines), and each side's strips stop 0.07 um short of the line's middle with their own vias, so the two sets never meet.
+
+### Tap contacts at the junction of two taps
+
+The substrate tap under the main VSS line meets a tap running up each column gap. Their contacts crowded each other at the junction (licon.2), and 0.4 um of tap left 0.115 um around a 0.17 um contact where Magic asks for 0.12 um (licon.7). The taps are now 0.42 um wide and the column contacts start 0.5 um clear of the row. The tap row's own vias also overlapped the vias of the strips that cross it, so the tap row has none and is joined to VSS through those strips.
+
+### Output lines with unequal loads
+
+In the first extraction OUTN was the outermost line, with OUTP between it and a VSS shield, so OUTP carried 49 fF to VSS against 38 fF on OUTN, and each pair coupled 46 to 47 fF between its own two lines at 0.3 um spacing. Every switch-gate and output line now lies between two VSS lines, 0.5 um from each, and the two lines of each pair extract within 0.5 fF of each other (207 fF on each output, 161 fF on each switch-gate line, `signoff run signoff/rfdac_core.toml`).
