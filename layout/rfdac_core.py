@@ -6,7 +6,7 @@ import pathlib
 
 import gdstk
 
-# kit layers, from sky130A.lyp
+# kit layers, from its KLayout layer table
 NWELL = (64, 20)
 DIFF = (65, 20)
 TAP = (65, 44)
@@ -34,15 +34,15 @@ TRACK_GAP = 0.3
 ROW_GAP = 0.5        # last track below a row to its diffusion
 ZONE_START = 0.7     # a row's diffusion top to its first track
 
-# Slices left to right. U0 sits in the middle and U1 and U2 alternate on both sides, so every
-# unit's centroid is the array's centre. In the low range only slices 0, 4 and 8 conduct:
-# slice 0 is at position 6 and slices 4 and 8 at positions 3 and 9, so the MSB's two
-# conducting slices centre on the LSB's one and a linear gradient still cancels.
+# Slices left to right (positions 0 to 11). U0 sits in the middle and U1 and U2 alternate on
+# both sides, so every unit's centroid is the array's centre (5.5). In the low range only
+# slices 0, 4 and 8 conduct. They sit at positions 6, 3 and 9, so the MSB's two centre on the
+# LSB's one (a linear gradient still cancels) and their centroid is half a column off centre.
 ORDER = [9, 5, 10, 4, 1, 2, 0, 3, 6, 8, 7, 11]
 ALWAYS_ON = {0, 4, 8}
 
-# Line widths for 3.3 mA. The kit's met2 allows 2.8 mA/um average at Tj 90 C (the technology
-# LEF's DCCURRENTDENSITY), so 3.3 mA needs 1.2 um. Outputs and supplies get 2 um. The switch-gate
+# Line widths for 3.3 mA. The kit's met2 allows 2.8 mA/um average at Tj 90 C (DCCURRENTDENSITY
+# of met2 in the hd library's technology LEF), so 3.3 mA needs 1.2 um. Outputs and supplies get 2 um. The switch-gate
 # lines carry only the LO's charging current, and each um of them loads the LO buffer, so they
 # get the 1.2 um.
 WIDE = 2.0
@@ -94,7 +94,6 @@ class Track:
 
     def draw(self, x0, x1):
         rect(MET2, x0, self.y0, x1, self.y1)
-        return self
 
 
 def stack(y, widths, gap=TRACK_GAP):
@@ -180,7 +179,7 @@ class Mos:
 
 def tap_row(x0, x1, track):
     """Substrate tap under a VSS track, joined to it by the source strips that cross it."""
-    middle = (track.y0 + track.y1) / 2
+    middle = track.middle
     rect(TAP, x0, middle - 0.21, x1, middle + 0.21)
     rect(PSDM, x0 - 0.15, middle - 0.36, x1 + 0.15, middle + 0.36)
     cuts(LICON, 0.17, 0.17, x0 + 0.1, middle - 0.085, x1 - 0.1, middle + 0.085)
@@ -227,7 +226,7 @@ for track in (vss_low, vss, vmir, vcas, vcasr, vdd, vss_under, gp, vss_gates, gn
 # substrate taps, VSS only
 tap_row(left - 0.2, right + 0.2, vss)
 for x in [left] + gaps + [right]:
-    tap_column(x, vss.y0 + (vss.y1 - vss.y0) / 2, top)
+    tap_column(x, vss.middle, top)
 
 # slices
 for position, (x, number) in enumerate(zip(columns, ORDER)):
@@ -341,13 +340,13 @@ riser(gaps[11] + 0.8, [vcasr_low, vcasr], [vcasr_low, vcasr])
 riser(gaps[12] + 0.8, [rvdd, vdd], [rvdd, vdd])
 
 # ports
-label(MET2_LABEL, "vdd", left, (vdd.y0 + vdd.y1) / 2)
-label(MET2_LABEL, "vss", left, (vss.y0 + vss.y1) / 2)
-label(MET2_LABEL, "vmir", left, (vmir.y0 + vmir.y1) / 2)
-label(MET2_LABEL, "vcas", left, (vcas.y0 + vcas.y1) / 2)
-label(MET2_LABEL, "range", x, (range_line.y0 + range_line.y1) / 2)
+label(MET2_LABEL, "vdd", left, vdd.middle)
+label(MET2_LABEL, "vss", left, vss.middle)
+label(MET2_LABEL, "vmir", left, vmir.middle)
+label(MET2_LABEL, "vcas", left, vcas.middle)
+label(MET2_LABEL, "range", x, range_line.middle)
 for name, track in (("gp", gp), ("gn", gn), ("outp", outp), ("outn", outn)):
-    label(MET2_LABEL, name, middle, (track.y0 + track.y1) / 2)
+    label(MET2_LABEL, name, middle, track.middle)
 
 library = gdstk.Library(unit=1e-6, precision=1e-9)
 library.add(cell)
