@@ -48,7 +48,8 @@ ALWAYS_ON = {0, 4, 8}
 WIDE = 2.0
 GATE = 1.2
 NARROW = 0.5
-PAIR_GAP = 0.5       # switch-gate and output lines, each between two VSS lines
+GATE_GAP = 0.5       # each switch-gate line lies between two VSS lines
+OUTPUT_GAP = 1.0     # output pair to the VSS lines on its two sides
 SHARED = 0.8         # met by strips from both sides, each with its own via
 
 BODY = 14.5          # a slice column, as wide as its mirror row
@@ -208,8 +209,9 @@ y_cascode = y + ROW_GAP
 y_steal = y + ROW_GAP
 (sgate, vdd, tail_lo), y = stack(y_steal + 2 + ZONE_START, [NARROW, WIDE, NARROW])
 y_lo = y + ROW_GAP
-(vss_under, gp, vss_gates, gn, vss_shield, outp, vss_outputs, outn, vss_top), top = stack(
-    y_lo + 2 + ZONE_START, [NARROW, GATE, NARROW, GATE, NARROW, WIDE, NARROW, WIDE, NARROW], PAIR_GAP)
+(vss_under, gp, vss_gates, gn, vss_shield), y = stack(y_lo + 2 + ZONE_START, [NARROW, GATE, NARROW, GATE, NARROW], GATE_GAP)
+(outp, outn), y = stack(y + OUTPUT_GAP, [WIDE, WIDE])
+(vss_top,), top = stack(y + OUTPUT_GAP, [NARROW])
 
 first = DUMMY_BODY + PITCH - BODY
 columns = [first + index * PITCH for index in range(len(ORDER))]
@@ -219,8 +221,7 @@ left, right = -1.5, dummies[1] + DUMMY_BODY + 1.5
 middle = (left + right) / 2
 
 # global lines along the array
-for track in (vss_low, vss, vmir, vcas, vcasr, vdd, vss_under, gp, vss_gates, gn, vss_shield, outp, vss_outputs, outn,
-              vss_top):
+for track in (vss_low, vss, vmir, vcas, vcasr, vdd, vss_under, gp, vss_gates, gn, vss_shield, outp, outn, vss_top):
     track.draw(left - 0.5, right + 0.5)
 
 # substrate taps, VSS only
@@ -277,10 +278,11 @@ for x, outer in ((dummies[0], left), (dummies[1], right)):
     dummy.down(dummy.sources, tail_lo)
     tail_lo.draw(min(outer, dummy.left) - 0.3, max(outer, dummy.right) + 0.3)
 
-# VSS risers join every VSS line and the dummies. Each switch-gate and output line lies
-# between two VSS lines, so the lines of a pair see equal loads and little of each other.
+# VSS risers join every VSS line and the dummies. VSS lines on both sides of each pair give
+# its two lines equal loads. The outputs have none between them and keep 1 um from those
+# outside: their capacitance to VSS compresses code 11 (see the design notes).
 for x in [left] + [gap - 0.8 for gap in gaps] + [right]:
-    joined = [vss_low, vss, vss_under, vss_gates, vss_shield, vss_outputs, vss_top]
+    joined = [vss_low, vss, vss_under, vss_gates, vss_shield, vss_top]
     joined += [tail_lo] if x in (left, right) else []
     riser(x, [vss_low, vss_top], joined)
 

@@ -44,7 +44,7 @@ ngspice 45 stops the two delay transients of the table generator with "timestep 
 
 ## Layout of the core
 
-The core is drawn by `layout/rfdac_core.py` (`make layout`). Each row of fingers has its source strips running down and its drain strips and gate contacts running up to horizontal met2 lines, so a line that two rows share is met by metal from both sides. The first cut of the script met three DRC failures and a loading problem, noted below.
+The core is drawn by `layout/rfdac_core.py` (`make layout`). Each row of fingers has its source strips running down and its drain strips and gate contacts running up to horizontal met2 lines, so a line that two rows share is met by metal from both sides. The first cut of the script met three DRC failures and two wiring problems, noted below.
 
 ### Strips from two rows on one line
 
@@ -56,4 +56,8 @@ The substrate tap under the main VSS line meets a tap running up each column gap
 
 ### Output lines with unequal loads
 
-In the first extraction OUTN was the outermost line, with OUTP between it and a VSS shield, so OUTP carried 49 fF to VSS against 38 fF on OUTN, and each pair coupled 46 to 47 fF between its own two lines at 0.3 um spacing. Every switch-gate and output line now lies between two VSS lines, 0.5 um from each, and the two lines of each pair extract within 0.5 fF of each other (207 fF on each output, 161 fF on each switch-gate line, `signoff run signoff/rfdac_core.toml`).
+In the first extraction OUTN was the outermost line, with OUTP between it and a VSS shield, so OUTP carried 49 fF to VSS against 38 fF on OUTN. VSS lines now run on both outer sides of each pair, so the two lines of a pair extract within 0.5 fF of each other.
+
+### Code 11 compressed by the outputs' capacitance to VSS
+
+With a VSS line between OUTP and OUTN as well, each output carried 73 fF to VSS, and the levels bench at tt put err10_high at +4.0% against -1.7% on the schematic. Code 11 came out about 1.5% low against codes 01 and 10, while the low range stayed near -1.3%. In a copy of that extracted netlist with only the outputs' capacitors to VSS taken out, err10_high went back to -1.1%. Retuning the balun instead (ctune 0.47 pF against 0.57 pF) raised p11_high by 0.3 dB and left err10_high at +4.5%, so the balun's tuning is not the cause. Capacitance between OUTP and OUTN does much less harm, so the outputs now run side by side with no VSS line between them and 1 um from the VSS lines outside. They extract 49 fF each to VSS and 47 fF between them, and err10_high is +0.34% at tt (`signoff sim signoff/rfdac.toml levels --corner tt`).
