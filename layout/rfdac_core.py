@@ -125,9 +125,10 @@ class Mos:
     """A row of fingers from x, diffusion from y to y + w, with the gate strap above.
 
     Sources are the even contacts and drains the odd ones. Source strips run down,
-    drain strips and gate contacts (at the source positions) run up."""
+    drain strips and gate contacts run up. Gate contacts sit at the source positions, or
+    with end_gates beyond both ends of the row, clear of the drain strips."""
 
-    def __init__(self, x, y, w, l, fingers, implant=NSDM, lvt=False):
+    def __init__(self, x, y, w, l, fingers, implant=NSDM, lvt=False, end_gates=False):
         pitch = l + SD
         self.left, self.right = x, x + fingers * pitch + SD
         self.bottom, self.top = y, y + w
@@ -138,8 +139,9 @@ class Mos:
 
         # gates and their strap
         strap = self.top + STRAP_GAP
-        rect(POLY, x - 0.1, strap, self.right + 0.1, strap + STRAP)
-        rect(NPC, x - 0.1, strap, self.right + 0.1, strap + STRAP)
+        overhang = 0.8 if end_gates else 0.1
+        rect(POLY, x - overhang, strap, self.right + overhang, strap + STRAP)
+        rect(NPC, x - overhang, strap, self.right + overhang, strap + STRAP)
         for finger in range(fingers):
             gate = x + SD + finger * pitch
             rect(POLY, gate, y - 0.13, gate + l, strap)
@@ -153,7 +155,8 @@ class Mos:
         self.sources, self.drains = contacts[0::2], contacts[1::2]
 
         # gate contacts over the strap
-        for c in self.sources:
+        self.gate_contacts = [x - 0.5, self.right + 0.5] if end_gates else self.sources
+        for c in self.gate_contacts:
             rect(LICON, c - 0.085, strap + 0.1, c + 0.085, strap + 0.27)
             rect(LI, c - 0.175, strap + 0.1, c + 0.175, strap + 0.27)
             rect(MCON, c - 0.085, strap + 0.1, c + 0.085, strap + 0.27)
@@ -173,7 +176,7 @@ class Mos:
             via1(x, track.y0, min(end, track.y1))
 
     def gates(self, track, reach=None):
-        for x in self.sources:
+        for x in self.gate_contacts:
             rect(MET1, x - 0.13, self.gate, x + 0.13, (reach or track).y1)
             via1(x, track.y0, track.y1)
 
@@ -201,11 +204,11 @@ def tap_column(x, y0, y1):
 # mirror row, cascode row, steal row, LO row, then the switch-gate and output tracks.
 (rvdd, rvcas, vss_low), y = stack(0.0, [NARROW, NARROW, 1.0])
 y_decap = y + ROW_GAP
-(dcas, dmir, vss), y = stack(y_decap + 10 + ZONE_START, [NARROW, NARROW, WIDE])
+(dcas, vss_decap, dmir, vss), y = stack(y_decap + 10 + ZONE_START, [NARROW, NARROW, NARROW, WIDE])
 y_mirror = y + ROW_GAP
 (vmir, mid), y = stack(y_mirror + 4 + ZONE_START, [NARROW, SHARED])
 y_cascode = y + ROW_GAP
-(vcas, vcasr, tail), y = stack(y_cascode + 1 + ZONE_START, [NARROW, NARROW, SHARED])
+(vcas, vcasr, vss_cascode, tail), y = stack(y_cascode + 1 + ZONE_START, [NARROW, NARROW, NARROW, SHARED])
 y_steal = y + ROW_GAP
 (sgate, vdd, tail_lo), y = stack(y_steal + 2 + ZONE_START, [NARROW, WIDE, NARROW])
 y_lo = y + ROW_GAP
@@ -221,7 +224,8 @@ left, right = -1.5, dummies[1] + DUMMY_BODY + 1.5
 middle = (left + right) / 2
 
 # global lines along the array
-for track in (vss_low, vss, vmir, vcas, vcasr, vdd, vss_under, gp, vss_gates, gn, vss_shield, outp, outn, vss_top):
+for track in (vss_low, vss_decap, vss, vmir, vcas, vcasr, vss_cascode, vdd, vss_under, gp, vss_gates, gn, vss_shield, outp, outn,
+              vss_top):
     track.draw(left - 0.5, right + 0.5)
 
 # substrate taps, VSS only
@@ -233,13 +237,13 @@ for x in [left] + gaps + [right]:
 for position, (x, number) in enumerate(zip(columns, ORDER)):
     link = gaps[position + 1]
 
-    mirror = Mos(x + 0.01, y_mirror, 4, 1, 11)
+    mirror = Mos(x + 0.01, y_mirror, 4, 1, 11, end_gates=True)
     mirror.down(mirror.sources, vss, shared=True)
     mirror.up(mirror.drains, mid, shared=True)
     mirror.gates(vmir)
     mid.draw(mirror.left, mirror.right)
 
-    cascode = Mos(x + (BODY - 5.13) / 2, y_cascode, 1, 0.15, 11)
+    cascode = Mos(x + (BODY - 5.13) / 2, y_cascode, 1, 0.15, 11, end_gates=True)
     cascode.down(cascode.sources, mid, shared=True)
     cascode.up(cascode.drains, tail, shared=True)
     cascode.gates(vcas if number in ALWAYS_ON else vcasr, reach=vcasr)
@@ -282,7 +286,7 @@ for x, outer in ((dummies[0], left), (dummies[1], right)):
 # its two lines equal loads. The outputs have none between them and keep 1 um from those
 # outside: their capacitance to VSS compresses code 11 (see the design notes).
 for x in [left] + [gap - 0.8 for gap in gaps] + [right]:
-    joined = [vss_low, vss, vss_under, vss_gates, vss_shield, vss_top]
+    joined = [vss_low, vss_decap, vss, vss_cascode, vss_under, vss_gates, vss_shield, vss_top]
     joined += [tail_lo] if x in (left, right) else []
     riser(x, [vss_low, vss_top], joined)
 

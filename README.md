@@ -69,7 +69,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/r
 
 Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
 
-The core is drawn by `layout/rfdac_core.py` (`make layout`), 225 x 52 um. The twelve slices stand in one row in a common-centroid order, with U0 in the middle and U1 and U2 alternating on both sides, and an LO-size dummy at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row. The decoupling capacitors and the range switch sit under the array. The switch-gate and output lines run along the top of the array as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and the unit ratio on the extracted core, and every bench of `signoff/rfdac.toml` simulates the extracted core.
+The core is drawn by `layout/rfdac_core.py` (`make layout`), 225 x 53.6 um. The twelve slices stand in one row in a common-centroid order, with U0 in the middle and U1 and U2 alternating on both sides, and an LO-size dummy at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row. The decoupling capacitors and the range switch sit under the array. The switch-gate and output lines run along the top of the array as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and the unit ratio on the extracted core, and every bench of `signoff/rfdac.toml` simulates the extracted core.
 
 ![Layout of rfdac_core (make layout-png)](doc/layout.png)
 

@@ -44,7 +44,7 @@ ngspice 45 stops the two delay transients of the table generator with "timestep 
 
 ## Layout of the core
 
-The core is drawn by `layout/rfdac_core.py` (`make layout`). Each row of fingers has its source strips running down and its drain strips and gate contacts running up to horizontal met2 lines, so a line that two rows share is met by metal from both sides. The first cut of the script met three DRC failures and two wiring problems, noted below.
+The core is drawn by `layout/rfdac_core.py` (`make layout`). Each row of fingers has its source strips running down and its drain strips and gate contacts running up to horizontal met2 lines, so a line that two rows share is met by metal from both sides. The first cut of the script met three DRC failures and three wiring problems, noted below.
 
 ### Strips from two rows on one line
 
@@ -61,3 +61,7 @@ In the first extraction OUTN was the outermost line, with OUTP between it and a 
 ### Code 11 compressed by the outputs' capacitance to VSS
 
 With a VSS line between OUTP and OUTN as well, each output carried 73 fF to VSS, and the levels bench at tt put err10_high at +4.0% against -1.7% on the schematic. Code 11 came out about 1.5% low against codes 01 and 10, while the low range stayed near -1.3%. In a copy of that extracted netlist with only the outputs' capacitors to VSS taken out, err10_high went back to -1.1%. Retuning the balun instead (ctune 0.47 pF against 0.57 pF) raised p11_high by 0.3 dB and left err10_high at +4.5%, so the balun's tuning is not the cause. Capacitance between OUTP and OUTN does much less harm, so the outputs now run side by side with no VSS line between them and 1 um from the VSS lines outside. They extract 49 fF each to VSS and 47 fF between them, and err10_high is +0.34% at tt (`signoff sim signoff/rfdac.toml levels --corner tt`).
+
+### Cascode line moved by the tail wiring
+
+The steps bench at ff_hot put the cascode line's largest excursion in the high range at 10.3 mV on the extracted core, against 5.3 mV on the schematic and a 10 mV limit. About 50 fF of wiring coupled the twelve tail nodes into VCAS and VCASR, which RANGE joins in the high range. The cascode's gate contacts sat between its tail drain strips, and the tail line ran 0.3 um from VCASR. The decoupling row's DCAS and DMIR lines also ran side by side for 174 um, with 19 fF between them. The cascode and mirror rows now take their gate contacts beyond the ends of the row, and VSS lines separate the tail line from VCASR and DCAS from DMIR. The tail nodes then couple 16 fF into the two lines, VMIR couples 4 fF into VCAS, and the excursion at ff_hot is 7.3 mV.
