@@ -2,9 +2,9 @@
 PYTHON ?= python3
 CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
-CORE_VIEW := schematic core
+CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots clean ctune crossings crossing-runs startup-lo
+.PHONY: all tables tables-check test signoff demo ci plots layout layout-png clean ctune crossings crossing-runs startup-lo
 
 all: test
 
@@ -60,6 +60,13 @@ build/crossings/%.out:
 	@echo "== $(notdir $*) at $(notdir $(@D))"
 	@signoff sim crossings/rfdac.toml $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	@mv $@.part $@
+# the drawn core, build/gds/rfdac_core.gds
+layout:
+	$(PYTHON) layout/rfdac_core.py
+
+# its picture for the docs, doc/layout.png
+layout-png: layout
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
 
 clean:
 	rm -rf build

@@ -107,3 +107,26 @@ The error comes through the LO path and needs the balun. The pairs' currents car
 ## False start of the coupled balun in the low-range runs
 
 Once the balun's primary halves were coupled, the levels bench at ff_cold printed 2.57 V drain-source in the low range (device_vds row), while the high range gave 1.98 V. The low-range transient started from a false operating point, with OUTP at 0.40 V and the inductor's two ends 1.6 V apart, and rang up to 3.2 V in its first nanosecond. A four-line deck showed the cause: in ngspice 45 a second `tran` after `alter` starts coupled inductors from a wrong solution. The levels and steps benches now set RANGE by a parameter, `alterparam` and `reset` between the two ranges, which gives 1.98 V in both ranges at ff_cold (levels bench, `signoff sim`, schematic).
+## Layout of the core
+
+The core is drawn by `layout/rfdac_core.py` (`make layout`). Each row of fingers has its source strips running down and its drain strips and gate contacts running up to horizontal met2 lines, so a line that two rows share is met by metal from both sides. The first cut of the script met three DRC failures and three wiring problems, noted below.
+
+### Strips from two rows on one line
+
+The mirror drains and cascode sources both land on the slice's mid line, and the same holds for the tail line, the main VSS line and VDD. Strips from the row below and the row above ran across the whole line at unrelated x positions, so where two of them came closer than 0.14 um they broke the met1 spacing rule (m1.2), and their via cuts overlapped into oversized vias (via.1a_b, via.2). Shared lines are now 0.8 um wide (or the 2 um supply lines), and each side's strips stop 0.07 um short of the line's middle with their own vias, so the two sets never meet.
+
+### Tap contacts at the junction of two taps
+
+The substrate tap under the main VSS line meets a tap running up each column gap. Their contacts crowded each other at the junction (licon.2), and 0.4 um of tap left 0.115 um around a 0.17 um contact where Magic asks for 0.12 um (licon.7). The taps are now 0.42 um wide and the column contacts start 0.5 um clear of the row. The tap row's own vias also overlapped the vias of the strips that cross it, so the tap row has none and is joined to VSS through those strips.
+
+### Output lines with unequal loads
+
+In the first extraction OUTN was the outermost line, with OUTP between it and a VSS shield, so OUTP carried 49 fF to VSS against 38 fF on OUTN. VSS lines now run on both outer sides of each pair, so the two lines of a pair extract within 0.5 fF of each other.
+
+### Code 11 compressed by the outputs' capacitance to VSS
+
+With a VSS line between OUTP and OUTN as well, each output carried 73 fF to VSS, and the levels bench at tt put err10_high at +4.0% against -1.7% on the schematic. Code 11 came out about 1.5% low against codes 01 and 10, while the low range stayed near -1.3%. In a copy of that extracted netlist with only the outputs' capacitors to VSS taken out, err10_high went back to -1.1%. Retuning the balun instead (ctune 0.47 pF against 0.57 pF) raised p11_high by 0.3 dB and left err10_high at +4.5%, so the balun's tuning is not the cause. Capacitance between OUTP and OUTN does much less harm, so the outputs now run side by side with no VSS line between them and 1 um from the VSS lines outside. They extract 49 fF each to VSS and 47 fF between them, and err10_high is +0.34% at tt (`signoff sim signoff/rfdac.toml levels --corner tt`).
+
+### Cascode line moved by the tail wiring
+
+The steps bench at ff_hot put the cascode line's largest excursion in the high range at 10.3 mV on the extracted core, against 5.3 mV on the schematic and a 10 mV limit. About 50 fF of wiring coupled the twelve tail nodes into VCAS and VCASR, which RANGE joins in the high range. The cascode's gate contacts sat between its tail drain strips, and the tail line ran 0.3 um from VCASR. The decoupling row's DCAS and DMIR lines also ran side by side for 174 um, with 19 fF between them. The cascode and mirror rows now take their gate contacts beyond the ends of the row, and VSS lines separate the tail line from VCASR and DCAS from DMIR. The tail nodes then couple 16 fF into the two lines, VMIR couples 4 fF into VCAS, and the excursion at ff_hot is 7.3 mV.
