@@ -16,20 +16,24 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, whole, as CI runs it
-signoff:
+signoff: layout
 	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # the PAM-4 demonstration at typical
-demo:
+demo: layout
 	signoff sim signoff/rfdac.toml pam4 --corner tt
 
 ci: tables-check test signoff
 
 # balun tuning at code 11, high range, tt: rewrites tb/ctune.spice from the cout and ctune benches
 TUNE_RUNS := build/signoff/rfdac.sim
-ctune:
+ctune: layout
 	signoff sim signoff/rfdac.toml cout --corner tt --samples 0
-	signoff sim signoff/rfdac.toml ctune --corner tt --samples 0
+	@mkdir -p build
+	@# the tuning row may miss before the retune, so the sweep's own figures decide
+	signoff sim signoff/rfdac.toml ctune --corner tt --samples 0 > build/ctune.out 2>&1 || true
+	@cat build/ctune.out
+	@grep -q '^ctune tt: ctune_best_pf=' build/ctune.out
 	$(PYTHON) -m meas.tuning --ctune $(TUNE_RUNS).ctune/spec/ctune/tt --cout $(TUNE_RUNS).cout/spec/cout/tt/run.log \
 		--write tb/ctune.spice --source "signoff sim signoff/rfdac.toml cout and ctune at tt ($(CORE_VIEW))"
 
@@ -47,7 +51,7 @@ CROSSINGS = $(shell $(PYTHON) crossings/collect.py --list corners)
 CROSSING_BENCHES = $(shell $(PYTHON) crossings/collect.py --list benches)
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).out))
 
-crossings:
+crossings: layout
 	rm -rf build/crossings
 	$(MAKE) --no-print-directory -j2 crossing-runs
 	$(PYTHON) crossings/collect.py build/crossings doc/crossings.md

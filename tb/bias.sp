@@ -48,7 +48,7 @@ vloutn vddl loutn 0
 set num_threads=1
 
 * LO crest above the gates' mean, larger side, over the last two periods
-tran 1p 5n
+tran 4p 5n
 let tfrom = 5n - 2/2.45e9
 meas tran gp_max max v(lgp) from=$&tfrom to=5n > /dev/null
 meas tran gn_max max v(lgn) from=$&tfrom to=5n > /dev/null

@@ -37,16 +37,16 @@ foreach run $run_high $run_low
   let out_vds = 0
   let out_vdg = 0
 
-  * Nets inside the core are named here and in the slice loop below. An extracted core is
-  * flat, so there a slice's nets are xs0_tail and xs0_mid.
+  * Nets inside the core are named here and in the slice loop below, as the extracted core
+  * names them (flat, so a slice's tail is xs0_tail).
   let rangeb = v(xdut.xcore.rangeb)
   let vcasr = v(xdut.xcore.vcasr)
 
   * Slices 0 and 4 are the first of U0 and U1 and sit on VCAS, 1 and 5 on the switched line.
   * The other slices repeat one of these with the same data, so they see the same voltages.
   foreach slice 0 1 4 5
-    let tail = v(xdut.xcore.xs{$slice}.tail)
-    let mid = v(xdut.xcore.xs{$slice}.mid)
+    let tail = v(xdut.xcore.xs{$slice}_tail)
+    let mid = v(xdut.xcore.xs{$slice}_mid)
     let steal = v(xdut.s{$slice})
     let cascode = v(xdut.vcas)
     if $slice % 4

@@ -27,9 +27,9 @@ x9 GP GN OUTP OUTN VDD VSS lo_slice
 x10 GP GN OUTP OUTN VDD VSS lo_slice
 x11 GP GN OUTP OUTN VDD VSS lo_slice
 x12 GP GN OUTP OUTN VDD VSS lo_slice
-* wire estimate
-cwp GP VSS 30f
-cwn GN VSS 30f
+* switch-gate wiring of the drawn core, 161 fF a line in its extraction (rfdac_core.toml)
+cwp GP VSS 161f
+cwn GN VSS 161f
 .ends lo_load
 
 * supplies, the buffer's own so its current is measured alone
