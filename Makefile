@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout layout-png clean ctune crossings crossing-runs startup-lo
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo
 
 all: test
 
@@ -16,18 +16,18 @@ test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 # every configuration, whole, as CI runs it
-signoff: layout
+signoff: extract
 	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # the PAM-4 demonstration at typical
-demo: layout
+demo: extract
 	signoff sim signoff/rfdac.toml pam4 --corner tt
 
 ci: tables-check test signoff
 
 # balun tuning at code 11, high range, tt: rewrites tb/ctune.spice from the cout and ctune benches
 TUNE_RUNS := build/signoff/rfdac.sim
-ctune: layout
+ctune: extract
 	signoff sim signoff/rfdac.toml cout --corner tt --samples 0
 	@mkdir -p build
 	@# the tuning row may miss before the retune, so the sweep's own figures decide
@@ -47,13 +47,14 @@ startup-lo:
 
 # the shortest benches once at each crossing of the specification's ranges, outside CI,
 # two runs at a time, tabled in doc/crossings.md
+CROSSING_JOBS ?= 2
 CROSSINGS = $(shell $(PYTHON) crossings/collect.py --list corners)
 CROSSING_BENCHES = $(shell $(PYTHON) crossings/collect.py --list benches)
 CROSSING_RUNS = $(foreach crossing,$(CROSSINGS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(crossing)/$(bench).out))
 
-crossings: layout
+crossings: extract
 	rm -rf build/crossings
-	$(MAKE) --no-print-directory -j2 crossing-runs
+	$(MAKE) --no-print-directory -j$(CROSSING_JOBS) crossing-runs
 	$(PYTHON) crossings/collect.py build/crossings doc/crossings.md
 
 crossing-runs: $(CROSSING_RUNS)
@@ -67,6 +68,11 @@ build/crossings/%.out:
 # the drawn core, build/gds/rfdac_core.gds
 layout:
 	$(PYTHON) layout/rfdac_core.py
+
+# Magic's extraction of the drawn core with its parallel fingers merged, which the benches simulate
+extract: layout
+	signoff extract signoff/rfdac_core.toml rfdac_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/rfdac_core.spice build/extracted/rfdac_core.merged.spice
 
 # its picture for the docs, doc/layout.png
 layout-png: layout

@@ -63,6 +63,7 @@ To check that the bench sees the failure it was built for, the startup run at ff
 ## Tail headroom at the sf crossing
 
 The first run of the crossings (`make crossings`, schematic, 2026-12-20) put the tail at the LO crossing at 0.253 V at sf, -40 C and 1.62 V, against the 0.3 V budget. The locked corners never pair slow NMOS with fast PMOS, and there the switch-gate common mode is at its lowest (1.06 V) while the mirror keeps 0.19 V. The same run misses the steal window at the ss and fs crossings by the amount already known at the locked slow corners. Both stand in the pending list. Their fix goes together, because the same common mode sets the tail headroom and the steal window.
+
 ## Steal window read at a fixed crest
 
 The bias bench opened the steal window from a fixed 0.25 V LO crest, while the buffer gave 0.275 V at ss_cold and 0.293 V at ss_hot (buffer bench, first cut). The window at the real crest was about 0.11 V at ss_cold and 0.02 V at ss_hot, and code 00 was only 42.4 dB down at ss_hot (levels bench). The bench now runs the buffer from ground-referenced 50 ohm sources into a second core held at code 00, takes the larger crest above the gates' mean over the last two periods, and sweeps the stolen pair's gate from there, with the other gate at the trough.
@@ -102,7 +103,7 @@ Codes 01 and 10 sat about 2% of a step low at tt in the high range. The separati
 | whole circuit, balun, outputs' common mode held by 10 ohm | 0.13 | 0.17 |
 | whole circuit, balun, switch gates' common mode held by 10 ohm | -1.05 | -0.99 |
 
-The error comes through the LO path and needs the balun. The pairs' currents carry a large common-mode part at 2f0, and the balun's two uncoupled primary halves show it about j50 ohm, so the outputs swing in common mode at 2f0 in proportion to the code. That swing reaches the switch-gate lines through the LO pairs' and neutralisers' overlap, and the buffer's output impedance lets the gates follow it. With the outputs' common mode held, the error is gone. With the gates held stiff at their code 11 waveform, it is gone too. The tank's tuning with code and the junctions' nonlinearity are not the cause: with copied gates and the balun they give 0.01%, and the 1.1% behind a plain resistor appears only where the outputs carry harmonics. Two attempts at a fix inside the IP did not reach 1%. A buffer with 0.6 of the load resistance at 1.67 times the current gave -1.20% and -1.25% (levels bench, tt, a private copy), for about 4 mW more. Data-switched MOS loads on the gate lines, to keep their load constant with code, gave -1.79% and -1.92% at two sizes. The fix lies either in the load, a balun whose centre tap holds the common mode at 2f0 as a real centre-tapped transformer does, or in a switch-gate drive much stiffer than the buffer. A private copy of the balun with its two primary halves coupled at k = 0.8, at the same differential reactance and loss, gave -0.02% and 0.03% in the high range and -0.15% and -0.23% in the low range, with code 11 at -3.34 dBm (levels bench, tt, schematic). The benches' balun is left as it is, because it is the load that every row is judged on. The stretch row `level_error_systematic` prints the figure at tt.
+The error comes through the LO path and needs the balun. The pairs' currents carry a large common-mode part at 2f0, and the balun's two uncoupled primary halves show it about j50 ohm, so the outputs swing in common mode at 2f0 in proportion to the code. That swing reaches the switch-gate lines through the LO pairs' and neutralisers' overlap, and the buffer's output impedance lets the gates follow it. With the outputs' common mode held, the error is gone. With the gates held stiff at their code 11 waveform, it is gone too. The tank's tuning with code and the junctions' nonlinearity are not the cause: with copied gates and the balun they give 0.01%, and the 1.1% behind a plain resistor appears only where the outputs carry harmonics. Two attempts at a fix inside the IP did not reach 1%. A buffer with 0.6 of the load resistance at 1.67 times the current gave -1.20% and -1.25% (levels bench, tt, a private copy), for about 4 mW more. Data-switched MOS loads on the gate lines, to keep their load constant with code, gave -1.79% and -1.92% at two sizes. The fix lies either in the load, a balun whose centre tap holds the common mode at 2f0 as a real centre-tapped transformer does, or in a switch-gate drive much stiffer than the buffer. A private copy of the balun with its two primary halves coupled at k = 0.8, at the same differential reactance and loss, gave -0.02% and 0.03% in the high range and -0.15% and -0.23% in the low range, with code 11 at -3.34 dBm (levels bench, tt, schematic). A real centre-tapped primary is one winding, so its halves are coupled, and the uncoupled model was the fault. The benches' balun (tb/balun.spice) now couples its two halves at k = 0.8, with the primary's differential reactance, Q and loss unchanged (balun bench: Q 10, loaded Q 1.98, loss 0.96 dB, 6 ohm of common-mode impedance at 2f0). On the schematic the levels bench then gives -0.03% and 0.01% in the high range and -0.16% and -0.25% in the low range at tt (`signoff sim`, 2026-12-20). A user's balun must hold the outputs' common mode at 2f0 in the same way, which the datasheet says. The levelsplit bench now runs on the coupled balun, and its uncoupled figures above are from the run before the change.
 
 ## False start of the coupled balun in the low-range runs
 
@@ -130,3 +131,16 @@ With a VSS line between OUTP and OUTN as well, each output carried 73 fF to VSS,
 ### Cascode line moved by the tail wiring
 
 The steps bench at ff_hot put the cascode line's largest excursion in the high range at 10.3 mV on the extracted core, against 5.3 mV on the schematic and a 10 mV limit. About 50 fF of wiring coupled the twelve tail nodes into VCAS and VCASR, which RANGE joins in the high range. The cascode's gate contacts sat between its tail drain strips, and the tail line ran 0.3 um from VCASR. The decoupling row's DCAS and DMIR lines also ran side by side for 174 um, with 19 fF between them. The cascode and mirror rows now take their gate contacts beyond the ends of the row, and VSS lines separate the tail line from VCASR and DCAS from DMIR. The tail nodes then couple 16 fF into the two lines, VMIR couples 4 fF into VCAS, and the excursion at ff_hot is 7.3 mV.
+
+## LO swing with the drawn core's switch-gate lines
+
+The buffer was sized against 30 fF of wiring on each switch-gate line. The drawn core extracts 161 fF a line, and the buffer bench with that load gave 0.200 V of swing at ss_cold against the 0.2 V budget. The buffer's tail went from 56 to 63 copies of its diode, which gave 0.223 V, but the bias bench then put the steal window at ss_cold at 0.151 V, because the crest grows with the swing. At 60 copies the swing is 0.212 V at ss_hot, the least of the five corners, and the window 0.160 V at ss_cold (buffer and bias benches, `signoff sim`, extracted core, 2026-12-20). The buffer bench now carries the extracted 161 fF a line. The slow corners hold about 12 mV on the swing and 10 mV on the window, so a larger swing there needs a structural change (a steal device with a lower Vgs, or LO devices whose leak threshold sits further above their Vgs at I/2), not more current.
+
+## Balun retuned for the drawn core
+
+The balun's tuning capacitance was set for the schematic core's 75 fF across the primary. The drawn core has 169 fF at code 11 and at code 00 (cout bench, tt, extracted), because each output carries about 200 fF of wiring. Left at 0.564 pF, the tank sat low and code 11 lost 0.34 dB (ctune bench, tt, extracted). `make ctune` sweeps the tuning capacitance at code 11 in the high range and writes tb/ctune.spice, which now holds 0.470 pF, and the row `tuning` holds the committed value within 0.1 dB of the sweep's best at tt.
+
+## Bias bench slow on the extracted core
+
+With both cores extracted, the bias bench takes about 6 minutes of CPU a corner where the schematic took seconds. About 95 s of it is the buffer's crest transient and about 260 s the DC sweep of the stolen pair's gate, whether the sweep has 100 or 200 points. A shunt of 1e12 ohm on every node (no more gmin stepping) gave the same time and the same figures. The crest transient runs at 4 ps steps, which left the figures unchanged to 0.2 mV (bias bench, tt). The cause of the sweep's time was not found, so the bias bench sets the length of a CI run.
+
