@@ -20,40 +20,30 @@ Every unit is four identical slices. In the low range three slices of each unit 
 
 ## Results
 
-Schematic with estimated wire loads, from one whole run of `make signoff` (`signoff run signoff/rfdac.toml`) on 2026-12-20. The typical column is the tt corner (1.8 V, 27 C), and the worst column is the worst of the five locked corners. That run ends SIGNOFF OPEN: every failure is on the pending list.
+The extracted columns are from one whole CI run, `.ci/run` on a fresh clone of 5da4b85 on 2026-12-20 (`make ci`, which runs `signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`). There the drawn core is simulated as Magic extracts it (capacitance only, its parallel fingers merged by `make extract`) and the other blocks as schematics. The typical column is tt (1.8 V, 27 C) and the worst column the worst of the five locked corners. The schematic column is the same benches at tt on the schematic core from the same commit (`signoff sim signoff/rfdac.toml BENCH --corner tt --schematic --samples 0`, where the levels bench was given the schematic's inner-net names). That CI run ends SIGNOFF OPEN: every failure is on the pending list, and the only one is the model row, whose model is not built yet.
 
-| Figure | Limit | Typical | Worst (corner) | Bench |
-|---|---|---|---|---|
-| Code 11 power, high range | at least -10 dBm | -2.95 dBm | -3.41 dBm (ff_hot) | levels |
-| Range step | 10.5 to 13.5 dB | 12.34 dB | 12.39 dB (ss_cold) | levels |
-| Code 00 below code 11, high range | at least 30 dB | 66.2 dB | 42.4 dB (ss_hot) | levels |
-| Code 00 below code 11, low range | at least 30 dB | 66.4 dB | 42.3 dB (ss_hot) | levels |
-| Level error 00 / 01 / 10, high range | within 10% of a step | 0.15 / -1.76 / -1.70 % | -2.64% (01, ss_cold) | levels |
-| Level error 00 / 01 / 10, low range | within 10% of a step | 0.14 / -0.50 / -0.55 % | 2.30% (00, ss_hot) | levels |
-| Level error under mismatch, mean and 3 sigma of 30 samples | within 10% of a step | -2.48% (10, high range) | | levels, tt |
-| Worst 10-90% transition of the twelve code changes | at most 1.2 ns | 0.73 ns | 0.75 ns (ss_hot) | steps |
-| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) | pam4 |
-| Supply power, high range | at most 24 mW | 16.7 mW | | pam4, tt |
-| Balun inductor Q, loaded Q, loss | Q 10, loaded Q at most 3 | 10, 1.99, 0.96 dB | | balun |
-| Verilog-A model against transistors | within 1 dB | not built | | model |
+| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst (corner) | Bench |
+|---|---|---|---|---|---|
+| Code 11 power, high range | at least -10 dBm | -3.75 dBm | -3.31 dBm | -4.29 dBm (ss_hot) | levels |
+| Range step | 10.5 to 13.5 dB | 12.13 dB | 12.05 dB | 11.89 dB (ss_hot) | levels |
+| Code 00 below code 11, high range | at least 30 dB (aim 40) | 64.1 dB | 65.7 dB | 50.1 dB (ss_hot) | levels |
+| Code 00 below code 11, low range | at least 30 dB (aim 40) | 64.3 dB | 62.1 dB | 50.4 dB (ss_hot) | levels |
+| Level error 00 / 01 / 10, high range | within 10% of a step (aim 5%) | 0.19 / -0.63 / -0.60 % | 0.16 / 0.32 / 0.40 % | 2.08% (10, ss_hot) | levels |
+| Level error 00 / 01 / 10, low range | within 10% of a step (aim 5%) | 0.18 / -0.22 / -0.26 % | 0.24 / -0.16 / -0.14 % | 0.91% (00, ss_hot) | levels |
+| Level error under mismatch, mean and 3 sigma of 30 samples | within 10% of a step (aim 5%) |  | -1.12% (code 01, low range) |  | levels, tt |
+| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.59 ns | 0.72 ns | 0.74 ns (ss_cold) | steps |
+| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 | 0 (every corner) | pam4 |
+| Supply power, high range | at most 24 mW | 17.6 mW | 17.6 mW |  | pam4, tt |
+| Level drift 4 to 200 ns after a code change | at most 1% of a step |  | 0.53% | 0.82% (ss_hot) | drift |
+| Core current after a supply ramp, reference present / late | 99 to 101% of the working state |  | 100.005 / 100.003% | 99.997% | startup |
+| Balun primary Q, loaded Q, loss | Q 10, loaded Q at most 3 |  | 10.0, 1.98, 0.96 dB |  | balun |
+| Verilog-A model against transistors | within 1 dB |  | not built |  | model |
 
-The block benches print the plan's budgets at every corner. After the bias changes of the design review's findings F1 and F6 they were rerun one bench at a time (`signoff sim signoff/rfdac.toml BENCH --corner CORNER --samples 0`, schematic), so these figures are newer than the table: the LO swing at the switch gates (0.257 V at tt, 0.223 V at ss_cold), the tail headroom at the LO crossing (0.361 V at tt, 0.319 V at ss_cold), the steal window at each corner's own LO crest (0.343 V at tt, 0.161 V at ss_cold), and the drift of the code 01 level from 4 ns to 200 ns after a change (0.41% of a step at tt, 0.68% at ss_hot). The levels bench in the same runs gives code 00 at least 49.7 dB down (ss_hot) and high-range level errors of -2.05% and -2.06% of a step for codes 01 and 10 at tt. That systematic part is traced in the design notes. The steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners) and the unit current ratio (2.000) are from the whole run. After RANGE goes from low to high, code 11 now settles in 0.56 ns at tt and at most 0.64 ns over the corners (rangestep bench, same single runs).
+The block benches print the plan's budgets at every corner in the same CI run: the LO swing at the switch gates (0.249 V at tt, 0.212 V at ss_hot, at least 0.2 V), the tail headroom at the LO crossing (0.361 V at tt, 0.319 V at ss_cold, at least 0.3 V), the steal window at each corner's own LO crest (0.346 V at tt, 0.162 V at ss_cold, at least 0.15 V), the steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners), the cascode line's excursion (4.1 mV at tt, 6.3 mV at most) and the unit current ratio (2.000). After RANGE changes, code 11 settles within 1.01 ns at every corner (rangestep bench). The largest drain-source and drain-gate voltages of a core device are 1.805 V and 1.820 V at tt and 1.985 V and 2.008 V at most (levels bench). The kit on this machine states no voltage rating for its 1.8 V devices, so these are stretch rows against the supply's top, 1.98 V, missed by a few millivolts where the range inverter's output and a steal gate dip below VSS. The devices on the outputs see at most 1.729 V.
 
-The start-up and device-voltage rows came after that run. Their figures are from `signoff sim signoff/rfdac.toml startup` and `levels` at each locked corner, schematic, 2026-12-20.
+![Levels in each range at the five corners, schematic, from the first cut's whole run (make plots), not yet redrawn for the extracted core](doc/levels.png)
 
-| Figure | Limit | Typical | Worst (corner) | Bench |
-|---|---|---|---|---|
-| Core current 1 us after a 2 us supply ramp, reference rising with the supply | within 1% of the working state | 100.01% | 99.996% (ss_hot) | startup |
-| The same, reference arriving 1 us after the supply and rising over 1 us | within 1% of the working state | 100.01% | 99.999% (ss_hot) | startup |
-| Largest drain-source voltage of a core device, both ranges | 1.98 V, stretch | 1.803 V | 1.983 V (ff_hot) | levels |
-| Largest drain-gate voltage of a core device, both ranges | 1.98 V, stretch | 1.820 V | 2.003 V (ff_hot) | levels |
-| Largest drain-source voltage of a device on the outputs | none | 1.719 V | 1.944 V (ff_cold) | levels |
-
-The kit on this machine states no voltage rating for its 1.8 V devices, so the device voltages are printed against the supply's top, 1.98 V, and gate nothing. The largest figures are the supply itself plus a few millivolts: the range inverter's output and a steal gate dip that far below VSS. The outputs swing above VDD at code 11, but the LO device that is off sees at most 1.94 V.
-
-![Levels in each range at the five corners, schematic, from the run above (make plots)](doc/levels.png)
-
-![PAM-4 at 250 Mbaud, tt, schematic, from the run above (make plots)](doc/pam4.png)
+![PAM-4 at 250 Mbaud, tt, schematic, from the first cut's whole run (make plots), not yet redrawn for the extracted core](doc/pam4.png)
 
 ## Ports
 
@@ -66,7 +56,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/r
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
 | RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 0.64 ns of a change either way at every corner (rangestep bench, `signoff sim`, schematic, after the bias change of finding F6) |
-| OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap |
+| OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap. The drawn core's own capacitance across OUTP-OUTN is 169 fF at code 11 and at code 00 (cout bench, tt, extracted, `make ctune` of 2026-12-20), which the balun's tuning must absorb. The balun's primary must hold the outputs' common mode at 2f0 as a centre-tapped winding does (the benches couple its halves at k = 0.8), because a common mode left free there reaches the switch gates and costs about 2% of a step of level error (design notes). |
 
 ## Blocks
 
@@ -89,11 +79,19 @@ The core is drawn by `layout/rfdac_core.py` (`make layout`), 225 x 53.6 um. The 
 
 The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part not built yet. The project also needs ngspice 45 and Python 3.11 with numpy and pytest (matplotlib for `make plots` only).
 
+Draw the core and extract it, with its parallel fingers merged for the benches:
+
+    make extract
+
+Retune the balun at code 11 on the extracted core, which rewrites `tb/ctune.spice`:
+
+    make ctune
+
 Run the PAM-4 demonstration at typical:
 
     make demo
 
-Run everything that CI runs (table regeneration check, Python tests, `signoff run` on every configuration):
+Run everything that CI runs (table regeneration check, Python tests, layout and extraction, `signoff run` on every configuration):
 
     make ci
 
@@ -105,7 +103,7 @@ Run the start-up bench with the LO resolved through the supply ramp, at tt and s
 
     make startup-lo
 
-`.ci/run` installs the Python packages and calls `make ci`. A whole run takes about 4 minutes on 8 cores.
+`.ci/run` checks that ngspice, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core before signing off. The CI run named above took 11 minutes on 8 cores.
 
 ## Layout of the repository
 
@@ -117,6 +115,6 @@ Run the start-up bench with the LO resolved through the supply ramp, at tt and s
 | sizing/, tables/ | the table generator, its lookup and the generated tables |
 | signoff/ | the configuration, the locked limits (copied, never edited) and the pending list |
 | crossings/ | the crossings configuration and the script that tables its runs |
-| layout/ | the script that draws the core, and the one that pictures it |
+| layout/ | the script that draws the core, the one that pictures it, and the finger merge of its extraction |
 | tests/ | Python tests, and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and plots |

@@ -140,7 +140,6 @@ The buffer was sized against 30 fF of wiring on each switch-gate line. The drawn
 
 The balun's tuning capacitance was set for the schematic core's 75 fF across the primary. The drawn core has 169 fF at code 11 and at code 00 (cout bench, tt, extracted), because each output carries about 200 fF of wiring. Left at 0.564 pF, the tank sat low and code 11 lost 0.34 dB (ctune bench, tt, extracted). `make ctune` sweeps the tuning capacitance at code 11 in the high range and writes tb/ctune.spice, which now holds 0.470 pF, and the row `tuning` holds the committed value within 0.1 dB of the sweep's best at tt.
 
-## Bias bench slow on the extracted core
+## Benches slow on the extracted core
 
-With both cores extracted, the bias bench takes about 6 minutes of CPU a corner where the schematic took seconds. About 95 s of it is the buffer's crest transient and about 260 s the DC sweep of the stolen pair's gate, whether the sweep has 100 or 200 points. A shunt of 1e12 ohm on every node (no more gmin stepping) gave the same time and the same figures. The crest transient runs at 4 ps steps, which left the figures unchanged to 0.2 mV (bias bench, tt). The cause of the sweep's time was not found, so the bias bench sets the length of a CI run.
-
+With the drawn core extracted, the first whole run of `make signoff` had not finished after 42 minutes, where the schematic's took 7.6 minutes, and the bias bench alone took about 6 minutes of CPU a corner. Magic's netlist has every finger as its own transistor, 774 of them against the schematic's 93, and a shunt of 1e12 ohm on every node (no more gmin stepping) changed nothing. `make extract` now writes a copy of the extraction with the parallel fingers of each device merged into one instance with the total width, nf and the summed junction areas (layout/merge_fingers.py), 70 transistors with every wiring capacitor kept, and the benches simulate that copy (`extracted` in tb/rfdac.benches.toml, which signoff matches against the schematic). The levels bench at tt then takes 31 s and gives code 11 within 0.01 dB and the level errors within 0.03% of a step of the finger-by-finger netlist. Code 00 in the low range reads 62 dB against 67 dB, far above its 30 dB row. The whole CI run takes 11 minutes on 8 cores.
