@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The buffer swing follows its load resistor, and the locked slow corners pair slow transistors with high resistors, so CI never sees slow transistors with low resistors.
      - costs margin
      - The LO budget is at least 0.2 V per side at every corner and crossing. Since F1 the buffer's tail is VDD less a Vgs across poly, so the swing is a ratio of poly resistors, and the buffer bench carries the drawn core's 161 fF a switch-gate line.
-     - Row ``lo_swing`` at every corner: 0.249 V at tt and 0.212 V at ss_hot. The crossings are tabled in ``doc/crossings.md`` (``make crossings``).
+     - Row ``lo_swing`` at every corner: 0.249 V at tt and 0.212 V at ss_hot. At the nine crossings (``make crossings``, extracted core, tabled in ``doc/crossings.md``) the swing misses at two with low passives at 1.62 V and 125 C, 0.195 V with slow and 0.1999 V with fast transistors, which stand in ``signoff/pending``. The tail headroom (0.306 V at least) and the steal window (0.176 V at least) hold at every crossing.
    * - R5
      - The balun loss was taken from the matched-source formula, while the DAC drives the tank with a current, so the loss was 1.94 dB and not 0.97 dB.
      - costs margin
