@@ -143,3 +143,11 @@ The balun's tuning capacitance was set for the schematic core's 75 fF across the
 ## Benches slow on the extracted core
 
 With the drawn core extracted, the first whole run of `make signoff` had not finished after 42 minutes, where the schematic's took 7.6 minutes, and the bias bench alone took about 6 minutes of CPU a corner. Magic's netlist has every finger as its own transistor, 774 of them against the schematic's 93, and a shunt of 1e12 ohm on every node (no more gmin stepping) changed nothing. `make extract` now writes a copy of the extraction with the parallel fingers of each device merged into one instance with the total width, nf and the summed junction areas (layout/merge_fingers.py), 70 transistors with every wiring capacitor kept, and the benches simulate that copy (`extracted` in tb/rfdac.benches.toml, which signoff matches against the schematic). The levels bench at tt then takes 31 s and gives code 11 within 0.01 dB and the level errors within 0.03% of a step of the finger-by-finger netlist. Code 00 in the low range reads 62 dB against 67 dB, far above its 30 dB row. The whole CI run takes 11 minutes on 8 cores.
+
+## Drain-swap fault no longer matched the drawn core
+
+The planted drain-swap fault patched only cells/rfdac_core.spice. Once the benches simulate the extracted core, the patched schematic no longer matched the layout, so every levels run of the fault copy stopped with "not an extraction of this cell" and the fault check failed for want of a figure (CI run on 1ac8f36, 2026-12-20). The designer's slip is now planted in the schematic and the layout script alike, and the fault entry rebuilds with `make extract`. The copy then matches its own layout and err10_high reads -19.7% of a step at tt.
+
+## Tuning target stopped on its own row
+
+`make ctune` first stopped before writing tb/ctune.spice whenever the tuning was off, because `signoff sim` exits non-zero when the tuning row misses, which is exactly when a retune is needed. The target now keeps the bench's output and goes on only if the sweep printed its figures, and the writer reads the sweep's waveforms itself, so a failed simulation still stops it.
