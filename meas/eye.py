@@ -1,0 +1,167 @@
+"""PAM-4 eye after an ideal square-law detector: python3 -m meas.eye MODEL.dat IDEAL.dat [--pwl D1|D0] [--stop]."""
+
+import argparse
+import math
+import sys
+from collections import namedtuple
+
+import numpy as np
+
+from meas import MeasurementError, wave
+from meas.envelope import F0, MIN_POINTS_PER_PERIOD, period_average, uniform_step
+from meas.post import PORT, merge, pairs_to_symbols, prbs9, pwl
+
+SYMBOL_TIME = 4e-9
+LEAD_IN = 4e-9
+HISTORY = 8
+PRBS_BITS = 1022
+LEVELS = 4
+
+Eye = namedtuple("Eye", "heights offset worst")
+
+
+# pattern and sources
+def symbols():
+    """The judged symbols, one period of PRBS-9 taken two bits a symbol."""
+    return pairs_to_symbols(prbs9(PRBS_BITS))
+
+
+def sequence():
+    judged = symbols()
+    return judged[-HISTORY:] + judged
+
+
+def first_judged():
+    return LEAD_IN + HISTORY * SYMBOL_TIME
+
+
+def schedule():
+    holds = [("00", 0.0, LEAD_IN)]
+    for index, symbol in enumerate(sequence()):
+        holds.append((f"{symbol:02b}", LEAD_IN + index * SYMBOL_TIME, LEAD_IN + (index + 1) * SYMBOL_TIME))
+    return merge(holds)
+
+
+def pwl_text(bit):
+    return pwl(schedule(), bit)
+
+
+def stop_time():
+    return schedule()[-1][2]
+
+
+# detector and eye
+def square_law(t, v, f0=F0):
+    """Return (t, y) with y the mean of v squared over the carrier period ending at each sample."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.shape != v.shape:
+        raise MeasurementError("time and value vectors differ in length")
+    step = uniform_step(t)
+    period = 1.0 / f0
+    points = period / step
+    if points < MIN_POINTS_PER_PERIOD * (1 - 1e-6):
+        raise MeasurementError(f"{points:.1f} points per carrier period, at least {MIN_POINTS_PER_PERIOD} are needed")
+    if t[-1] - t[0] < period:
+        raise MeasurementError("waveform is shorter than one carrier period")
+
+    ends, power = period_average(v**2, step, period)
+    return t[ends], power
+
+
+def eye_heights(t, y, sent, first, symbol_time=SYMBOL_TIME, phases=64):
+    """The three eyes at the sampling offset, out of `phases` across the symbol, that opens the smallest one most."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    sent = np.asarray(sent)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasurementError("time and value vectors differ in length")
+    if len(t) < 2 or np.any(np.diff(t) <= 0):
+        raise MeasurementError("time does not increase through the waveform")
+    if not symbol_time > 0 or phases < 1:
+        raise MeasurementError(f"symbol time {symbol_time:.4g} s with {phases} phases gives no sampling instant")
+    if not np.all(np.isin(sent, range(LEVELS))):
+        raise MeasurementError("sent symbols must be 0 to 3")
+    missing = [str(level) for level in range(LEVELS) if not np.any(sent == level)]
+    if missing:
+        raise MeasurementError(f"no symbol {' or '.join(missing)} was sent, so the eyes it bounds cannot be measured")
+
+    offsets = (np.arange(phases) + 0.5) / phases * symbol_time
+    instants = first + np.arange(len(sent)) * symbol_time + offsets[:, np.newaxis]
+    if instants[0, 0] < t[0] or instants[-1, -1] > t[-1]:
+        raise MeasurementError(
+            f"the waveform from {t[0]:.4g} to {t[-1]:.4g} s does not cover the samples from {instants[0, 0]:.4g} to {instants[-1, -1]:.4g} s"
+        )
+    samples = np.interp(instants, t, y)
+
+    # one row per offset, one column per eye
+    heights = np.stack(
+        [samples[:, sent == level + 1].min(axis=1) - samples[:, sent == level].max(axis=1) for level in range(LEVELS - 1)],
+        axis=1,
+    )
+    best = int(np.argmax(heights.min(axis=1)))
+    return Eye(tuple(float(height) for height in heights[best]), float(offsets[best]), float(heights[best].min()))
+
+
+def eye_ratio(model, ideal):
+    """Worst of the model's eyes, each over the ideal DAC's same eye."""
+    ratios = []
+    for index, (height, reference) in enumerate(zip(model.heights, ideal.heights)):
+        if not reference > 0:
+            raise MeasurementError(f"the ideal DAC's eye {index} is {reference:.4g}, not open")
+        ratios.append(height / reference)
+    return min(ratios)
+
+
+# command line
+def port_eye(waves):
+    port = waves[PORT]
+    try:
+        t, power = square_law(waves.time, port)
+        return eye_heights(t, power, symbols(), first_judged())
+    except MeasurementError as error:
+        raise MeasurementError(f"{waves.path}: {error}") from None
+
+
+def run(model_path, ideal_path):
+    # read both files first to report a missing one ahead of any measurement error
+    model_waves, ideal_waves = wave.read(model_path), wave.read(ideal_path)
+    model, ideal = port_eye(model_waves), port_eye(ideal_waves)
+    figures = {"ratio": eye_ratio(model, ideal)}
+    for name, eye in (("model", model), ("ideal", ideal)):
+        for index, height in enumerate(eye.heights):
+            figures[f"eye{index}_{name}"] = height
+    figures["offset_ns"] = model.offset * 1e9
+
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            raise MeasurementError(f"{name} is {value}")
+    return "\n".join(f"{name} = {value:.6g}" for name, value in figures.items())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m meas.eye")
+    parser.add_argument("model", nargs="?", help="wrdata file of v(port) on the RF-DAC model")
+    parser.add_argument("ideal", nargs="?", help="wrdata file of v(port) on the ideal DAC")
+    source = parser.add_mutually_exclusive_group()
+    source.add_argument("--pwl", choices=("D1", "D0"), help="print the data source's PWL and stop")
+    source.add_argument("--stop", action="store_true", help="print the transient's stop time in seconds and stop")
+    arguments = parser.parse_args(argv)
+
+    if arguments.pwl or arguments.stop:
+        if arguments.model:
+            parser.error("--pwl and --stop take no waveform files")
+        print(pwl_text(arguments.pwl) if arguments.pwl else f"{stop_time():.10g}")
+        return 0
+    if not arguments.ideal:
+        parser.error("two waveform files are needed, the model's and the ideal DAC's")
+    try:
+        print(run(arguments.model, arguments.ideal))
+    except (MeasurementError, OSError) as error:
+        print(f"meas.eye: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
