@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo model model-cards
 
 all: test
 
@@ -15,8 +15,19 @@ tables:
 test:
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
+# the Verilog-A model, compiled for ngspice
+model: build/model/rfdac.osdi
+
+build/model/rfdac.osdi: model/rfdac.va
+	@mkdir -p $(@D)
+	openvaf $< -o $@
+
+# the model's card at each corner, model/rfdac_CORNER.spice, from the last make signoff
+model-cards:
+	$(PYTHON) -m meas.model cards --runs build/signoff/rfdac/spec/model
+
 # every configuration, whole, as CI runs it
-signoff: extract
+signoff: extract model
 	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
 
 # the PAM-4 demonstration at typical

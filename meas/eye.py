@@ -9,11 +9,14 @@ import numpy as np
 
 from meas import MeasurementError, wave
 from meas.envelope import F0, MIN_POINTS_PER_PERIOD, period_average, uniform_step
+from meas.levels import SETTLE_WINDOW
 from meas.post import PORT, merge, pairs_to_symbols, prbs9, pwl
 
 SYMBOL_TIME = 4e-9
 LEAD_IN = 4e-9
+FULL_SCALE_HOLD = 16e-9
 HISTORY = 8
+LOAD = 50.0
 PRBS_BITS = 1022
 LEVELS = 4
 
@@ -31,14 +34,20 @@ def sequence():
     return judged[-HISTORY:] + judged
 
 
+def symbols_start():
+    """Code 11 is held from the lead-in to here, and gives each DAC's full scale."""
+    return LEAD_IN + FULL_SCALE_HOLD
+
+
 def first_judged():
-    return LEAD_IN + HISTORY * SYMBOL_TIME
+    return symbols_start() + HISTORY * SYMBOL_TIME
 
 
 def schedule():
-    holds = [("00", 0.0, LEAD_IN)]
+    start = symbols_start()
+    holds = [("00", 0.0, LEAD_IN), ("11", LEAD_IN, start)]
     for index, symbol in enumerate(sequence()):
-        holds.append((f"{symbol:02b}", LEAD_IN + index * SYMBOL_TIME, LEAD_IN + (index + 1) * SYMBOL_TIME))
+        holds.append((f"{symbol:02b}", start + index * SYMBOL_TIME, start + (index + 1) * SYMBOL_TIME))
     return merge(holds)
 
 
@@ -103,13 +112,32 @@ def eye_heights(t, y, sent, first, symbol_time=SYMBOL_TIME, phases=64):
     return Eye(tuple(float(height) for height in heights[best]), float(offsets[best]), float(heights[best].min()))
 
 
-def eye_ratio(model, ideal):
-    """Worst of the model's eyes, each over the ideal DAC's same eye."""
+def full_scale(t, y, end):
+    """Detector output settled at code 11, averaged over the last 1.6 ns of its hold up to `end`."""
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    inside = (t >= end - SETTLE_WINDOW) & (t <= end)
+    if end - SETTLE_WINDOW < t[0] or end > t[-1] or np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"the waveform from {t[0]:.4g} to {t[-1]:.4g} s does not cover the full-scale hold ending at {end:.4g} s")
+    level = float(np.mean(y[inside]))
+    if not level > 0:
+        raise MeasurementError(f"full scale is {level:.4g} V^2, not a positive power")
+    return level
+
+
+def eye_ratio(model, ideal, scale=1.0):
+    """Worst of the model's eyes, each over the ideal DAC's same eye scaled by `scale`.
+
+    The ideal DAC's detector output is scaled to the model's full scale, so the ratio shows how
+    far the eyes close and not how much power the two deliver.
+    """
+    if not scale > 0:
+        raise MeasurementError(f"scale is {scale:.4g}, not positive")
     ratios = []
     for index, (height, reference) in enumerate(zip(model.heights, ideal.heights)):
         if not reference > 0:
             raise MeasurementError(f"the ideal DAC's eye {index} is {reference:.4g}, not open")
-        ratios.append(height / reference)
+        ratios.append(height / (reference * scale))
     return min(ratios)
 
 
@@ -118,20 +146,26 @@ def port_eye(waves):
     port = waves[PORT]
     try:
         t, power = square_law(waves.time, port)
-        return eye_heights(t, power, symbols(), first_judged())
+        return eye_heights(t, power, symbols(), first_judged()), full_scale(t, power, symbols_start())
     except MeasurementError as error:
         raise MeasurementError(f"{waves.path}: {error}") from None
+
+
+def dbm(power):
+    return 10 * math.log10(power / LOAD / 1e-3)
 
 
 def run(model_path, ideal_path):
     # read both files first to report a missing one ahead of any measurement error
     model_waves, ideal_waves = wave.read(model_path), wave.read(ideal_path)
-    model, ideal = port_eye(model_waves), port_eye(ideal_waves)
-    figures = {"ratio": eye_ratio(model, ideal)}
+    (model, model_full), (ideal, ideal_full) = port_eye(model_waves), port_eye(ideal_waves)
+    figures = {"ratio": eye_ratio(model, ideal, model_full / ideal_full)}
     for name, eye in (("model", model), ("ideal", ideal)):
         for index, height in enumerate(eye.heights):
             figures[f"eye{index}_{name}"] = height
     figures["offset_ns"] = model.offset * 1e9
+    figures["full_scale_model_dbm"] = dbm(model_full)
+    figures["full_scale_ideal_dbm"] = dbm(ideal_full)
 
     for name, value in figures.items():
         if not math.isfinite(value):

@@ -15,6 +15,7 @@ from meas.eye import (
     eye_heights,
     eye_ratio,
     first_judged,
+    full_scale,
     main,
     pwl_text,
     schedule,
@@ -22,6 +23,7 @@ from meas.eye import (
     square_law,
     stop_time,
     symbols,
+    symbols_start,
 )
 from meas.post import PAM4_DE_BRUIJN, pairs_to_symbols, prbs9, pwl
 
@@ -92,21 +94,22 @@ def test_sequence_starts_with_history():
     assert isinstance(sent, tuple) and len(sent) == HISTORY + 511
     assert sent[:HISTORY] == symbols()[-HISTORY:]
     assert sent[HISTORY:] == symbols()
-    assert first_judged() == pytest.approx(36e-9)
+    assert first_judged() == pytest.approx(52e-9)
 
 
 def test_schedule_holds_each_symbol():
     holds = schedule()
-    assert holds[0][:2] == ("00", 0.0)
+    assert holds[0] == ("00", 0.0, LEAD_IN)
+    assert holds[1][:2] == ("11", LEAD_IN)
     assert all(end == start for (_, _, end), (_, start, _) in zip(holds, holds[1:]))
     assert all(old != new for (old, _, _), (new, _, _) in zip(holds, holds[1:]))
 
-    middles = LEAD_IN + (np.arange(len(sequence())) + 0.5) * SYMBOL_TIME
+    middles = symbols_start() + (np.arange(len(sequence())) + 0.5) * SYMBOL_TIME
     starts = np.array([start for _, start, _ in holds])
     codes = [holds[index][0] for index in np.searchsorted(starts, middles) - 1]
     assert codes == [f"{symbol:02b}" for symbol in sequence()]
     assert codes[HISTORY] == f"{symbols()[0]:02b}"
-    assert stop_time() == holds[-1][2] == pytest.approx(LEAD_IN + len(sequence()) * SYMBOL_TIME)
+    assert stop_time() == holds[-1][2] == pytest.approx(symbols_start() + len(sequence()) * SYMBOL_TIME)
 
 
 @pytest.mark.parametrize("bit, position", [("D1", 0), ("D0", 1)])
@@ -117,10 +120,11 @@ def test_pwl_text_follows_sequence(bit, position):
     tokens = text.removeprefix("pwl(").removesuffix(")").split()
     times = [float(token.removesuffix("n")) * 1e-9 for token in tokens[0::2]]
     values = [1.0 if token == "{vdd}" else float(token) for token in tokens[1::2]]
-    middles = LEAD_IN + (np.arange(len(sequence())) + 0.5) * SYMBOL_TIME
+    middles = symbols_start() + (np.arange(len(sequence())) + 0.5) * SYMBOL_TIME
     wanted = [int(f"{symbol:02b}"[position]) for symbol in sequence()]
     assert np.array_equal(np.interp(middles, times, values), wanted)
     assert np.interp(LEAD_IN / 2, times, values) == 0
+    assert np.interp(symbols_start() - 1e-9, times, values) == 1
 
 
 # detector
@@ -222,6 +226,7 @@ def test_command_line_prints_every_figure(tmp_path, monkeypatch, capsys):
     # the whole PRBS-9 pattern takes seconds to write and read, so the short synthetic one stands in
     monkeypatch.setattr(eye, "symbols", lambda: SENT)
     monkeypatch.setattr(eye, "first_judged", lambda: FIRST)
+    monkeypatch.setattr(eye, "symbols_start", lambda: FIRST)
     write_wrdata(tmp_path / "model.dat", *port(tau=1e-9))
     write_wrdata(tmp_path / "ideal.dat", *port())
     assert main([str(tmp_path / "model.dat"), str(tmp_path / "ideal.dat")]) == 0
@@ -230,7 +235,8 @@ def test_command_line_prints_every_figure(tmp_path, monkeypatch, capsys):
     for line in capsys.readouterr().out.splitlines():
         name, value = line.split(" = ")
         figures[name] = float(value)
-    names = ["ratio"] + [f"eye{index}_{dac}" for dac in ("model", "ideal") for index in range(3)] + ["offset_ns"]
+    names = ["ratio"] + [f"eye{index}_{dac}" for dac in ("model", "ideal") for index in range(3)]
+    names += ["offset_ns", "full_scale_model_dbm", "full_scale_ideal_dbm"]
     assert list(figures) == names
 
     slow, clean = detected_eye(1e-9), detected_eye()
@@ -278,3 +284,21 @@ def test_command_line_prints_sources_and_stop_time(capsys):
     assert float(capsys.readouterr().out) == pytest.approx(stop_time())
     with pytest.raises(SystemExit):
         main(["only_one.dat"])
+
+
+def test_full_scale_scales_the_ideal_eye():
+    t, y = square_law(*port())
+    level = full_scale(t, y, FIRST)
+    assert level == pytest.approx(POWERS[0], rel=1e-3)
+    with pytest.raises(MeasurementError, match="does not cover"):
+        full_scale(t, y, 0.5e-9)
+    with pytest.raises(MeasurementError, match="not a positive power"):
+        full_scale(t, 0 * y, FIRST)
+
+    # the same eyes from a DAC with twice the full-scale power
+    clean = detected_eye()
+    doubled = Eye(tuple(2 * height for height in clean.heights), clean.offset, 2 * clean.worst)
+    assert eye_ratio(doubled, clean, 2.0) == pytest.approx(1.0)
+    assert eye_ratio(clean, clean, 2.0) == pytest.approx(0.5)
+    with pytest.raises(MeasurementError, match="not positive"):
+        eye_ratio(clean, clean, 0.0)

@@ -1,0 +1,115 @@
+// RF-DAC behavioural model for ngspice (OpenVAF). Continuous, so no event functions.
+// The defaults are the model bench's figures at tt on the extracted core; model/rfdac_CORNER.spice
+// holds a card for each corner.
+
+`include "disciplines.vams"
+`include "constants.vams"
+
+module rfdac(vdd, vss, iref, lop, lon, d1, d0, range, outp, outn);
+    inout vdd, vss, iref, lop, lon, d1, d0, range, outp, outn;
+    electrical vdd, vss, iref, lop, lon, d1, d0, range, outp, outn;
+
+    // internal states: the buffered LO across the switch gates (V), and the share of each
+    // bit's tail and of the range that is switched on (0 to 1)
+    electrical gate, on0, on1, high;
+
+    // bit currents at the reference current i_ref, switch gates at their common mode
+    parameter real i_lsb_high = 1.0848e-3 from (0:inf);
+    parameter real i_msb_high = 2.1697e-3 from (0:inf);
+    parameter real i_lsb_low = 0.27121e-3 from (0:inf);
+    parameter real i_msb_low = 0.54242e-3 from (0:inf);
+
+    // reference input: the pin sinks i_ref at v_ref, with slope 1/r_ref
+    parameter real i_ref = 100.99e-6 from (0:inf);
+    parameter real v_ref = 0.8117;
+    parameter real r_ref = 1128 from (0:inf);
+
+    // LO input termination, and the buffer: a pair that limits at lo_swing across the switch
+    // gates, into one pole that is lo_bw with every slice conducting and lo_bw_idle with none
+    parameter real r_in = 49.31 from (0:inf);
+    parameter real c_in = 119.6e-15 from [0:inf);
+    parameter real lo_gain = 1.644 from (0:inf);
+    parameter real lo_swing = 0.5433 from (0:inf);
+    parameter real lo_bw = 4.181e9 from (0:inf);
+    parameter real lo_bw_idle = 4.459e9 from (0:inf);
+
+    // LO pair: the share of each tail at OUTP is (1 + tanh(v_gate/v_sw))/2
+    parameter real v_sw = 0.1494 from (0:inf);
+
+    // tail capacitance of one conducting slice (four slices a unit in the high range, one in the low)
+    parameter real c_slice = 106.2e-15 from [0:inf);
+
+    // LO feedthrough, from each switch-gate line to its own output, less the neutraliser's
+    parameter real c_ft = 0.175e-15;
+
+    // outputs: to VSS on each side, and across, with the pairs' mean conductance while switching
+    parameter real c_out = 249.1e-15 from [0:inf);
+    parameter real c_across = 44.11e-15 from [0:inf);
+    parameter real g_across = 132.8e-6 from [0:inf);
+
+    // data and range inputs: threshold as a share of VDD, width of the smooth step, tail lag
+    parameter real threshold = 0.4709 from (0:1);
+    parameter real width = 0.02 from (0:inf);
+    parameter real tau = 294.1e-12 from (0:inf);
+
+    // supply current of the bias and the buffer
+    parameter real i_static = 6.261e-3 from [0:inf);
+
+    real supply, scale, target0, target1, target_high;
+    real x0, x1, r, i_lsb, i_msb, slices, conducting, lo_tau;
+    real v_gate, share, v_tail, tail_rate, i_pair;
+
+    analog begin
+        supply = V(vdd, vss);
+
+        // the mirrors copy the current that the reference pin sinks
+        I(iref, vss) <+ i_ref + (V(iref, vss) - v_ref) / r_ref;
+        scale = (i_ref + (V(iref, vss) - v_ref) / r_ref) / i_ref;
+
+        // data and range after the drivers, with the tail's first-order lag
+        target0 = 0.5 * (1 + tanh((V(d0, vss) - threshold * supply) / width));
+        target1 = 0.5 * (1 + tanh((V(d1, vss) - threshold * supply) / width));
+        target_high = 0.5 * (1 + tanh((V(range, vss) - threshold * supply) / width));
+        I(on0) <+ V(on0) - target0;
+        I(on0) <+ ddt(tau * V(on0));
+        I(on1) <+ V(on1) - target1;
+        I(on1) <+ ddt(tau * V(on1));
+        I(high) <+ V(high) - target_high;
+        I(high) <+ ddt(tau * V(high));
+        x0 = V(on0);
+        x1 = V(on1);
+        r = V(high);
+
+        i_lsb = scale * (r * i_lsb_high + (1 - r) * i_lsb_low);
+        i_msb = scale * (r * i_msb_high + (1 - r) * i_msb_low);
+        slices = 1 + 3 * r;
+
+        // LO termination, and the buffer. A conducting pair loads the switch-gate lines more
+        // than one whose tail is stolen, so the pole moves with the share of slices conducting.
+        I(lop, vss) <+ V(lop, vss) / r_in + c_in * ddt(V(lop, vss));
+        I(lon, vss) <+ V(lon, vss) / r_in + c_in * ddt(V(lon, vss));
+        conducting = (x0 + 2 * x1) * slices / 12;
+        lo_tau = (conducting / lo_bw + (1 - conducting) / lo_bw_idle) / (2 * `M_PI);
+        I(gate) <+ V(gate) - lo_swing * tanh(lo_gain * V(lop, lon) / lo_swing);
+        I(gate) <+ ddt(lo_tau * V(gate));
+        v_gate = V(gate);
+
+        // The pair's common source follows the higher gate, so the tail node moves at twice
+        // the LO, and the current that charges its capacitance comes through the pair.
+        share = tanh(v_gate / v_sw);
+        v_tail = 0.5 * sqrt(v_gate * v_gate + v_sw * v_sw);
+        tail_rate = ddt(v_tail);
+        i_pair = x0 * (i_lsb + slices * c_slice * tail_rate) + x1 * (i_msb + 2 * slices * c_slice * tail_rate);
+
+        I(outp, vss) <+ 0.5 * i_pair * (1 + share) - 0.5 * c_ft * ddt(v_gate);
+        I(outn, vss) <+ 0.5 * i_pair * (1 - share) + 0.5 * c_ft * ddt(v_gate);
+
+        // output capacitance and the pairs' conductance
+        I(outp, vss) <+ c_out * ddt(V(outp, vss));
+        I(outn, vss) <+ c_out * ddt(V(outn, vss));
+        I(outp, outn) <+ c_across * ddt(V(outp, outn)) + g_across * V(outp, outn);
+
+        // a stolen tail flows from VDD through its steal device
+        I(vdd, vss) <+ i_static + (1 - x0) * i_lsb + (1 - x1) * i_msb;
+    end
+endmodule
