@@ -31,12 +31,13 @@ cwin inn VSS 20f
 xm1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2
 xm2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2
 
-* tail, 60 copies of the VBT diode: nfet_01v8 L 0.5 table, 25 uA/um is vdsat 0.24 V
-* Copies keep the diode's two-finger geometry because one nf=112 device read 17% high. 60 and not
+* tail, 62 copies of the VBT diode: nfet_01v8 L 0.5 table, 25 uA/um is vdsat 0.24 V
+* Copies keep the diode's two-finger geometry because one nf=112 device read 17% high. 62 and not
 * 56 copies, because the drawn core's switch-gate lines carry 161 fF each, not the 30 fF first
-* estimated, which took the swing at ss_cold down to 0.200 V (buffer bench, extracted load).
-* More would take the crest into the steal window, which had 0.151 V at 63 copies (bias bench).
-xm3 tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 m=60 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* estimated. At 60 the swing missed 0.2 V at two hot 1.62 V crossings with low passives, and 62
+* gives 0.200 V at the thinner one. More would take the crest into the steal window, which has
+* 0.156 V at ss_cold here and had 0.151 V at 63 copies (bias bench).
+xm3 tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 m=62 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * loads, 2 x 208 ohm per side
 * 104 ohm gives 0.25 V peak at the switch gates at tt with the core's line load. The tail current
