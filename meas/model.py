@@ -89,6 +89,7 @@ def run_deck(name, folder, header, netlist, wanted=(), osdi=None, dut=None, tag=
 # block simulations
 DC_FIGURES = ("i_lsb_high", "i_msb_high", "i_lsb_low", "i_msb_low", "i_ref", "v_ref", "r_ref", "v_sw")
 AC_FIGURES = ("c_out", "c_across", "c_ft", "c_slice")
+
 DRV_FIGURES = ("threshold", "delay_on", "delay_off")
 LO_VECTORS = ("v(lop)", "v(lon)", "v(gp)", "v(gn)", "i(vsupply)")
 OUTPUT_VECTORS = ("i(voutp)", "i(voutn)")

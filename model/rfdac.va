@@ -9,62 +9,65 @@ module rfdac(vdd, vss, iref, lop, lon, d1, d0, range, outp, outn);
     inout vdd, vss, iref, lop, lon, d1, d0, range, outp, outn;
     electrical vdd, vss, iref, lop, lon, d1, d0, range, outp, outn;
 
-    // internal states: the buffered LO across the switch gates (V), and the share of each
-    // bit's tail and of the range that is switched on (0 to 1)
-    electrical gate, on0, on1, high;
+    // internal states: the buffered LO across the switch gates (V), each bit's tail node
+    // against the gates' common mode (V), and the share of each bit's tail and of the range
+    // that is switched on (0 to 1)
+    electrical gate, tail0, tail1, on0, on1, high;
 
     // bit currents at the reference current i_ref, switch gates at their common mode
-    parameter real i_lsb_high = 1.0848e-3 from (0:inf);
-    parameter real i_msb_high = 2.1697e-3 from (0:inf);
-    parameter real i_lsb_low = 0.27121e-3 from (0:inf);
-    parameter real i_msb_low = 0.54242e-3 from (0:inf);
+    parameter real i_lsb_high = 0.001085 from (0:inf);
+    parameter real i_msb_high = 0.00217 from (0:inf);
+    parameter real i_lsb_low = 0.0002712 from (0:inf);
+    parameter real i_msb_low = 0.0005424 from (0:inf);
 
     // reference input: the pin sinks i_ref at v_ref, with slope 1/r_ref
-    parameter real i_ref = 100.99e-6 from (0:inf);
+    parameter real i_ref = 0.000101 from (0:inf);
     parameter real v_ref = 0.8117;
     parameter real r_ref = 1128 from (0:inf);
 
     // LO input termination, and the buffer: a pair that limits at lo_swing across the switch
     // gates, into one pole that is lo_bw with every slice conducting and lo_bw_idle with none
-    parameter real r_in = 49.31 from (0:inf);
-    parameter real c_in = 119.6e-15 from [0:inf);
-    parameter real lo_gain = 1.644 from (0:inf);
-    parameter real lo_swing = 0.5433 from (0:inf);
-    parameter real lo_bw = 4.181e9 from (0:inf);
-    parameter real lo_bw_idle = 4.459e9 from (0:inf);
+    parameter real r_in = 49.3 from (0:inf);
+    parameter real c_in = 1.203e-13 from [0:inf);
+    parameter real lo_gain = 1.67 from (0:inf);
+    parameter real lo_swing = 0.5626 from (0:inf);
+    parameter real lo_bw = 4.185e+09 from (0:inf);
+    parameter real lo_bw_idle = 4.459e+09 from (0:inf);
 
-    // LO pair: the share of each tail at OUTP is (1 + tanh(v_gate/v_sw))/2
+    // LO pair: at DC the share of each tail at OUTP is (1 + tanh(v_gate/v_sw))/2
     parameter real v_sw = 0.1494 from (0:inf);
 
     // tail capacitance of one conducting slice (four slices a unit in the high range, one in the low)
-    parameter real c_slice = 106.2e-15 from [0:inf);
+    parameter real c_slice = 1.048e-13 from [0:inf);
 
     // LO feedthrough, from each switch-gate line to its own output, less the neutraliser's
-    parameter real c_ft = 0.175e-15;
+    parameter real c_ft = 1.751e-16;
 
     // outputs: to VSS on each side, and across, with the pairs' mean conductance while switching
-    parameter real c_out = 249.1e-15 from [0:inf);
-    parameter real c_across = 44.11e-15 from [0:inf);
-    parameter real g_across = 132.8e-6 from [0:inf);
+    parameter real c_out = 2.481e-13 from [0:inf);
+    parameter real c_across = 4.461e-14 from [0:inf);
+    parameter real g_across = 0.0001308 from [0:inf);
 
     // data and range inputs: threshold as a share of VDD, width of the smooth step, tail lag
     parameter real threshold = 0.4709 from (0:1);
     parameter real width = 0.02 from (0:inf);
-    parameter real tau = 294.1e-12 from (0:inf);
+    parameter real tau = 2.941e-10 from (0:inf);
 
     // supply current of the bias and the buffer
-    parameter real i_static = 6.261e-3 from [0:inf);
+    parameter real i_static = 0.006434 from [0:inf);
 
     real supply, scale, target0, target1, target_high;
     real x0, x1, r, i_lsb, i_msb, slices, conducting, lo_tau;
-    real v_gate, share, v_tail, tail_rate, i_pair;
+    real v_gate, slope, on_p0, on_n0, on_p1, on_n1, tail_lsb, tail_msb;
 
     analog begin
         supply = V(vdd, vss);
 
-        // the mirrors copy the current that the reference pin sinks
+        // The mirrors copy the current that the reference pin sinks. The copy never goes
+        // negative, which also keeps the tail states defined while the operating point is found.
         I(iref, vss) <+ i_ref + (V(iref, vss) - v_ref) / r_ref;
         scale = (i_ref + (V(iref, vss) - v_ref) / r_ref) / i_ref;
+        scale = 0.5 * (scale + sqrt(scale * scale + 1e-6));
 
         // data and range after the drivers, with the tail's first-order lag
         target0 = 0.5 * (1 + tanh((V(d0, vss) - threshold * supply) / width));
@@ -94,15 +97,24 @@ module rfdac(vdd, vss, iref, lop, lon, d1, d0, range, outp, outn);
         I(gate) <+ ddt(lo_tau * V(gate));
         v_gate = V(gate);
 
-        // The pair's common source follows the higher gate, so the tail node moves at twice
-        // the LO, and the current that charges its capacitance comes through the pair.
-        share = tanh(v_gate / v_sw);
-        v_tail = 0.5 * sqrt(v_gate * v_gate + v_sw * v_sw);
-        tail_rate = ddt(v_tail);
-        i_pair = x0 * (i_lsb + slices * c_slice * tail_rate) + x1 * (i_msb + 2 * slices * c_slice * tail_rate);
+        // Each pair's devices are exponential in their gate-source voltage, which gives the
+        // tanh split at DC. The tail node is a state: its capacitance charges through the pair
+        // and discharges only through the mirror, so at 2f0 the pair can run partly class C.
+        // A stolen tail keeps a trace of its current so that its state stays defined.
+        slope = v_sw / 2;
+        tail_lsb = i_lsb * (x0 + 1e-4);
+        tail_msb = i_msb * (x1 + 1e-4);
+        on_p0 = limexp((0.5 * v_gate - V(tail0)) / slope);
+        on_n0 = limexp((-0.5 * v_gate - V(tail0)) / slope);
+        on_p1 = limexp((0.5 * v_gate - V(tail1)) / slope);
+        on_n1 = limexp((-0.5 * v_gate - V(tail1)) / slope);
+        // Each tail's charge balance is divided by its current, so that its equation keeps the
+        // same scale when the bit is stolen and the operating point stays well conditioned.
+        I(tail0) <+ slices * c_slice / tail_lsb * ddt(V(tail0)) - (on_p0 + on_n0 - 1);
+        I(tail1) <+ 2 * slices * c_slice / tail_msb * ddt(V(tail1)) - (on_p1 + on_n1 - 1);
 
-        I(outp, vss) <+ 0.5 * i_pair * (1 + share) - 0.5 * c_ft * ddt(v_gate);
-        I(outn, vss) <+ 0.5 * i_pair * (1 - share) + 0.5 * c_ft * ddt(v_gate);
+        I(outp, vss) <+ tail_lsb * on_p0 + tail_msb * on_p1 - 0.5 * c_ft * ddt(v_gate);
+        I(outn, vss) <+ tail_lsb * on_n0 + tail_msb * on_n1 + 0.5 * c_ft * ddt(v_gate);
 
         // output capacitance and the pairs' conductance
         I(outp, vss) <+ c_out * ddt(V(outp, vss));

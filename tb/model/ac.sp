@@ -1,8 +1,8 @@
 * model parameters at 2.45 GHz: output capacitance, LO feedthrough, tail capacitance
-* Blocks rfdac_bias and rfdac_core, one copy for each measurement, switch gates at the
+* Blocks rfdac_bias, rfdac_drv and rfdac_core, one copy for each measurement, switch gates at the
 * common mode plus the AC on gpac and gnac, outputs on VDD.
 
-.subckt core_at vdd steal range gpac gnac outp outn
+.subckt core_at vdd data range gpac gnac outp outn
 iref vdd iref 100u
 rref vdd iref 1meg
 xbias vdd 0 iref vcas vcm vli vbt rfdac_bias
@@ -10,7 +10,21 @@ egp gpdrive gpac vcm 0 1
 egn gndrive gnac vcm 0 1
 vgps gp gpdrive 0
 vgns gn gndrive 0
-xcore vdd 0 gp gn iref vcas range steal steal steal steal steal steal steal steal steal steal steal steal outp outn rfdac_core
+
+* the drivers hold the steal gates, as in the IP
+xdrv0 vdd 0 data vdd s0 rfdac_drv
+xdrv1 vdd 0 data vdd s1 rfdac_drv
+xdrv2 vdd 0 data vdd s2 rfdac_drv
+xdrv3 vdd 0 data vdd s3 rfdac_drv
+xdrv4 vdd 0 data vdd s4 rfdac_drv
+xdrv5 vdd 0 data vdd s5 rfdac_drv
+xdrv6 vdd 0 data vdd s6 rfdac_drv
+xdrv7 vdd 0 data vdd s7 rfdac_drv
+xdrv8 vdd 0 data vdd s8 rfdac_drv
+xdrv9 vdd 0 data vdd s9 rfdac_drv
+xdrv10 vdd 0 data vdd s10 rfdac_drv
+xdrv11 vdd 0 data vdd s11 rfdac_drv
+xcore vdd 0 gp gn iref vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 .ends core_at
 
 vsupply vdd 0 {vdd}
@@ -19,19 +33,19 @@ vhigh high 0 {vdd}
 * code 11: outputs' admittances, AC on OUTP alone
 voutp11 outp11 vdd dc 0 ac 1
 voutn11 outn11 vdd dc 0 ac 0
-x11 vdd 0 high 0 0 outp11 outn11 core_at
+x11 vdd high high 0 0 outp11 outn11 core_at
 
 * code 00: the outputs' current for AC across the switch gates
 vgp00 gp00 0 dc 0 ac 0.5
 vgn00 gn00 0 dc 0 ac -0.5
 voutp00 outp00 vdd 0
 voutn00 outn00 vdd 0
-x00 vdd high high gp00 gn00 outp00 outn00 core_at
+x00 vdd 0 high gp00 gn00 outp00 outn00 core_at
 
 * code 11: AC current into slice 0's tail, switch gates held
 voutpt outpt vdd 0
 voutnt outnt vdd 0
-xt vdd 0 high 0 0 outpt outnt core_at
+xt vdd high high 0 0 outpt outnt core_at
 iinj 0 xt.xcore.xs0_tail dc 0 ac 1
 
 .control

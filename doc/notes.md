@@ -151,3 +151,31 @@ The planted drain-swap fault patched only cells/rfdac_core.spice. Once the bench
 ## Tuning target stopped on its own row
 
 `make ctune` first stopped before writing tb/ctune.spice whenever the tuning was off, because `signoff sim` exits non-zero when the tuning row misses, which is exactly when a retune is needed. The target now keeps the bench's output and goes on only if the sweep printed its figures, and the writer reads the sweep's waveforms itself, so a failed simulation still stops it.
+
+## Model read low by the pairs' conductance at balance
+
+The first model took the conductance across the outputs from an AC run of the core with its switch gates at the common mode, 0.38 mS at tt. There both devices of every pair are half on, while a switching pair spends most of each period with one side off and its source on the cascode. The model bench read the model 0.28 dB low at tt and 0.87 dB low at ss_cold (`signoff sim signoff/rfdac.toml model`, five corners, 2026-12-21). The LO block run now holds OUTP 20 mV above VDD and OUTN 20 mV below while the LO switches, and takes the conductance from the change in the mean output currents, 0.13 mS at tt. The largest error then fell to 0.61 dB, at ss_hot.
+
+## Model read low at the slow corners: the buffer limits
+
+With the buffer modelled as a gain with one pole, the switch gates got a pure sinusoid, and the model still read 0.4 to 0.6 dB low at ss_cold and ss_hot, more at code 01 than at code 11. The buffer is a pair that limits, and its output carries a third harmonic of 9 to 10% at the switch gates (LO block run, every corner), so its zero crossings are steeper than those of its fundamental alone and the LO pairs switch harder. Where the swing is small against the pairs' switching voltage, at the slow corners, the shape matters most. The model's buffer is now a tanh limiter, fitted to the third harmonic before the pole, and the pole moves with the share of slices conducting, fitted from a second run at code 00, because a pair whose tail is stolen loads the gate lines less. The model bench then read 0.07 to 0.48 dB at the five corners.
+
+## Model and the tail's class-C current
+
+After the buffer's tail went to 62 copies, the whole run read the model 0.60 dB high at tt (`make signoff`, 316ea7e). The model's tail term was the linear C_T d|v|/dt of the plan, and it was the largest term of all: with it taken out the model read 1.85 dB low at tt. In the LO block run at tt the pairs deliver 4.90 mA at the carrier across OUTP and OUTN from 3.25 mA of tail current, more than the 4.14 mA of ideal hard switching, and the excess is in phase with the switched current. A linear capacitive term gives only a quadrature part, so no tail capacitance fitted it (a fit to the pairs' current left 15 to 17% unexplained, and a capacitance taken from the tail's swing at 2f0 put ss_hot at 0.96 dB). The tail charges quickly through the conducting device as the LO rises, but falls only as fast as the mirror discharges it, so the pairs run partly class C, and their current bunches near the LO's peaks.
+
+The model now holds each bit's tail node as a state. Its devices are exponential in their gate-source voltage with the DC split's slope, so the split at DC is the tanh of the switching voltage, and the tail's charge balance gives the asymmetric slewing. The tail capacitance is the small-signal one, from the AC run of the core with the drivers holding the steal gates. The model bench then reads 0.03 dB at tt and 0.31 dB at most, at ss_hot (`signoff sim signoff/rfdac.toml model`, five corners).
+
+The first run of that model found no operating point at ss_cold and ff_cold. Before the operating point is found the IREF pin starts at 0 V, where the mirror copy read negative, and a stolen bit's tail equation was a million times smaller than its neighbours, which ngspice took for a singular matrix. The copy is now floored smoothly at zero and each tail's equation is divided by its current.
+
+## Ideal DAC stopped on a singular matrix
+
+The eye bench's ideal DAC first carried the core's output capacitance as one capacitor across OUTP and OUTN. Its transient stopped at 1.96 us with "timestep too small" after a singular matrix at OUTN, the same place at three sharpness settings of its switching, because nothing but the balun's ideal transformer held the outputs' common mode. The capacitance is now two capacitors of twice the value, one from each output to ground, which gives the same capacitance across the primary.
+
+## Eye ratio above one
+
+The first eye bench compared the model with an ideal DAC of the same unit currents and read a ratio of 1.27 at tt. The tail capacitance's current comes through the conducting side of each pair, so it adds a component at the carrier in quadrature with the switched current, and the circuit delivers about 1 dB more than hard switching of the DC currents would (model, -3.56 dBm full scale, against -4.62 dBm from the ideal DAC). The ratio then mixed output power with eye closure. Code 11 is now held for 16 ns before the pattern, and the ideal DAC's detector output is scaled to the model's full scale there, so the ratio shows only how far the eyes close.
+
+## Control-block traps in the model decks
+
+Two more ngspice traps met in the model bench's decks. `{vdd}` in a control block is looked up as a vector of the current plot, which after `linearize` holds only the vectors it names, so `alter` of a source to `{vdd}` failed in the LO run; the steal lines now come from a controlled source whose gain is altered. A node named `gnd` is ground in ngspice, which made a gate drive named so a shorted controlled source.
