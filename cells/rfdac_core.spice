@@ -47,11 +47,19 @@ xs11 vdd vss gp gn outp outn s11 vmir vcasr rfdac_slice
 * range switch: the nine switched cascodes follow VCAS in the high range and sit at VSS in the low
 * range. The transmission gate's few hundred ohms against nine cascode gates (about 0.2 pF) settle
 * the switched line well inside a symbol.
-xrinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xrinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* inverter four times the first width, to hold rangeb against the charge coupled in at code changes
+xrinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xrinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
 xtgn vcasr range vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xtgp vcasr rangeb vcas vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xoff vcasr rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* bleeds: two weak devices, 4 um long, hold rangeb off the rail its inverter drives (about 2 mV
+* above VSS in the high range, 9 mV below VDD in the low range at ff_cold), more than the 1 to 2 mV
+* coupled in at code changes, so neither inverter device sees more than the supply across it.
+* They draw about 16 uA in the high range and 27 uA in the low range at ff_cold.
+xbleedp rangeb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn rangeb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias-line decoupling: 10 pF on the cascode line, 2 pF on the mirror line. An inverted gate gives
 * about 8.4 fF/um2 (nfet_01v8_l1.csv reads 6 fF/um in saturation, two thirds of the full oxide).

@@ -312,7 +312,7 @@ off = Mos(x, y_decap, 1, 0.15, 1)
 off.down(off.sources, vss_low)
 off.up(off.drains, vcasr_low)
 off.gates(rangeb)
-inv_n = Mos(x + 1.8, y_decap, 1, 0.15, 1)
+inv_n = Mos(x + 1.6, y_decap, 2, 0.15, 2)
 inv_n.down(inv_n.sources, vss_low)
 inv_n.up(inv_n.drains, rangeb)
 inv_n.gates(range_line)
@@ -325,13 +325,24 @@ gate_p = Mos(x + 7.0, y_decap, 2, 0.15, 2, implant=PSDM)
 gate_p.down(gate_p.sources, rvcas)
 gate_p.up(gate_p.drains, vcasr_low)
 gate_p.gates(rangeb)
-inv_p = Mos(x + 9.2, y_decap, 2, 0.15, 1, implant=PSDM)
+inv_p = Mos(x + 9.2, y_decap, 2, 0.15, 4, implant=PSDM)
 inv_p.down(inv_p.sources, rvdd)
 inv_p.up(inv_p.drains, rangeb)
 inv_p.gates(range_line)
 
+# rangeb bleeds, their gates down to the opposite rail from both ends
+bleed_p = Mos(x + 12.8, y_decap, 2, 4, 1, implant=PSDM, end_gates=True)
+bleed_p.down(bleed_p.sources, rvdd)
+bleed_n = Mos(x + 24.0, y_decap, 0.42, 4, 1, end_gates=True)
+bleed_n.down(bleed_n.sources, vss_low)
+for device, rail in ((bleed_p, vss_low), (bleed_n, rvdd)):
+    device.up(device.drains, rangeb)
+    for c in device.gate_contacts:
+        rect(MET1, c - 0.13, rail.y0, c + 0.13, device.gate + 0.29)
+        via1(c, rail.y0, rail.y1)
+
 # n-well tap to VDD
-ntap = x + 11.2
+ntap = x + 19.2
 rect(TAP, ntap - 0.21, y_decap, ntap + 0.21, y_decap + 2)
 rect(NSDM, ntap - 0.35, y_decap - 0.15, ntap + 0.35, y_decap + 2.15)
 cuts(LICON, 0.17, 0.17, ntap - 0.085, y_decap + 0.06, ntap + 0.085, y_decap + 1.94)
