@@ -68,10 +68,16 @@ def read_run(path, bench, crossing):
 
 
 def load_rows(files=ROW_FILES):
-    """Rows by figure: {BENCH.NAME: [(row name, min, max, stretch)]}."""
+    """Rows by figure: {BENCH.NAME: [(row name, min, max, stretch)]}.
+
+    A row set at named corners only (the typical aims, the power, the mismatch rows) holds at
+    those corners and not at a crossing, so it is left out.
+    """
     rows = {}
     for path in files:
         for row in tomllib.loads(Path(path).read_text()).get("spec", []):
+            if row.get("corners"):
+                continue
             entry = (row["name"], row.get("min"), row.get("max"), bool(row.get("stretch")))
             if entry not in rows.setdefault(row["figure"], []):
                 rows[row["figure"]].append(entry)
@@ -169,6 +175,7 @@ def collect(runs, config=CONFIG, row_files=ROW_FILES, benches=BENCHES):
         "Each block's shortest bench, the levels bench and the start-up bench were run once at each crossing of the "
         "specification's ranges, with `signoff sim crossings/rfdac.toml BENCH --corner CROSSING --samples 0`. "
         "A figure is marked where it misses a row of the specification or of the project, stretch rows included. "
+        "Rows set at named corners only, such as the aims at typical and the power, are not judged at a crossing. "
         "A run that failed is marked in every figure of its bench.",
         "",
         "| Crossing | Process, temperature, supply, passives |",

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from the CI run (``.ci/run`` on a fresh clone of 5da4b85, 2026-12-20, extracted core), unless a row names another run.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from the whole run ``make signoff`` on b2d130e (2026-12-21, extracted core), unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -16,12 +16,12 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - One tail node per unit kept its whole capacitance in the low range, so the pair slewed at 2f0 and ran class C. The range step came out near 9 to 10.3 dB and the low-range turn-on delay near 0.5 ns.
      - blocks the design
      - Four identical slices per unit, each with its own LO pair, neutraliser, steal device and tail. The low range turns off three slices' cascodes and holds their steal gates high.
-     - Row ``range`` at every corner: 11.89 dB (ss_hot) to 12.11 dB (ff_cold). Low-range worst transition 0.72 ns at tt and 0.74 ns at most (steps bench). The model row in both ranges waits for the model.
+     - Row ``range`` at every corner: 11.89 dB (ss_hot) to 12.11 dB (ff_cold). Worst transition 0.72 ns at tt and 0.75 ns at most (steps bench). Row ``model`` in both ranges: the model, whose tail capacitance scales with the conducting slices, is within 0.03 dB of the transistors at tt and 0.31 dB at most (ss_hot).
    * - R2
      - A diode replica on a copy of the tail, forced from both ends, moved 0.17 V for a 2% current mismatch and ate either the steal margin or the tail headroom.
      - costs a row
      - Feedforward common mode with no loop. Since F1 it is an LO device at the LO pair's I/2 density stacked on a resistor share of VDD.
-     - Bias bench at every corner: common mode 1.155 to 1.224 V, tail at the LO crossing 0.361 V at tt and 0.319 V at ss_cold (row ``tail_headroom``), steal window 0.346 V at tt and 0.162 V at ss_cold (row ``steal_window``).
+     - Bias bench at every corner: tail at the LO crossing 0.361 V at tt and 0.319 V at ss_cold (row ``tail_headroom``), steal window 0.338 V at tt and 0.156 V at ss_cold (row ``steal_window``).
    * - R3
      - Turn-on steps of the tail nodes kicked the cascode line down by 45 to 120 mV, and a RANGE change from low to high dropped it for 3 to 25 ns by charge sharing.
      - costs margin
@@ -31,7 +31,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The buffer swing follows its load resistor, and the locked slow corners pair slow transistors with high resistors, so CI never sees slow transistors with low resistors.
      - costs margin
      - The LO budget is at least 0.2 V per side at every corner and crossing. Since F1 the buffer's tail is VDD less a Vgs across poly, so the swing is a ratio of poly resistors, and the buffer bench carries the drawn core's 161 fF a switch-gate line.
-     - Row ``lo_swing`` at every corner: 0.249 V at tt and 0.212 V at ss_hot. At the nine crossings (``make crossings``, extracted core, tabled in ``doc/crossings.md``) the swing misses at two with low passives at 1.62 V and 125 C, 0.195 V with slow and 0.1999 V with fast transistors, which stand in ``signoff/pending``. The tail headroom (0.306 V at least) and the steal window (0.176 V at least) hold at every crossing.
+     - Row ``lo_swing`` at every corner: 0.256 V at tt and 0.218 V at ss_hot. At the nine crossings (``make crossings`` of 2026-12-21, extracted core, tabled in ``doc/crossings.md``) the swing is 0.2003 V at its thinnest (ss, 125 C, 1.62 V, low passives), after the buffer's tail went from 60 to 62 copies. The first run of the crossings missed there, at 0.195 V. The tail headroom (0.306 V at least) and the steal window (0.170 V at least) hold at every crossing.
    * - R5
      - The balun loss was taken from the matched-source formula, while the DAC drives the tank with a current, so the loss was 1.94 dB and not 0.97 dB.
      - costs margin
@@ -41,7 +41,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - A RANGE inversion planted inside the core also enters the simulations that the model takes its parameters from, so the model row could not see it.
      - costs a fault
      - The model's fault is RANGE inverted in the top level, outside the blocks that feed the model.
-     - The fault entry that comes with the model bench (``fault_range_inverted`` in ``signoff/pending``).
+     - Fault ``range_inverted`` (a spare slice driver inverting RANGE ahead of every driver and the core in ``cells/rfdac.spice``) fails row ``model`` at every corner, 12.07 to 12.37 dB against 1 dB, while the model bench's block runs and the model are untouched.
    * - S1
      - Nothing set the DC level at the LO buffer's input. From a ground-referenced 50 ohm source at 0 dBm the pair's gates sit at 0 V with 0.32 V peaks, so the buffer is off and there is no carrier. A bench with a DC offset on the LO would hide it.
      - blocks the design
@@ -61,17 +61,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Codes 01 and 10 lay about 2% of a step low at every corner but ss_hot, a shared mechanism and not matching.
      - costs margin
      - The separating bench (levelsplit) traced it to the outputs' common mode at 2f0, which the balun's uncoupled primary halves let swing and which reached the switch gates through the buffer's output impedance. A centre-tapped primary is one winding, so the benches' balun now couples its halves (k = 0.8) at the same differential reactance, Q and loss.
-     - Levelsplit bench at tt on the uncoupled balun (``signoff sim``, schematic): -2.05% whole circuit, 0.13% with the outputs' common mode held. Stretch rows ``err*_typical_aim`` at tt in the CI run: 0.32% and 0.40% high range, -0.16% and -0.14% low range, against 1%.
+     - Levelsplit bench at tt on the uncoupled balun (``signoff sim``, schematic): -2.05% whole circuit, 0.13% with the outputs' common mode held. Stretch rows ``err*_typical_aim`` at tt: 0.25% and 0.32% high range, -0.18% and -0.16% low range, against 1%.
    * - F4
      - At code 11 the outputs swung from 1.39 to 2.18 V at 1.8 V, so at 1.98 V the off device of a conducting LO pair saw about 2 V from drain to source. Sign-off does not check device voltages.
      - costs reliability
      - The levels bench prints the largest drain-source and drain-gate voltage of any core device over both ranges, slices 0, 1, 4 and 5 probed as the extracted core names them. The kit on this machine states no voltage rating for its 1.8 V devices, so two stretch rows hold the figures to the supply's top, 1.98 V.
-     - Rows ``device_vds`` and ``device_vdg``: 1.805 V and 1.820 V at tt, 1.985 V and 2.008 V at most (ff_cold), the range inverter across the supply and a steal gate a few millivolts below VSS. The devices on the outputs see at most 1.729 V, because the coupled balun (F3) holds the outputs' common mode. The misses of a few millivolts are listed in ``signoff/pending``.
+     - Rows ``device_vds`` and ``device_vdg``: 1.799 V and 1.820 V at tt, 1.979 V and 2.008 V at most (ff_cold). The range inverter is four times wider and two long bleeds hold its output a millivolt or two off the rails, which meets ``device_vds``. A steal gate dips 28 mV below VSS and RANGE rises 5.6 mV above VDD, and three recorded attempts on the drivers reached 1.9905 V at best, breaking the drivers' edge row, so ``device_vdg`` stands out of reach in ``signoff/pending`` (design notes). The devices on the outputs see at most 1.728 V, because the coupled balun (F3) holds the outputs' common mode.
    * - F5
      - The reference's cascode takes its gate from VCAS, which the PMOS copy of IREF makes, and that copy's gate is the reference node. The operating point finds the working state, but nothing showed that a supply ramp does.
      - costs a start-up row
      - The startup bench ramps the whole circuit's supply over 2 us with the reference rising alongside, and again with the reference arriving 1 us after the supply. It reads the core's current 1 us after both are up, against the working state.
-     - Rows ``startup_with`` and ``startup_late`` at every corner: 100.000 to 100.005% and 99.997 to 100.007% of the working state, against 99 to 101%. The first bias's loop, with the IREF copy cascoded from VCAS, read 0.0004% on the same bench at ff_hot (design notes).
+     - Rows ``startup_with`` and ``startup_late`` at every corner: 99.997 to 100.008% and 99.994 to 100.009% of the working state, against 99 to 101%. The first bias's loop, with the IREF copy cascoded from VCAS, read 0.0004% on the same bench at ff_hot (design notes).
    * - F6
      - After a change from code 11 to code 01 the level fell by 1.35% of a step between 4 ns and 200 ns at tt, because a filter resistor left the mirror line recovering from the mirrors' overlap kick with a time constant near 20 ns.
      - costs accuracy

@@ -33,8 +33,8 @@ def period_average(y, step, period):
     return ends, (cumulative[ends] - cumulative[lower] - partial) / window
 
 
-def envelope(t, v, f0=F0):
-    """Return (t, A) with A twice the magnitude of the one-period averages of v cos and v sin."""
+def carrier_grid(t, v, f0=F0):
+    """The waveform as arrays, with its step and the carrier period, once its grid is checked."""
     t = np.asarray(t, dtype=float)
     v = np.asarray(v, dtype=float)
     if t.shape != v.shape:
@@ -46,6 +46,12 @@ def envelope(t, v, f0=F0):
         raise MeasurementError(f"{points:.1f} points per carrier period, at least {MIN_POINTS_PER_PERIOD} are needed")
     if t[-1] - t[0] < period:
         raise MeasurementError("waveform is shorter than one carrier period")
+    return t, v, step, period
+
+
+def envelope(t, v, f0=F0):
+    """Return (t, A) with A twice the magnitude of the one-period averages of v cos and v sin."""
+    t, v, step, period = carrier_grid(t, v, f0)
 
     phase = 2 * np.pi * f0 * t
     ends, inphase = period_average(v * np.cos(phase), step, period)

@@ -8,7 +8,7 @@ from collections import namedtuple
 import numpy as np
 
 from meas import MeasurementError, wave
-from meas.envelope import F0, MIN_POINTS_PER_PERIOD, period_average, uniform_step
+from meas.envelope import F0, carrier_grid, period_average
 from meas.levels import SETTLE_WINDOW
 from meas.post import PORT, merge, pairs_to_symbols, prbs9, pwl
 
@@ -62,17 +62,7 @@ def stop_time():
 # detector and eye
 def square_law(t, v, f0=F0):
     """Return (t, y) with y the mean of v squared over the carrier period ending at each sample."""
-    t = np.asarray(t, dtype=float)
-    v = np.asarray(v, dtype=float)
-    if t.shape != v.shape:
-        raise MeasurementError("time and value vectors differ in length")
-    step = uniform_step(t)
-    period = 1.0 / f0
-    points = period / step
-    if points < MIN_POINTS_PER_PERIOD * (1 - 1e-6):
-        raise MeasurementError(f"{points:.1f} points per carrier period, at least {MIN_POINTS_PER_PERIOD} are needed")
-    if t[-1] - t[0] < period:
-        raise MeasurementError("waveform is shorter than one carrier period")
+    t, v, step, period = carrier_grid(t, v, f0)
 
     ends, power = period_average(v**2, step, period)
     return t[ends], power

@@ -109,3 +109,17 @@ def test_missing_run_fails(tmp_path, files):
     write(tmp_path / "runs" / "slow" / "levels.out", "levels slow: p11_high_dbm=-3\n" + TAIL + "exit = 0\n")
     with pytest.raises(CollectError):
         collect(tmp_path / "runs", config, rows, ("levels",))
+
+
+def test_rows_at_named_corners_are_not_judged(tmp_path):
+    from crossings.collect import load_rows
+
+    rows = tmp_path / "rows.toml"
+    rows.write_text(
+        '[[spec]]\nname = "aim"\nfigure = "levels.err01_high_pct"\nmax = 1\ncorners = ["tt"]\n'
+        '[[spec]]\nname = "row"\nfigure = "levels.err01_high_pct"\nmax = 10\n'
+    )
+    entries = load_rows([rows])["levels.err01_high_pct"]
+    assert entries == [("row", None, 10, False)]
+    assert misses((2.0, 2.0), entries) == []
+    assert misses((11.0, 11.0), entries) == ["row"]

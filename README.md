@@ -16,34 +16,30 @@ D1 -----> 8 drv -------|--> U1, U2 steal gates                  |
 RANGE --> every drv    +----------------------------------------+
 ```
 
-Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. The balun is a lumped model and the benches' load, not part of the IP.
+Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
 
 ## Results
 
-The extracted columns are from one whole CI run, `.ci/run` on a fresh clone of 5da4b85 on 2026-12-20 (`make ci`, which runs `signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`). There the drawn core is simulated as Magic extracts it (capacitance only, its parallel fingers merged by `make extract`) and the other blocks as schematics. The typical column is tt (1.8 V, 27 C) and the worst column the worst of the five locked corners. The schematic column is the same benches at tt on the schematic core from the same commit (`signoff sim signoff/rfdac.toml BENCH --corner tt --schematic --samples 0`, where the levels bench was given the schematic's inner-net names). That CI run ends SIGNOFF OPEN: every failure is on the pending list, and the only one is the model row, whose model is not built yet.
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its minimum, typical and maximum over the specification's five corners, the model and how to use it, the notes on designing the balun, and what is not met. Its figures come from one whole run, `make signoff` on b2d130e of 2026-12-21 (`signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`), in which the drawn core is simulated as Magic extracts it (capacitance only, its parallel fingers merged by `make extract`) and the other blocks as schematics. That run ends SIGNOFF PASS on both configurations. The main figures:
 
-| Figure | Limit | Schematic, tt | Extracted, tt | Extracted, worst (corner) | Bench |
-|---|---|---|---|---|---|
-| Code 11 power, high range | at least -10 dBm | -3.75 dBm | -3.31 dBm | -4.29 dBm (ss_hot) | levels |
-| Range step | 10.5 to 13.5 dB | 12.13 dB | 12.05 dB | 11.89 dB (ss_hot) | levels |
-| Code 00 below code 11, high range | at least 30 dB (aim 40) | 64.1 dB | 65.7 dB | 50.1 dB (ss_hot) | levels |
-| Code 00 below code 11, low range | at least 30 dB (aim 40) | 64.3 dB | 62.1 dB | 50.4 dB (ss_hot) | levels |
-| Level error 00 / 01 / 10, high range | within 10% of a step (aim 5%) | 0.19 / -0.63 / -0.60 % | 0.16 / 0.32 / 0.40 % | 2.08% (10, ss_hot) | levels |
-| Level error 00 / 01 / 10, low range | within 10% of a step (aim 5%) | 0.18 / -0.22 / -0.26 % | 0.24 / -0.16 / -0.14 % | 0.91% (00, ss_hot) | levels |
-| Level error under mismatch, mean and 3 sigma of 30 samples | within 10% of a step (aim 5%) |  | -1.12% (code 01, low range) |  | levels, tt |
-| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.59 ns | 0.72 ns | 0.74 ns (ss_cold) | steps |
-| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 | 0 (every corner) | pam4 |
-| Supply power, high range | at most 24 mW | 17.6 mW | 17.6 mW |  | pam4, tt |
-| Level drift 4 to 200 ns after a code change | at most 1% of a step |  | 0.53% | 0.82% (ss_hot) | drift |
-| Core current after a supply ramp, reference present / late | 99 to 101% of the working state |  | 100.005 / 100.003% | 99.997% | startup |
-| Balun primary Q, loaded Q, loss | Q 10, loaded Q at most 3 |  | 10.0, 1.98, 0.96 dB |  | balun |
-| Verilog-A model against transistors | within 1 dB |  | not built |  | model |
+| Figure | Limit | tt | Worst (corner) |
+|---|---|---|---|
+| Code 11 power, high range, into the 50 ohm port | at least -10 dBm | -3.26 dBm | -4.19 dBm (ss_hot) |
+| Range step | 10.5 to 13.5 dB | 12.05 dB | 11.90 dB (ss_hot) |
+| Code 00 below code 11, high / low range | at least 30 dB (aim 40) | 65.3 / 61.8 dB | 49.9 dB (ss_hot, high) |
+| Level error, largest of codes 00, 01, 10 in both ranges | within 10% of a step (aim 5%) | 0.32% | 1.94% (code 10, high, ss_hot) |
+| Level error under mismatch, mean and 3 sigma of 30 samples | within 10% of a step (aim 5%) | 0.77% |  |
+| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.72 ns | 0.75 ns (ss_cold) |
+| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) |
+| Supply power, high range | at most 24 mW | 17.97 mW |  |
+| Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.03 dB | 0.31 dB (ss_hot) |
+| Eye on the model over an ideal DAC's, PRBS-9 at 250 Mbaud | at least 0.5 (stretch) | 0.9995 |  |
 
-The block benches print the plan's budgets at every corner in the same CI run: the LO swing at the switch gates (0.249 V at tt, 0.212 V at ss_hot, at least 0.2 V), the tail headroom at the LO crossing (0.361 V at tt, 0.319 V at ss_cold, at least 0.3 V), the steal window at each corner's own LO crest (0.346 V at tt, 0.162 V at ss_cold, at least 0.15 V), the steal-gate edges (106 and 107 ps at tt, 83 to 142 ps over the corners), the cascode line's excursion (4.1 mV at tt, 6.3 mV at most) and the unit current ratio (2.000). After RANGE changes, code 11 settles within 1.01 ns at every corner (rangestep bench). The largest drain-source and drain-gate voltages of a core device are 1.805 V and 1.820 V at tt and 1.985 V and 2.008 V at most (levels bench). The kit on this machine states no voltage rating for its 1.8 V devices, so these are stretch rows against the supply's top, 1.98 V, missed by a few millivolts where the range inverter's output and a steal gate dip below VSS. The devices on the outputs see at most 1.729 V.
+Every row of the specification is built and met. The pending list (`signoff/pending`) holds only a stretch row of our own that three recorded attempts showed out of reach: the largest drain-gate voltage of a core device, 2.008 V at ff_cold against the supply's top of 1.98 V, because the kit on this machine states no voltage rating for its 1.8 V devices (datasheet, device voltages).
 
-![Levels in each range at the five corners, schematic, from the first cut's whole run (make plots), not yet redrawn for the extracted core](doc/levels.png)
+![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, extracted core (make signoff on b2d130e, make plots)](doc/levels.png)
 
-![PAM-4 at 250 Mbaud, tt, schematic, from the first cut's whole run (make plots), not yet redrawn for the extracted core](doc/pam4.png)
+![PAM-4 at 250 Mbaud at tt, high range, extracted core (make signoff on b2d130e, make plots)](doc/pam4.png)
 
 ## Ports
 
@@ -68,6 +64,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/r
 | rfdac_drv | cells/rfdac_drv.spice | one slice's driver, a NAND2 with RANGE followed by two inverters and an edge resistor |
 | rfdac_core | cells/rfdac_core.spice | twelve slices, their tail mirrors, the range switch, bias decoupling, dummies |
 | balun | tb/balun.spice | lumped balun and centre-tap feed, the benches' load |
+| rfdac (model) | model/rfdac.va | Verilog-A model of the whole IP, with a card for each corner in model/rfdac_CORNER.spice |
 
 Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
 
@@ -77,7 +74,11 @@ The core is drawn by `layout/rfdac_core.py` (`make layout`), 225 x 53.6 um. The 
 
 ## Tools and commands
 
-The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`, which also names every part not built yet. The project also needs ngspice 45 and Python 3.11 with numpy and pytest (matplotlib for `make plots` only).
+The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. The project also needs ngspice 45, OpenVAF (for the model), Magic, netgen and KLayout (for the drawn core), and Python 3.11 with numpy, pytest and gdstk (matplotlib for `make plots` only).
+
+Compile the Verilog-A model for ngspice (build/model/rfdac.osdi):
+
+    make model
 
 Draw the core and extract it, with its parallel fingers merged for the benches:
 
@@ -86,6 +87,11 @@ Draw the core and extract it, with its parallel fingers merged for the benches:
 Retune the balun at code 11 on the extracted core, which rewrites `tb/ctune.spice`:
 
     make ctune
+
+Redraw the datasheet's plots and rewrite the model's cards from the last `make signoff`:
+
+    make plots
+    make model-cards
 
 Run the PAM-4 demonstration at typical:
 
@@ -103,15 +109,17 @@ Run the start-up bench with the LO resolved through the supply ramp, at tt and s
 
     make startup-lo
 
-`.ci/run` checks that ngspice, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core before signing off. The CI run named above took 11 minutes on 8 cores.
+`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core and compiles the model before signing off. The whole of `make ci` takes about 20 minutes on 8 cores.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | cells/ | the IP's blocks, hand-written SPICE |
-| tb/ | benches (plain ngspice decks), the balun, and the cells and benches shared by the configurations |
-| meas/ | envelope, levels, transitions, symbol decisions and supply power, and the benches' post-processors |
+| tb/ | benches (plain ngspice decks), the balun, the fixture that the whole-circuit benches share, and the cells and benches shared by the configurations |
+| tb/model/ | the model bench's and the eye bench's decks: block runs for the model's parameters, and the whole circuit on transistors or on the model |
+| model/ | the Verilog-A model and its card at each corner |
+| meas/ | envelope, levels, transitions, symbol decisions, supply power, the eye and the model's parameters, and the benches' post-processors |
 | sizing/, tables/ | the table generator, its lookup and the generated tables |
 | signoff/ | the configuration, the locked limits (copied, never edited) and the pending list |
 | crossings/ | the crossings configuration and the script that tables its runs |

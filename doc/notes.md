@@ -134,7 +134,7 @@ The steps bench at ff_hot put the cascode line's largest excursion in the high r
 
 ## LO swing with the drawn core's switch-gate lines
 
-The buffer was sized against 30 fF of wiring on each switch-gate line. The drawn core extracts 161 fF a line, and the buffer bench with that load gave 0.200 V of swing at ss_cold against the 0.2 V budget. The buffer's tail went from 56 to 63 copies of its diode, which gave 0.223 V, but the bias bench then put the steal window at ss_cold at 0.151 V, because the crest grows with the swing. At 60 copies the swing is 0.212 V at ss_hot, the least of the five corners, and the window 0.160 V at ss_cold (buffer and bias benches, `signoff sim`, extracted core, 2026-12-20). The buffer bench now carries the extracted 161 fF a line. The slow corners hold about 12 mV on the swing and 10 mV on the window, so a larger swing there needs a structural change (a steal device with a lower Vgs, or LO devices whose leak threshold sits further above their Vgs at I/2), not more current.
+The buffer was sized against 30 fF of wiring on each switch-gate line. The drawn core extracts 161 fF a line, and the buffer bench with that load gave 0.200 V of swing at ss_cold against the 0.2 V budget. The buffer's tail went from 56 to 63 copies of its diode, which gave 0.223 V, but the bias bench then put the steal window at ss_cold at 0.151 V, because the crest grows with the swing. At 60 copies the swing is 0.212 V at ss_hot, the least of the five corners, and the window 0.160 V at ss_cold (buffer and bias benches, `signoff sim`, extracted core, 2026-12-20). The buffer bench now carries the extracted 161 fF a line. The crossings then missed the swing at two hot 1.62 V crossings with low passives, 0.195 V with slow and 0.1999 V with fast transistors (`make crossings`, 2026-12-20). At 62 copies the swing there is 0.2003 V and 0.2057 V, and the window 0.156 V at ss_cold and 0.170 V at its thinnest crossing (`make crossings` and `make signoff`, 2026-12-21), so both hold with a few millivolts to spare. A larger swing at the slow corners needs a structural change (a steal device with a lower Vgs, or LO devices whose leak threshold sits further above their Vgs at I/2), not more current.
 
 ## Balun retuned for the drawn core
 
@@ -179,3 +179,20 @@ The first eye bench compared the model with an ideal DAC of the same unit curren
 ## Control-block traps in the model decks
 
 Two more ngspice traps met in the model bench's decks. `{vdd}` in a control block is looked up as a vector of the current plot, which after `linearize` holds only the vectors it names, so `alter` of a source to `{vdd}` failed in the LO run; the steal lines now come from a controlled source whose gain is altered. A node named `gnd` is ground in ngspice, which made a gate drive named so a shorted controlled source.
+
+## Device voltages at the supply's top
+
+The stretch rows `device_vds` and `device_vdg` hold the largest drain-source and drain-gate voltage of any core device to 1.98 V, the top of the supply, because the kit on this machine states no rating for its 1.8 V devices. At ff_cold a device with its terminals on the two rails sees exactly 1.98 V while everything is static, so each row misses by the largest excursion of a rail-held node past its rail. On the extracted core at ff_cold those are a steal gate 28 mV below VSS (device_vdg, 2.008 V), the RANGE input 5.6 mV above VDD on the bench's 1 kohm drive (1.986 V across the range inverter's gate), and the range inverter's output 3.4 mV below VSS in the high range (device_vds, 1.983 V). A stronger hold or more capacitance only shrinks the excess. A node held a little off its rail by more than its ripple is the only way under the bound.
+
+Three attempts were made on each row at ff_cold (`signoff sim signoff/rfdac.toml levels` and `drv`, private copies of the design, 2026-12-21).
+
+| Attempt | Change | Figure | Side effects |
+|---|---|---|---|
+| vdg 1 | 9 fF MIM on each steal line, edge resistor 5.8 to 4.2 um long | 2.0059 V, steal line 25.9 mV below VSS | edges 82 to 148 ps |
+| vdg 2 | 34 fF MIM, output inverter 2.5 times wider, edge resistor 2.65 um | 1.9933 V, 13.3 mV below VSS | edges 81.5 to 149 ps, drivers' current doubled, 40 to 80 ps more delay |
+| vdg 3 | 76 fF MIM, both inverters larger, edge resistor 1.2 um | 1.9905 V, 8.4 mV below VSS | fall edge 78.4 ps at ff_cold, below the drv_fall row |
+| vds 1 | range inverter four times wider (schematic core) | 1.9805 V | none |
+| vds 2 | as 1, with 67 fF of MOS capacitance on the inverter's output to each rail (schematic core) | 1.9805 V | none, the capacitance barely helps |
+| vds 3 | as 1, with two 4 um long bleed devices that hold the output a millivolt or two off the rail (schematic core) | 1.9794 V | 9 uA in the high range and 27 uA in the low range |
+
+The capacitance on a steal line divides the tail's coupling down, but the driver's edges must stay within 80 to 150 ps over the corners, so the slowest edge can be at most 1.875 times the fastest. The poly edge resistor keeps that ratio at 1.71 today, and the added capacitance moves the edge onto the transistors (1.83 in attempt 2, 1.88 in attempt 3). Holding each steal line above VSS by a bleed would take about 30 uA per driver, 0.36 mA in all, and the RANGE input's own excursion still sets a floor of about 1.986 V. So `device_vdg` stays unmet at 2.008 V as built, with its three attempts recorded in the row itself.
