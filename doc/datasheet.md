@@ -93,11 +93,11 @@ The block benches hold the plan's budgets in the same run and at the same corner
 
 ## Power
 
-The supply power at tt in the high range, over the PAM-4 run, is 17.97 mW, the balun's feed and the reference included, against 24 mW. The LO buffer takes about 6 mA of it and the core up to 3.3 mA. The drivers draw current only on data edges.
+The supply power at tt in the high range, over the PAM-4 run, is 17.97 mW, the balun's feed and the reference included, against 24 mW. The bias block and the LO buffer take 6.4 mA of it (the model bench's LO block run at tt, same run), and the core 3.3 mA at full scale, from the balun's feed or through the steal devices. The drivers draw current only on data edges.
 
 ## Range change
 
-RANGE may change while data is sent. Code 11 settles within 10% of its step 1.01 ns after RANGE goes high and 0.73 ns after it goes low, at the worst corner (make signoff on b2d130e, rangestep bench). The cascode lines of the switched slices move through a transmission gate, and their first nanosecond dominates.
+RANGE may change while data is sent. Code 11 settles within 10% of its step 1.01 ns after RANGE goes high and 0.73 ns after it goes low, at the worst corner (make signoff on b2d130e, rangestep bench).
 
 ## Plots
 
@@ -135,7 +135,7 @@ The range inverter's output is held a millivolt or two off its rails by two long
 
 - Each bit's current is its unit current at the reference, scaled by the current that IREF sinks, and switched on by a smooth step of its data pin with a first-order lag (the driver and the tail's delay).
 - The LO buffer is a tanh limiter into one pole, whose bandwidth moves with the share of slices conducting because a conducting pair loads the gate lines more.
-- Each pair's devices are exponential in their gate-source voltage, with the slope that gives the DC split tanh(v_gate / v_sw). Each bit's tail node is a state: its capacitance charges through the conducting device as the LO rises and discharges only through the mirror, so at 2f0 the pairs run partly class C and deliver about 1 dB more at the carrier than hard switching of their DC current would.
+- Each pair's devices are exponential in their gate-source voltage, with the slope that gives the DC split tanh(v_gate / v_sw). Each bit's tail node is a state: its capacitance charges through the conducting device as the LO rises and discharges only through the mirror, so at 2f0 the pairs run partly class C and deliver about 1.4 dB more at the carrier than hard switching of their DC current would (the model bench's LO block run at tt in make signoff on b2d130e: 4.90 mA at the carrier across the outputs from 3.25 mA of tail current, where hard switching gives 4.14 mA).
 - The outputs carry the LO feedthrough as a capacitance, their capacitance to VSS and across, and the pairs' mean conductance while they switch.
 - A stolen tail is drawn from VDD, and the bias and buffer take a static current.
 
@@ -145,7 +145,7 @@ The model bench (`model`) takes every parameter from simulations of the blocks a
 |---|---|---|---|---|---|
 | Model less transistors, largest of six (dB) | 0.03 | 0.08 | 0.31 | 0.10 | 0.09 |
 
-The limit is 1 dB at every corner (aim 0.5 dB). The model does not carry the level errors of mismatch, code 00's leakage beyond the feedthrough, harmonics at the output, the supply's effect on anything but the data threshold, or the slow part of a range change.
+The limit is 1 dB at every corner (aim 0.5 dB). The model does not carry the level errors of mismatch, code 00's leakage beyond the feedthrough, harmonics at the output, the supply's effect on anything but the data threshold, or a range change beyond the data path's lag.
 
 To use it in ngspice, compile it with `make model` (OpenVAF, build/model/rfdac.osdi), load it before the netlist (`osdi build/model/rfdac.osdi` in .spiceinit, or `pre_osdi` in a control block), and instantiate it with the card of a corner:
 
