@@ -47,7 +47,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN` (cells/rfdac
 
 ## Electrical characteristics
 
-The figures are from one whole run, `make signoff` on b2d130e, 2026-12-21, which runs `signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`. It simulates the drawn core as Magic extracts it (capacitance only) and the other blocks as schematics, at the five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.98 V, fast passives). Minimum and maximum are over those five corners, and the corner is named beside each.
+The figures are from one whole run, `make signoff` on b2d130e, 2026-12-21, which runs `signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`. It simulates the drawn core as Magic extracts it (capacitance only) and the other blocks as schematics, at the five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.98 V, fast passives). Minimum and maximum are over those five corners, and the corner is named beside each. Every figure is from the whole circuit on transistors with the core extracted, except three. The LO swing is from the buffer bench, the schematic buffer into schematic copies of the LO pairs with the extracted gate-line capacitance. The model row compares the model with the extracted transistors, and the eye is from the model.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -77,7 +77,7 @@ Mismatch was run at tt with 30 samples of the kit's mismatch models (fixed seeds
 
 ## Block budgets
 
-The block benches hold the plan's budgets in the same run and at the same corners. They are the project's own rows, not the specification's.
+The block benches hold the plan's budgets in the same run and at the same corners. They are the project's own rows, not the specification's. The bias, core and startup benches simulate the core extracted. The driver bench runs the schematic drivers into a schematic stand-in of the steal device and the LO pair, and the steps bench is the whole circuit with the core extracted.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -139,7 +139,7 @@ The range inverter's output is held a millivolt or two off its rails by two long
 - The outputs carry the LO feedthrough as a capacitance, their capacitance to VSS and across, and the pairs' mean conductance while they switch.
 - A stolen tail is drawn from VDD, and the bias and buffer take a static current.
 
-The model bench (`model`) takes every parameter from simulations of the blocks at the same corner, never from the whole circuit that it is compared with. It then runs the levels sequence on the transistors and on the model behind the same balun, in both ranges. Its figure is the largest difference in output power over codes 01, 10 and 11:
+The model bench (`model`) takes every parameter from simulations of the blocks at the same corner, never from the whole circuit that it is compared with. It then runs the levels sequence on the transistors and on the model behind the same balun, in both ranges. Its figure is the largest difference in output power over codes 01, 10 and 11 (make signoff on b2d130e, model against the transistors with the core extracted):
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
@@ -154,7 +154,7 @@ To use it in ngspice, compile it with `make model` (OpenVAF, build/model/rfdac.o
 ndac vdd 0 iref lop lon d1 d0 range outp outn rfdac_model
 ```
 
-`model/rfdac_CORNER.spice` holds the card that the model bench extracted at each corner (make signoff on b2d130e, written by `make model-cards`). Without a card the module's defaults are the tt figures.
+`model/rfdac_CORNER.spice` holds the card that the model bench took at each corner from its block runs, with the core extracted and the other blocks as schematics (make signoff on b2d130e, written by `make model-cards`). The parameter table below gives the tt card. Without a card the module's defaults are the tt figures.
 
 | Parameter | Meaning | tt |
 |---|---|---|

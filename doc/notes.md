@@ -154,37 +154,47 @@ The planted drain-swap fault patched only cells/rfdac_core.spice. Once the bench
 
 ## Model read low by the pairs' conductance at balance
 
-The first model took the conductance across the outputs from an AC run of the core with its switch gates at the common mode, 0.38 mS at tt. There both devices of every pair are half on, while a switching pair spends most of each period with one side off and its source on the cascode. The model bench read the model 0.28 dB low at tt and 0.87 dB low at ss_cold (`signoff sim signoff/rfdac.toml model`, five corners, 2026-12-21). The LO block run now holds OUTP 20 mV above VDD and OUTN 20 mV below while the LO switches, and takes the conductance from the change in the mean output currents, 0.13 mS at tt. The largest error then fell to 0.61 dB, at ss_hot.
+The first model took the conductance across the outputs from an AC run of the core with its switch gates at the common mode, 0.38 mS at tt. There both devices of every pair are half on, while a switching pair spends most of each period with one side off and its source on the cascode. The model bench read the model 0.28 dB low at tt and 0.87 dB low at ss_cold (`signoff sim signoff/rfdac.toml model`, five corners, 2026-12-21, model against the transistors with the core extracted, as in every model figure below). The LO block run now holds OUTP 20 mV above VDD and OUTN 20 mV below while the LO switches, and takes the conductance from the change in the mean output currents, 0.13 mS at tt. The largest error then fell to 0.61 dB, at ss_hot (same command).
 
 ## Model read low at the slow corners: the buffer limits
 
-With the buffer modelled as a gain with one pole, the switch gates got a pure sinusoid, and the model still read 0.4 to 0.6 dB low at ss_cold and ss_hot, more at code 01 than at code 11. The buffer is a pair that limits, and its output carries a third harmonic of 9 to 10% at the switch gates (LO block run, every corner), so its zero crossings are steeper than those of its fundamental alone and the LO pairs switch harder. Where the swing is small against the pairs' switching voltage, at the slow corners, the shape matters most. The model's buffer is now a tanh limiter, fitted to the third harmonic before the pole, and the pole moves with the share of slices conducting, fitted from a second run at code 00, because a pair whose tail is stolen loads the gate lines less. The model bench then read 0.07 to 0.48 dB at the five corners.
+With the buffer modelled as a gain with one pole, the switch gates got a pure sinusoid, and the model still read 0.4 to 0.6 dB low at ss_cold and ss_hot, more at code 01 than at code 11. The buffer is a pair that limits, and its output carries a third harmonic of 9 to 10% at the switch gates (the model bench's LO block run, schematic buffer into the extracted core, every corner), so its zero crossings are steeper than those of its fundamental alone and the LO pairs switch harder. Where the swing is small against the pairs' switching voltage, at the slow corners, the shape matters most. The model's buffer is now a tanh limiter, fitted to the third harmonic before the pole, and the pole moves with the share of slices conducting, fitted from a second run at code 00, because a pair whose tail is stolen loads the gate lines less. The model bench then read 0.07 to 0.48 dB at the five corners (`signoff sim signoff/rfdac.toml model`, 2026-12-21, buffer at 60 copies).
 
 ## Model and the tail's class-C current
 
-After the buffer's tail went to 62 copies, the whole run read the model 0.60 dB high at tt (`make signoff`, 316ea7e). The model's tail term was the linear C_T d|v|/dt of the plan, and it was the largest term of all: with it taken out the model read 1.85 dB low at tt. In the LO block run at tt the pairs deliver 4.90 mA at the carrier across OUTP and OUTN from 3.25 mA of tail current, more than the 4.14 mA of ideal hard switching, and the excess is in phase with the switched current. A linear capacitive term gives only a quadrature part, so no tail capacitance fitted it (a fit to the pairs' current left 15 to 17% unexplained, and a capacitance taken from the tail's swing at 2f0 put ss_hot at 0.96 dB). The tail charges quickly through the conducting device as the LO rises, but falls only as fast as the mirror discharges it, so the pairs run partly class C, and their current bunches near the LO's peaks.
+After the buffer's tail went to 62 copies, the whole run read the model 0.60 dB high at tt (`make signoff` on 316ea7e). The model's tail term was the linear C_T d|v|/dt of the plan, and it was the largest term of all: with it taken out the model read 1.85 dB low at tt (the model deck of that run, rerun by hand with c_slice at zero). In the LO block run at tt (schematic buffer into the extracted core, same run and again in make signoff on b2d130e) the pairs deliver 4.90 mA at the carrier across OUTP and OUTN from 3.25 mA of tail current, more than the 4.14 mA of ideal hard switching, and the excess is in phase with the switched current. A linear capacitive term gives only a quadrature part, so no tail capacitance fitted it (a fit to the pairs' current in the LO block runs left 15 to 17% unexplained at every corner, and a capacitance taken from the tail's swing at 2f0 put ss_hot at 0.96 dB in `signoff sim signoff/rfdac.toml model`). The tail charges quickly through the conducting device as the LO rises, but falls only as fast as the mirror discharges it, so the pairs run partly class C, and their current bunches near the LO's peaks.
 
-The model now holds each bit's tail node as a state. Its devices are exponential in their gate-source voltage with the DC split's slope, so the split at DC is the tanh of the switching voltage, and the tail's charge balance gives the asymmetric slewing. The tail capacitance is the small-signal one, from the AC run of the core with the drivers holding the steal gates. The model bench then reads 0.03 dB at tt and 0.31 dB at most, at ss_hot (`signoff sim signoff/rfdac.toml model`, five corners).
+The model now holds each bit's tail node as a state. Its devices are exponential in their gate-source voltage with the DC split's slope, so the split at DC is the tanh of the switching voltage, and the tail's charge balance gives the asymmetric slewing. The tail capacitance is the small-signal one, from the AC run of the core with the drivers holding the steal gates. The model bench then reads 0.03 dB at tt and 0.31 dB at most, at ss_hot (`signoff sim signoff/rfdac.toml model`, five corners, and the same in make signoff on b2d130e).
 
 The first run of that model found no operating point at ss_cold and ff_cold. Before the operating point is found the IREF pin starts at 0 V, where the mirror copy read negative, and a stolen bit's tail equation was a million times smaller than its neighbours, which ngspice took for a singular matrix. The copy is now floored smoothly at zero and each tail's equation is divided by its current.
 
 ## Ideal DAC stopped on a singular matrix
 
-The eye bench's ideal DAC first carried the core's output capacitance as one capacitor across OUTP and OUTN. Its transient stopped at 1.96 us with "timestep too small" after a singular matrix at OUTN, the same place at three sharpness settings of its switching, because nothing but the balun's ideal transformer held the outputs' common mode. The capacitance is now two capacitors of twice the value, one from each output to ground, which gives the same capacitance across the primary.
+The eye bench's ideal DAC first carried the core's output capacitance as one capacitor across OUTP and OUTN. Its transient stopped at 1.96 us (the eye bench at tt, run by hand in its folder) with "timestep too small" after a singular matrix at OUTN, the same place at three sharpness settings of its switching, because nothing but the balun's ideal transformer held the outputs' common mode. The capacitance is now two capacitors of twice the value, one from each output to ground, which gives the same capacitance across the primary.
 
 ## Eye ratio above one
 
-The first eye bench compared the model with an ideal DAC of the same unit currents and read a ratio of 1.27 at tt. The tail capacitance's current comes through the conducting side of each pair, so it adds a component at the carrier in quadrature with the switched current, and the circuit delivers about 1 dB more than hard switching of the DC currents would (model, -3.56 dBm full scale, against -4.62 dBm from the ideal DAC). The ratio then mixed output power with eye closure. Code 11 is now held for 16 ns before the pattern, and the ideal DAC's detector output is scaled to the model's full scale there, so the ratio shows only how far the eyes close.
+The first eye bench compared the model with an ideal DAC of the same unit currents and read a ratio of 1.27 at tt (`python3 -m meas.model eye` on the tt header and extracted netlist of a `signoff sim` run, 2026-12-21, model with the first linear tail term). The tail capacitance's current comes through the conducting side of each pair, so it adds a component at the carrier in quadrature with the switched current, and the circuit delivers about 1 dB more than hard switching of the DC currents would (model, -3.56 dBm full scale, against -4.62 dBm from the ideal DAC). The ratio then mixed output power with eye closure. Code 11 is now held for 16 ns before the pattern, and the ideal DAC's detector output is scaled to the model's full scale there, so the ratio shows only how far the eyes close.
 
 ## Control-block traps in the model decks
 
 Two more ngspice traps met in the model bench's decks. `{vdd}` in a control block is looked up as a vector of the current plot, which after `linearize` holds only the vectors it names, so `alter` of a source to `{vdd}` failed in the LO run; the steal lines now come from a controlled source whose gain is altered. A node named `gnd` is ground in ngspice, which made a gate drive named so a shorted controlled source.
 
+The model bench's first transistor run stopped with "Cannot read environmental variable ROOT": the command bench writes its own decks, and ngspice expands `$ROOT` in the includes of an included file (tb/harness.spice) from the environment, which signoff sets only for its own decks. meas.model now runs ngspice with ROOT in its environment. The first model also failed to compile, because OpenVAF reserves `split` and `slew` as Verilog-AMS keywords, so those names were changed.
+
+## Range switch widened in the layout
+
+The first layout of the four-times wider range inverter failed DRC: its NMOS, grown to two fingers at the same place, came within 0.38 um of the transmission gate's NMOS across their NSDM (`signoff run signoff/rfdac_core.toml`, 2026-12-21). The inverter's NMOS moved 0.2 um to the left, the PMOS bleed went inside an n-well widened to the moved n-tap, and the NMOS bleed outside it. DRC is clean and LVS matches in make signoff on b2d130e.
+
+## Crossings marked the aims at typical
+
+The crossings table marked the aims of 1% of a step at typical as missed at the hot 1.62 V crossings (1.7 to 2.3%, `make crossings`, 2026-12-20 and 2026-12-21), and the pending list carried them. Those rows are set at tt alone and hold there (0.25% and 0.32%). crossings/collect.py now leaves rows set at named corners out of the judgement at a crossing, and keeps their figures in the table.
+
 ## Device voltages at the supply's top
 
 The stretch rows `device_vds` and `device_vdg` hold the largest drain-source and drain-gate voltage of any core device to 1.98 V, the top of the supply, because the kit on this machine states no rating for its 1.8 V devices. At ff_cold a device with its terminals on the two rails sees exactly 1.98 V while everything is static, so each row misses by the largest excursion of a rail-held node past its rail. On the extracted core at ff_cold those are a steal gate 28 mV below VSS (device_vdg, 2.008 V), the RANGE input 5.6 mV above VDD on the bench's 1 kohm drive (1.986 V across the range inverter's gate), and the range inverter's output 3.4 mV below VSS in the high range (device_vds, 1.983 V). A stronger hold or more capacitance only shrinks the excess. A node held a little off its rail by more than its ripple is the only way under the bound.
 
-Three attempts were made on each row at ff_cold (`signoff sim signoff/rfdac.toml levels` and `drv`, private copies of the design, 2026-12-21).
+Three attempts were made on each row at ff_cold (`signoff sim signoff/rfdac.toml levels` and `drv`, private copies of the design, 2026-12-21). The driver attempts ran with the core extracted, the range-inverter attempts on the schematic core.
 
 | Attempt | Change | Figure | Side effects |
 |---|---|---|---|
@@ -195,4 +205,4 @@ Three attempts were made on each row at ff_cold (`signoff sim signoff/rfdac.toml
 | vds 2 | as 1, with 67 fF of MOS capacitance on the inverter's output to each rail (schematic core) | 1.9805 V | none, the capacitance barely helps |
 | vds 3 | as 1, with two 4 um long bleed devices that hold the output a millivolt or two off the rail (schematic core) | 1.9794 V | 9 uA in the high range and 27 uA in the low range |
 
-The capacitance on a steal line divides the tail's coupling down, but the driver's edges must stay within 80 to 150 ps over the corners, so the slowest edge can be at most 1.875 times the fastest. The poly edge resistor keeps that ratio at 1.71 today, and the added capacitance moves the edge onto the transistors (1.83 in attempt 2, 1.88 in attempt 3). Holding each steal line above VSS by a bleed would take about 30 uA per driver, 0.36 mA in all, and the RANGE input's own excursion still sets a floor of about 1.986 V. So `device_vdg` stays unmet at 2.008 V as built, with its three attempts recorded in the row itself.
+The capacitance on a steal line divides the tail's coupling down, but the driver's edges must stay within 80 to 150 ps over the corners, so the slowest edge can be at most 1.875 times the fastest. The poly edge resistor keeps that ratio at 1.71 today, and the added capacitance moves the edge onto the transistors (1.83 in attempt 2, 1.88 in attempt 3). Holding each steal line above VSS by a bleed would take about 30 uA per driver, 0.36 mA in all, and the RANGE input's own excursion still sets a floor of about 1.986 V. So `device_vdg` stays unmet at 2.008 V as built, with its three attempts recorded in the row itself. Attempt vds 3, with the PMOS bleed at twice the width for the drawn core's stronger coupling into the inverter's output, is now in the core and its layout, and gives 1.979 V at ff_cold (make signoff on b2d130e, extracted core).
