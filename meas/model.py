@@ -12,6 +12,7 @@ import numpy as np
 
 from meas import MeasurementError, wave
 from meas.envelope import F0
+from meas.levels import power_dbm
 
 ROOT = Path(__file__).resolve().parents[1]
 DECKS = ROOT / "tb" / "model"
@@ -183,8 +184,6 @@ def lo_parameters(t, lop, lon, gp, gn, supply_current, idle, f0=F0):
         "lo_bw": bandwidth,
         "lo_bw_idle": pole(idle_pins, idle_gates, f0),
         "i_static": -float(np.mean(np.asarray(supply_current)[inside])),
-        "gate_peak_v": abs(gates) / 2,
-        "gate_idle_peak_v": abs(idle_gates) / 2,
     }
 
 
@@ -253,7 +252,7 @@ def power_error(transistors, model):
 
 
 def block_parameters(folder, header, netlist):
-    """Run the four block decks and return the model's parameters and the block figures."""
+    """Run the four block decks and return the model's parameters."""
     _, dc = run_deck("dc", folder, header, netlist, DC_FIGURES)
     lo_folder, _ = run_deck("lo", folder, header, netlist)
     waves = wave.read(lo_folder / "lo.dat")
@@ -267,7 +266,7 @@ def block_parameters(folder, header, netlist):
     lo["g_across"] = switched_conductance(waves.time, [waves[name] for name in OUTPUT_VECTORS], [offset[name] for name in OUTPUT_VECTORS])
     _, ac = run_deck("ac", folder, header, netlist, AC_FIGURES)
     _, drv = run_deck("drv", folder, header, netlist, DRV_FIGURES)
-    return parameters(dc, lo, ac, drv), {**dc, **lo, **ac, **drv}
+    return parameters(dc, lo, ac, drv)
 
 
 def signoff_inputs():
@@ -309,11 +308,12 @@ def compare():
     from meas.post import levels_bench
 
     folder, header, netlist = signoff_inputs()
-    values, _ = block_parameters(folder, header, netlist)
-    (folder / "rfdac_model.spice").write_text(model_card(values))
+    values = block_parameters(folder, header, netlist)
+    card = model_card(values)
+    (folder / "rfdac_model.spice").write_text(card)
 
     transistor_folder, _ = run_deck("levels", folder, header, netlist, dut=TRANSISTOR_DUT, tag="transistors")
-    model_folder, _ = run_deck("levels", folder, header, netlist, osdi=OSDI, dut=MODEL_DUT.format(card=model_card(values)), tag="model")
+    model_folder, _ = run_deck("levels", folder, header, netlist, osdi=OSDI, dut=MODEL_DUT.format(card=card), tag="model")
     transistors, _ = levels_bench(transistor_folder)
     model, _ = levels_bench(model_folder)
     errors = power_error(transistors, model)
@@ -321,7 +321,7 @@ def compare():
     figures = {"err_db": max(abs(error) for error in errors.values())}
     for key, error in errors.items():
         code, scale = key.split("_")
-        figures[f"p{code}_{scale}_dbm"] = transistors_dbm = 10 * math.log10((transistors[f"a{code}_{scale}_mv"] * 1e-3) ** 2 / 100 / 1e-3)
+        figures[f"p{code}_{scale}_dbm"] = transistors_dbm = power_dbm(transistors[f"a{code}_{scale}_mv"] * 1e-3)
         figures[f"p{code}_{scale}_model_dbm"] = transistors_dbm + error
         figures[f"err{code}_{scale}_db"] = error
     figures.update(summary(values))
@@ -357,12 +357,13 @@ def eye_bench():
     from meas import eye
 
     folder, header, netlist = signoff_inputs()
-    values, _ = block_parameters(folder, header, netlist)
-    (folder / "rfdac_model.spice").write_text(model_card(values))
+    values = block_parameters(folder, header, netlist)
+    card = model_card(values)
+    (folder / "rfdac_model.spice").write_text(card)
     unit = (values["i_lsb_high"] + values["i_msb_high"]) / 3
     data = {"data.spice": data_sources()}
 
-    model_folder, _ = run_deck("eye", folder, header, netlist, osdi=OSDI, dut=MODEL_DUT.format(card=model_card(values)), tag="eye_model", files=data)
+    model_folder, _ = run_deck("eye", folder, header, netlist, osdi=OSDI, dut=MODEL_DUT.format(card=card), tag="eye_model", files=data)
     ideal_folder, _ = run_deck("eye", folder, header, netlist, dut=IDEAL_DUT.format(unit=unit), tag="eye_ideal", files=data)
     return read_figures(eye.run(model_folder / "eye.dat", ideal_folder / "eye.dat"), ("ratio",))
 

@@ -56,7 +56,7 @@ module rfdac(vdd, vss, iref, lop, lon, d1, d0, range, outp, outn);
     // supply current of the bias and the buffer
     parameter real i_static = 0.006434 from [0:inf);
 
-    real supply, scale, target0, target1, target_high;
+    real supply, reference, scale, target0, target1, target_high;
     real x0, x1, r, i_lsb, i_msb, slices, conducting, lo_tau;
     real v_gate, slope, on_p0, on_n0, on_p1, on_n1, tail_lsb, tail_msb;
 
@@ -65,8 +65,9 @@ module rfdac(vdd, vss, iref, lop, lon, d1, d0, range, outp, outn);
 
         // The mirrors copy the current that the reference pin sinks. The copy never goes
         // negative, which also keeps the tail states defined while the operating point is found.
-        I(iref, vss) <+ i_ref + (V(iref, vss) - v_ref) / r_ref;
-        scale = (i_ref + (V(iref, vss) - v_ref) / r_ref) / i_ref;
+        reference = i_ref + (V(iref, vss) - v_ref) / r_ref;
+        I(iref, vss) <+ reference;
+        scale = reference / i_ref;
         scale = 0.5 * (scale + sqrt(scale * scale + 1e-6));
 
         // data and range after the drivers, with the tail's first-order lag
