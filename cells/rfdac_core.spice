@@ -24,7 +24,7 @@ xmir mid vmir vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.8 as=12.8 pd=
 
 .ends rfdac_slice
 
-.subckt rfdac_core vdd vss gp gn vmir vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn
+.subckt rfdac_core vdd vss gp gn vmir vcas range en enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn
 
 * U0 (LSB): slices 0 to 3
 xs0 vdd vss gp gn outp outn s0 vmir vcas rfdac_slice
@@ -57,9 +57,9 @@ xoff vcasr rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.2
 * bleeds: two weak devices, 4 um long, hold rangeb off the rail its inverter drives (about 2 mV
 * above VSS in the high range, 9 mV below VDD in the low range at ff_cold), more than the 1 to 2 mV
 * coupled in at code changes, so neither inverter device sees more than the supply across it.
-* They draw about 16 uA in the high range and 27 uA in the low range at ff_cold.
-xbleedp rangeb vss vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xbleedn rangeb vdd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* They draw about 16 uA in the high range and 27 uA in the low range at ff_cold, so EN gates them.
+xbleedp rangeb enb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbleedn rangeb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * bias-line decoupling: 10 pF on the cascode line, 2 pF on the mirror line. An inverted gate gives
 * about 8.4 fF/um2 (nfet_01v8_l1.csv reads 6 fF/um in saturation, two thirds of the full oxide).

@@ -1,14 +1,15 @@
-* Slice driver: S = NAND(D, EN) through two inverters, with a controlled edge at the steal gate
+* Slice driver: S = NAND(D, RANGE, EN) through two inverters, with a controlled edge at the steal gate
 * Junctions: ad = as = 0.29*W, pd = ps = 2*(W + 0.29*nf).
 
-.subckt rfdac_drv VDD VSS D EN S
+.subckt rfdac_drv VDD VSS D RANGE EN S
 
-* nand2, nand2_delay.csv wn 0.42 into about 5 fF of inv1 (77 ps rise, 57 ps fall)
-* Kept minimum because eight drivers share one data line.
-xnd1 nand D mid VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xnd2 mid EN VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* nand3, D nearest the output. Kept near minimum because eight drivers share one data line.
+xnd1 nand D mid1 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnd2 mid1 RANGE mid2 VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
+xnd3 mid2 EN VSS VSS sky130_fd_pr__nfet_01v8 w=1.26 l=0.15 nf=1 ad=0.37 as=0.37 pd=3.1 ps=3.1
 xpd1 nand D VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
-xpd2 nand EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpd2 nand RANGE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
+xpd3 nand EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 nf=1 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * first inverter, near inv_delay.csv wn 1.68 into the 18 fF of the output inverter (71 ps rise, 58 ps fall)
 * P is cut to 2.75 um because the NAND rises slowly. The rise and fall delays from D then

@@ -6,7 +6,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vcas vcm vli vbt rfdac_bias
+xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 
 * the core at DC, its switch gates set about the common mode
 egp gp 0 vcm 0 1
@@ -28,19 +28,19 @@ vd10 s10 0 0
 vd11 s11 0 0
 voutp vdd outp 0
 voutn vdd outn 0
-xcore vdd 0 gpx gnx iref vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
+xcore vdd 0 gpx gnx vmir vcas range vdd enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 
 * LO crest: the buffer as in the whole circuit, driving a second core held at code 00
 vddl vddl 0 {vdd}
 irefl vddl irefl 100u
 rrefl vddl irefl 1meg
-xbiasl vddl 0 irefl vcasl vcml vlil vbtl rfdac_bias
+xbiasl vddl 0 irefl vddl vmirl vcasl vcml vlil vbtl enbl endlyl rfdac_bias
 vlop lops 0 dc 0 sin(0 0.6325 2.45e9)
 rlop lops lop 50
 vlon lons 0 dc 0 sin(0 -0.6325 2.45e9)
 rlon lons lon 50
 xlobuf vddl 0 lop lon vlil vbtl vcml lgp lgn rfdac_lobuf
-xcorel vddl 0 lgp lgn irefl vcasl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl loutp loutn rfdac_core
+xcorel vddl 0 lgp lgn vmirl vcasl vddl vddl enbl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl loutp loutn rfdac_core
 vloutp vddl loutp 0
 vloutn vddl loutn 0
 
@@ -61,7 +61,7 @@ let trough = -crest_v
 op
 let vcm_v = v(vcm)
 let vcas_v = v(vcas)
-let vmir_v = v(iref)
+let vmir_v = v(vmir)
 let vli_v = v(vli)
 let vbt_v = v(vbt)
 let tail_min_v = v(xcore.xs0.tail)

@@ -5,7 +5,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vcas vcm vli vbt rfdac_bias
+xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 
 egp gp 0 vcm 0 1
 egn gn 0 vcm 0 1
@@ -14,7 +14,7 @@ vlsb lsb 0 0
 vmsb msb 0 {vdd}
 voutp vdd outp 0
 voutn vdd outn 0
-xcore vdd 0 gp gn iref vcas range lsb lsb lsb lsb msb msb msb msb msb msb msb msb outp outn rfdac_core
+xcore vdd 0 gp gn vmir vcas range vdd enb lsb lsb lsb lsb msb msb msb msb msb msb msb msb outp outn rfdac_core
 
 .control
 set num_threads=1

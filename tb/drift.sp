@@ -11,12 +11,12 @@ vd0 d0s 0 {vdd}
 .control
 set num_threads=1
 set wr_vecnames
-save v(port) v(iref) v(xdut.vcas)
+save v(port) v(xdut.vmir) v(xdut.vcas)
 tran 6.25p 221n
 
 * bias lines 4 ns and 200 ns after the change
-meas tran vmir_early find v(iref) at=24n > /dev/null
-meas tran vmir_late find v(iref) at=220n > /dev/null
+meas tran vmir_early find v(xdut.vmir) at=24n > /dev/null
+meas tran vmir_late find v(xdut.vmir) at=220n > /dev/null
 meas tran vcas_early find v(xdut.vcas) at=24n > /dev/null
 meas tran vcas_late find v(xdut.vcas) at=220n > /dev/null
 let vmir_drift_mv = (vmir_late - vmir_early)*1e3

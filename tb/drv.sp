@@ -23,14 +23,14 @@ vcm vcm 0 1.18
 vdata dsrc 0 pwl(0 0 2n 0 2.1n {vdd} 6n {vdd} 6.1n 0 10n 0 10.1n {vdd} 14n {vdd} 14.1n 0 18n 0)
 rdata dsrc d 1k
 
-x1 vdd 0 d vdd s1 rfdac_drv
-x2 vdd 0 d vdd s2 rfdac_drv
-x3 vdd 0 d vdd s3 rfdac_drv
-x4 vdd 0 d vdd s4 rfdac_drv
-x5 vdd 0 d vdd s5 rfdac_drv
-x6 vdd 0 d vdd s6 rfdac_drv
-x7 vdd 0 d vdd s7 rfdac_drv
-x8 vdd 0 d vdd s8 rfdac_drv
+x1 vdd 0 d vdd vdd s1 rfdac_drv
+x2 vdd 0 d vdd vdd s2 rfdac_drv
+x3 vdd 0 d vdd vdd s3 rfdac_drv
+x4 vdd 0 d vdd vdd s4 rfdac_drv
+x5 vdd 0 d vdd vdd s5 rfdac_drv
+x6 vdd 0 d vdd vdd s6 rfdac_drv
+x7 vdd 0 d vdd vdd s7 rfdac_drv
+x8 vdd 0 d vdd vdd s8 rfdac_drv
 
 xl1 s1 vcm vdds 0 steal_load
 xl2 s2 vcm vdds 0 steal_load

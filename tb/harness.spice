@@ -3,4 +3,4 @@
 .include $ROOT/cells/rfdac.spice
 .include $ROOT/tb/fixture.spice
 
-xdut vdd 0 iref lop lon d1 d0 range outp outn rfdac
+xdut vdd 0 iref lop lon d1 d0 range vdd outp outn rfdac

@@ -69,7 +69,7 @@ foreach run $run_high $run_low
     let vds = larger(vds, ds(tail, mid))
     let vdg = larger(vdg, dg(tail, cascode, mid))
     let vds = larger(vds, ds(mid, 0))
-    let vdg = larger(vdg, dg(mid, v(iref), 0))
+    let vdg = larger(vdg, dg(mid, v(xdut.vmir), 0))
   end
 
   * range inverter, transmission gate and pull-down
@@ -85,7 +85,7 @@ foreach run $run_high $run_low
 
   * decoupling, gate on the bias lines and diffusions on VSS
   let vdg = larger(vdg, dg(0, v(xdut.vcas), 0))
-  let vdg = larger(vdg, dg(0, v(iref), 0))
+  let vdg = larger(vdg, dg(0, v(xdut.vmir), 0))
   let vds = larger(vds, out_vds)
   let vdg = larger(vdg, out_vdg)
 end

@@ -5,20 +5,20 @@
 
 * The IP without its buffer, its switch gates taken from outside
 .subckt dac_gates vdd vss iref gp gn d1 d0 range outp outn vcm vli vbt
-xbias vdd vss iref vcas vcm vli vbt rfdac_bias
-xdrv0 vdd vss d0 vdd s0 rfdac_drv
-xdrv1 vdd vss d0 range s1 rfdac_drv
-xdrv2 vdd vss d0 range s2 rfdac_drv
-xdrv3 vdd vss d0 range s3 rfdac_drv
-xdrv4 vdd vss d1 vdd s4 rfdac_drv
-xdrv5 vdd vss d1 range s5 rfdac_drv
-xdrv6 vdd vss d1 range s6 rfdac_drv
-xdrv7 vdd vss d1 range s7 rfdac_drv
-xdrv8 vdd vss d1 vdd s8 rfdac_drv
-xdrv9 vdd vss d1 range s9 rfdac_drv
-xdrv10 vdd vss d1 range s10 rfdac_drv
-xdrv11 vdd vss d1 range s11 rfdac_drv
-xcore vdd vss gp gn iref vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
+xbias vdd vss iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xdrv0 vdd vss d0 vdd vdd s0 rfdac_drv
+xdrv1 vdd vss d0 range vdd s1 rfdac_drv
+xdrv2 vdd vss d0 range vdd s2 rfdac_drv
+xdrv3 vdd vss d0 range vdd s3 rfdac_drv
+xdrv4 vdd vss d1 vdd vdd s4 rfdac_drv
+xdrv5 vdd vss d1 range vdd s5 rfdac_drv
+xdrv6 vdd vss d1 range vdd s6 rfdac_drv
+xdrv7 vdd vss d1 range vdd s7 rfdac_drv
+xdrv8 vdd vss d1 vdd vdd s8 rfdac_drv
+xdrv9 vdd vss d1 range vdd s9 rfdac_drv
+xdrv10 vdd vss d1 range vdd s10 rfdac_drv
+xdrv11 vdd vss d1 range vdd s11 rfdac_drv
+xcore vdd vss gp gn vmir vcas range vdd enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 .ends dac_gates
 
 vsupply vdd 0 {vdd}
@@ -34,9 +34,9 @@ irefr vdd irefr 100u
 rrefr vdd irefr 1meg
 rlopr lops lopr 50
 rlonr lons lonr 50
-xbiasr vdd 0 irefr vcasr vcmr vlir vbtr rfdac_bias
+xbiasr vdd 0 irefr vdd vmirr vcasr vcmr vlir vbtr enbr endlyr rfdac_bias
 xlobufr vdd 0 lopr lonr vlir vbtr vcmr lgp lgn rfdac_lobuf
-xcorer vdd 0 lgp lgn irefr vcasr vdd 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd rfdac_core
+xcorer vdd 0 lgp lgn vmirr vcasr vdd vdd enbr 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd rfdac_core
 efgp fgp 0 lgp 0 1
 efgn fgn 0 lgn 0 1
 
@@ -48,7 +48,7 @@ rlona lons lona 50
 rd1a d1s d1a 1k
 rd0a d0s d0a 1k
 rranga vdd ranga 1k
-xduta vdd 0 irefa lopa lona d1a d0a ranga outpa outna rfdac
+xduta vdd 0 irefa lopa lona d1a d0a ranga vdd outpa outna rfdac
 xbaluna outpa outna vdd porta balun ctune={ctune}
 rporta porta 0 50
 
@@ -70,7 +70,7 @@ rlonc lons lonc 50
 rd1c d1s d1c 1k
 rd0c d0s d0c 1k
 rrangc vdd rangc 1k
-xdutc vdd 0 irefc lopc lonc d1c d0c rangc outpc outnc rfdac
+xdutc vdd 0 irefc lopc lonc d1c d0c rangc vdd outpc outnc rfdac
 vopc vdd outpc 0
 vonc vdd outnc 0
 
@@ -102,7 +102,7 @@ rlonf lons lonf 50
 rd1f d1s d1f 1k
 rd0f d0s d0f 1k
 rrangf vdd rangf 1k
-xdutf vdd 0 ireff lopf lonf d1f d0f rangf outpf outnf rfdac
+xdutf vdd 0 ireff lopf lonf d1f d0f rangf vdd outpf outnf rfdac
 rlpf vdd outpf 100
 rlnf vdd outnf 100
 
@@ -114,7 +114,7 @@ rlong lons long 50
 rd1g d1s d1g 1k
 rd0g d0s d0g 1k
 rrangg vdd rangg 1k
-xdutg vdd 0 irefg lopg long d1g d0g rangg outpg outng rfdac
+xdutg vdd 0 irefg lopg long d1g d0g rangg vdd outpg outng rfdac
 xbalung outpg outng vdd portg balun ctune={ctune}
 rportg portg 0 50
 bcmpg outpg vdd i=0.1*((v(outpg)+v(outng))/2-v(vdd))

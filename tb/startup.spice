@@ -51,7 +51,7 @@ rmark mark 0 1k
 
 * the balun's centre-tap feed carries the core's current, decoupled as on a board so that
 * the reading holds no 2f0 ripple
-xdut vdd 0 iref lop lon d1 d0 range outp outn rfdac
+xdut vdd 0 iref lop lon d1 d0 range vdd outp outn rfdac
 vfeed vdd feed 0
 rfeed feed tap 1
 cfeed tap 0 1n

@@ -5,26 +5,26 @@
 .subckt core_at vdd data range gpac gnac outp outn
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vcas vcm vli vbt rfdac_bias
+xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 egp gpdrive gpac vcm 0 1
 egn gndrive gnac vcm 0 1
 vgps gp gpdrive 0
 vgns gn gndrive 0
 
 * the drivers hold the steal gates, as in the IP
-xdrv0 vdd 0 data vdd s0 rfdac_drv
-xdrv1 vdd 0 data vdd s1 rfdac_drv
-xdrv2 vdd 0 data vdd s2 rfdac_drv
-xdrv3 vdd 0 data vdd s3 rfdac_drv
-xdrv4 vdd 0 data vdd s4 rfdac_drv
-xdrv5 vdd 0 data vdd s5 rfdac_drv
-xdrv6 vdd 0 data vdd s6 rfdac_drv
-xdrv7 vdd 0 data vdd s7 rfdac_drv
-xdrv8 vdd 0 data vdd s8 rfdac_drv
-xdrv9 vdd 0 data vdd s9 rfdac_drv
-xdrv10 vdd 0 data vdd s10 rfdac_drv
-xdrv11 vdd 0 data vdd s11 rfdac_drv
-xcore vdd 0 gp gn iref vcas range s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
+xdrv0 vdd 0 data vdd vdd s0 rfdac_drv
+xdrv1 vdd 0 data vdd vdd s1 rfdac_drv
+xdrv2 vdd 0 data vdd vdd s2 rfdac_drv
+xdrv3 vdd 0 data vdd vdd s3 rfdac_drv
+xdrv4 vdd 0 data vdd vdd s4 rfdac_drv
+xdrv5 vdd 0 data vdd vdd s5 rfdac_drv
+xdrv6 vdd 0 data vdd vdd s6 rfdac_drv
+xdrv7 vdd 0 data vdd vdd s7 rfdac_drv
+xdrv8 vdd 0 data vdd vdd s8 rfdac_drv
+xdrv9 vdd 0 data vdd vdd s9 rfdac_drv
+xdrv10 vdd 0 data vdd vdd s10 rfdac_drv
+xdrv11 vdd 0 data vdd vdd s11 rfdac_drv
+xcore vdd 0 gp gn vmir vcas range vdd enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 .ends core_at
 
 vsupply vdd 0 {vdd}

@@ -5,7 +5,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vcas vcm vli vbt rfdac_bias
+xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 egp gp 0 vcm 0 1
 egn gn 0 vcm 0 1
 voutp vdd outp 0
@@ -14,15 +14,15 @@ voutn vdd outn 0
 * D0 through 1 kohm with 100 ps edges, up at 2 ns and down at 7 ns
 vd0 d0s 0 pwl(0 0 2n 0 2.1n {vdd} 7n {vdd} 7.1n 0)
 rd0 d0s d0 1k
-xdrv0 vdd 0 d0 vdd s0 rfdac_drv
-xdrv1 vdd 0 d0 vdd s1 rfdac_drv
-xdrv2 vdd 0 d0 vdd s2 rfdac_drv
-xdrv3 vdd 0 d0 vdd s3 rfdac_drv
-xcore vdd 0 gp gn iref vcas vdd s0 s1 s2 s3 vdd vdd vdd vdd vdd vdd vdd vdd outp outn rfdac_core
+xdrv0 vdd 0 d0 vdd vdd s0 rfdac_drv
+xdrv1 vdd 0 d0 vdd vdd s1 rfdac_drv
+xdrv2 vdd 0 d0 vdd vdd s2 rfdac_drv
+xdrv3 vdd 0 d0 vdd vdd s3 rfdac_drv
+xcore vdd 0 gp gn vmir vcas vdd vdd enb s0 s1 s2 s3 vdd vdd vdd vdd vdd vdd vdd vdd outp outn rfdac_core
 
 * a fifth driver alone for the threshold
 vdc dc 0 0
-xdrvdc vdd 0 dc vdd sdc rfdac_drv
+xdrvdc vdd 0 dc vdd vdd sdc rfdac_drv
 
 .control
 set num_threads=1
