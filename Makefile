@@ -80,9 +80,10 @@ build/crossings/%.out:
 layout:
 	$(PYTHON) layout/rfdac_core.py
 
-# Magic's extraction of the drawn core with its parallel fingers merged, which the benches simulate
+# Magic's capacitance-only extraction of the drawn core with its parallel fingers merged, which
+# the benches simulate. The core's own sign-off extracts resistance too, so view=c is set here.
 extract: layout
-	signoff extract signoff/rfdac_core.toml rfdac_core
+	signoff extract signoff/rfdac_core.toml -D view=c rfdac_core
 	$(PYTHON) layout/merge_fingers.py build/extracted/rfdac_core.spice build/extracted/rfdac_core.merged.spice
 
 # its picture for the docs, doc/layout.png

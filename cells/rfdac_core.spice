@@ -24,6 +24,18 @@ xmir mid vmir vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.8 as=12.8 pd=
 
 .ends rfdac_slice
 
+* One dummy column at each end of the drawn array: a slice's devices, every terminal on VSS,
+* so the outer slices see the same neighbours as the inner ones.
+.subckt rfdac_dummy vss
+xdlop vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xdlon vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xdnep vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xdnen vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+xdsteal vss vss vss vss sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.9 as=13.9 pd=110 ps=110
+xdcas vss vss vss vss sky130_fd_pr__nfet_01v8 w=11 l=0.15 nf=11 ad=3.19 as=3.19 pd=28.4 ps=28.4
+xdmir vss vss vss vss sky130_fd_pr__nfet_01v8 w=44 l=1 nf=11 ad=12.8 as=12.8 pd=94.4 ps=94.4
+.ends rfdac_dummy
+
 .subckt rfdac_core vdd vss gp gn vmir vcas range en enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn
 
 * U0 (LSB): slices 0 to 3
@@ -66,8 +78,8 @@ xbleedn rangeb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 nf=1 ad=0.122 as=0.
 xdcas vss vcas vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=12 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xdmir vss vmir vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=3 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* dummies at the array ends
-xdum1 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
-xdum2 vss vss vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+* dummy columns at the array ends
+xdum0 vss rfdac_dummy
+xdum1 vss rfdac_dummy
 
 .ends rfdac_core

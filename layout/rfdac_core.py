@@ -19,12 +19,17 @@ VIA1 = (68, 44)
 MET2 = (69, 20)
 VIA2 = (69, 44)
 MET3 = (70, 20)
+VIA3 = (70, 44)
+MET4 = (71, 20)
+VIA4 = (71, 44)
+MET5 = (72, 20)
 NSDM = (93, 44)
 PSDM = (94, 20)
 NPC = (95, 20)
 LVTN = (125, 44)
 MET2_LABEL = (69, 5)
 MET3_LABEL = (70, 5)
+MET5_LABEL = (72, 5)
 
 GRID = 0.005
 SD = 0.29            # contacted source or drain between two gates
@@ -34,27 +39,32 @@ TRACK_GAP = 0.3
 ROW_GAP = 0.5        # last track below a row to its diffusion
 ZONE_START = 0.7     # a row's diffusion top to its first track
 
-# Slices left to right (positions 0 to 11). U0 sits in the middle and U1 and U2 alternate on
-# both sides, so every unit's centroid is the array's centre (5.5). In the low range only
-# slices 0, 4 and 8 conduct. They sit at positions 6, 3 and 9, so the MSB's two centre on the
-# LSB's one (a linear gradient still cancels) and their centroid is half a column off centre.
-ORDER = [9, 5, 10, 4, 1, 2, 0, 3, 6, 8, 7, 11]
+# Slices left to right (positions 0 to 11). Each unit's first moment about the centre is zero,
+# and the second moments (squared distances in columns) are 45 for U0 and 98 for U1 and U2
+# (49 a half unit), the closest that half-integer positions allow, so linear and bowl-shaped
+# gradients both cancel. In the low range slices 0, 4 and 8 conduct, at positions 4, 5 and 3,
+# so the MSB's two centre on the LSB's one.
+ORDER = [5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7]
 ALWAYS_ON = {0, 4, 8}
 
-# Line widths for 3.3 mA. The kit's met2 allows 2.8 mA/um average at Tj 90 C (DCCURRENTDENSITY
-# of met2 in the hd library's technology LEF), so 3.3 mA needs 1.2 um. Outputs and supplies get 2 um. The switch-gate
-# lines carry only the LO's charging current, and each um of them loads the LO buffer, so they
-# get the 1.2 um.
+# Line widths. The kit gives 2.8 mA/um for met1 and met2 at Tj 90 C, which we derate to
+# 0.79 mA/um at 125 C (design notes), so VDD, which carries the 3.3 mA stolen at code 00
+# indefinitely, is 4.5 um wide. Lines that take a slice's current from strips on both sides
+# are 1.5 um wide and a one-sided one 0.8 um, which leaves room for two via1 cuts a strip.
+# Outputs and the mirror return get 2 um. The switch-gate lines carry only the LO's charging
+# current, and each um of them loads the LO buffer, so they get 1.2 um.
 WIDE = 2.0
+SUPPLY = 4.5
+SHARED = 1.5
+CARRIER = 0.8
 GATE = 1.2
 NARROW = 0.5
 GATE_GAP = 0.5       # each switch-gate line lies between two VSS lines
 OUTPUT_GAP = 1.0     # output pair to the VSS lines on its two sides
-SHARED = 0.8         # met by strips from both sides, each with its own via
 
 BODY = 14.5          # a slice column, as wide as its mirror row
 PITCH = BODY + 3.0   # the 3 um gap holds a substrate tap, the tail link and bias risers
-DUMMY_BODY = 4.0
+RISER_OFFSET = 1.1   # VSS risers left and bias risers right of a gap's centre, clear of the tail link
 
 cell = gdstk.Cell("rfdac_core")
 
@@ -68,18 +78,16 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def cuts(layer, size, space, x0, y0, x1, y1):
-    """As many cuts as fit in the box, in one line along its longer side."""
-    vertical = y1 - y0 >= x1 - x0
-    low, length = (y0, y1 - y0) if vertical else (x0, x1 - x0)
-    count = max(1, math.floor((length + space) / (size + space) + 1e-6))
-    start = snap(low + (length - count * size - (count - 1) * space) / 2)
-    middle = snap((x0 + x1) / 2 if vertical else (y0 + y1) / 2)
-    for index in range(count):
-        at = start + index * (size + space)
-        if vertical:
-            rect(layer, middle - size / 2, at, middle + size / 2, at + size)
-        else:
-            rect(layer, at, middle - size / 2, at + size, middle + size / 2)
+    """As many cuts as fit in the box, centred in it."""
+    counts, starts = [], []
+    for low, length in ((x0, x1 - x0), (y0, y1 - y0)):
+        count = max(1, math.floor((length + space) / (size + space) + 1e-6))
+        counts.append(count)
+        starts.append(snap(low + (length - count * size - (count - 1) * space) / 2))
+    for column in range(counts[0]):
+        for row in range(counts[1]):
+            x, y = starts[0] + column * (size + space), starts[1] + row * (size + space)
+            rect(layer, x, y, x + size, y + size)
 
 
 def label(layer, text, x, y):
@@ -110,15 +118,22 @@ def via1(x, y0, y1):
     cuts(VIA1, 0.15, 0.17, x - 0.075, y0 + 0.09, x + 0.075, y1 - 0.09)
 
 
-def via2(x, track):
-    cuts(VIA2, 0.2, 0.2, x - 0.1, track.y0 + 0.1, x + 0.1, track.y1 - 0.1)
+def via2(x, track, half=0.2):
+    cuts(VIA2, 0.2, 0.2, x - half + 0.1, track.y0 + 0.1, x + half - 0.1, track.y1 - 0.1)
 
 
-def riser(x, tracks, joined):
+def riser(x, tracks, joined, half=0.2):
     """A met3 line up through tracks, with vias into the joined ones."""
-    rect(MET3, x - 0.2, min(t.y0 for t in tracks), x + 0.2, max(t.y1 for t in tracks))
+    rect(MET3, x - half, min(t.y0 for t in tracks), x + half, max(t.y1 for t in tracks))
     for track in joined:
-        via2(x, track)
+        via2(x, track, half)
+
+
+def to_strap(x, track):
+    """Via2 and via3 arrays from a met2 line up to the met4 return strap."""
+    rect(MET3, x - 0.5, track.y0, x + 0.5, track.y1)
+    via2(x, track, half=0.4)
+    cuts(VIA3, 0.2, 0.2, x - 0.3, track.y0 + 0.1, x + 0.3, track.y1 - 0.1)
 
 
 class Mos:
@@ -192,16 +207,29 @@ def tap_row(x0, x1, track):
     rect(MET1, x0, middle - 0.2, x1, middle + 0.2)
 
 
-def tap_column(x, y0, y1):
-    """Substrate tap up a column gap, joined to a tap row by diffusion and li."""
+def tap_column(x, y0, y1, crossings):
+    """Substrate tap up a column gap with a met1 strap over it, and vias into each VSS line it crosses."""
     rect(TAP, x - 0.21, y0, x + 0.21, y1)
     rect(PSDM, x - 0.36, y0, x + 0.36, y1)
     cuts(LICON, 0.17, 0.17, x - 0.085, y0 + 0.5, x + 0.085, y1 - 0.1)
     rect(LI, x - 0.085, y0, x + 0.085, y1)
+    cuts(MCON, 0.17, 0.19, x - 0.085, y0 + 0.5, x + 0.085, y1 - 0.1)
+    rect(MET1, x - 0.3, y0, x + 0.3, y1)
+    for track in crossings:
+        cuts(VIA1, 0.15, 0.17, x - 0.24, track.y0 + 0.09, x + 0.24, track.y1 - 0.09)
+
+
+def tap_bar(x0, x1, y):
+    """A horizontal substrate tap from y up, met at its ends by the tap columns."""
+    middle = y + 0.21
+    rect(TAP, x0, y, x1, y + 0.42)
+    rect(PSDM, x0, y - 0.15, x1, y + 0.57)
+    cuts(LICON, 0.17, 0.17, x0 + 0.5, middle - 0.085, x1 - 0.5, middle + 0.085)
+    rect(LI, x0, middle - 0.085, x1, middle + 0.085)
 
 
 # Floor plan, bottom to top: range-switch tracks and VSS, decoupling row and range switch,
-# mirror row, cascode row, steal row, LO row, then the switch-gate and output tracks.
+# mirror return, mirror row, cascode row, steal row, LO row, then the switch-gate and output tracks.
 (rvdd, rvcas, vss_low), y = stack(0.0, [NARROW, NARROW, 1.0])
 y_decap = y + ROW_GAP
 (dcas, vss_decap, dmir, vss), y = stack(y_decap + 10 + ZONE_START, [NARROW, NARROW, NARROW, WIDE])
@@ -210,54 +238,86 @@ y_mirror = y + ROW_GAP
 y_cascode = y + ROW_GAP
 (vcas, vcasr, vss_cascode, tail), y = stack(y_cascode + 1 + ZONE_START, [NARROW, NARROW, NARROW, SHARED])
 y_steal = y + ROW_GAP
-(sgate, vdd, tail_lo), y = stack(y_steal + 2 + ZONE_START, [NARROW, WIDE, NARROW])
+(sgate, vdd, tail_lo), y = stack(y_steal + 2 + ZONE_START, [NARROW, SUPPLY, CARRIER])
 y_lo = y + ROW_GAP
 (vss_under, gp, vss_gates, gn, vss_shield), y = stack(y_lo + 2 + ZONE_START, [NARROW, GATE, NARROW, GATE, NARROW], GATE_GAP)
 (outp, outn), y = stack(y + OUTPUT_GAP, [WIDE, WIDE])
 (vss_top,), top = stack(y + OUTPUT_GAP, [NARROW])
 
-first = DUMMY_BODY + PITCH - BODY
-columns = [first + index * PITCH for index in range(len(ORDER))]
-gaps = [first - (PITCH - BODY) / 2] + [x + BODY + (PITCH - BODY) / 2 for x in columns]
-dummies = [0.0, columns[-1] + PITCH]
-left, right = -1.5, dummies[1] + DUMMY_BODY + 1.5
-middle = (left + right) / 2
+# a dummy column at each end, then the twelve slices, all at one pitch
+gaps = [index * PITCH for index in range(len(ORDER) + 3)]
+columns = [gap + (PITCH - BODY) / 2 for gap in gaps[:-1]]
+numbers = [None] + ORDER + [None]
+left, right = gaps[0] - RISER_OFFSET, gaps[-1] + RISER_OFFSET
+middle = (gaps[0] + gaps[-1]) / 2
 
-# global lines along the array
-for track in (vss_low, vss_decap, vss, vmir, vcas, vcasr, vss_cascode, vdd, vss_under, gp, vss_gates, gn, vss_shield, outp, outn,
-              vss_top):
+# global lines; the pairs span the slices only
+for track in (vss_low, vss_decap, vss, vmir, vcas, vcasr, vss_cascode, vdd, vss_under, vss_gates, vss_shield, vss_top):
     track.draw(left - 0.5, right + 0.5)
+for track in (gp, gn, outp, outn):
+    track.draw(gaps[1] - 0.5, gaps[-2] + 0.5)
 
-# substrate taps, VSS only
-tap_row(left - 0.2, right + 0.2, vss)
-for x in [left] + gaps + [right]:
-    tap_column(x, vss.middle, top)
+# Mirror return: met4 and met5 over the decoupling and mirror rows, 0.2 ohm from end to end,
+# pinned at both ends. Extraction holds the port at its first label alone, so the strap is
+# sized to keep the drop within budget from one end.
+strap = (left - 0.5, vss_low.y0, right + 0.5, y_mirror + 4)
+rect(MET4, *strap)
+rect(MET5, *strap)
+for row in range(math.floor((strap[3] - strap[1] - 0.62) / 3.2) + 1):
+    cuts(VIA4, 0.8, 0.8, strap[0] + 0.31, strap[1] + 0.31 + row * 3.2, strap[2] - 0.31, strap[1] + 1.11 + row * 3.2)
 
-# slices
-for position, (x, number) in enumerate(zip(columns, ORDER)):
-    link = gaps[position + 1]
+# substrate taps, VSS only: a row under the mirror return, a column in every gap
+tap_row(left + 0.3, right - 0.3, vss)
+for gap in gaps:
+    tap_column(gap, vss.middle, top, [vss_cascode, vss_under, vss_gates, vss_shield, vss_top])
+
+# slices and dummies
+for x, number, (left_gap, right_gap) in zip(columns, numbers, zip(gaps, gaps[1:])):
+    dummy = number is None
+    centre = x + BODY / 2
 
     mirror = Mos(x + 0.01, y_mirror, 4, 1, 11, end_gates=True)
     mirror.down(mirror.sources, vss, shared=True)
     mirror.up(mirror.drains, mid, shared=True)
-    mirror.gates(vmir)
-    mid.draw(mirror.left, mirror.right)
+    mirror.gates(mid if dummy else vmir)
+    margin = 0.8 if dummy else 0.0
+    mid.draw(mirror.left - margin, mirror.right + margin)
+    for offset in (1.5, BODY / 2, BODY - 1.5):
+        to_strap(x + offset, vss)
 
     cascode = Mos(x + (BODY - 5.13) / 2, y_cascode, 1, 0.15, 11, end_gates=True)
     cascode.down(cascode.sources, mid, shared=True)
     cascode.up(cascode.drains, tail, shared=True)
-    cascode.gates(vcas if number in ALWAYS_ON else vcasr, reach=vcasr)
+    if dummy:
+        cascode.gates(vss_cascode)
+    else:
+        cascode.gates(vcas if number in ALWAYS_ON else vcasr, reach=vcasr)
 
     steal = Mos(x + (BODY - 10.85) / 2, y_steal, 2, 0.15, 24, lvt=True)
     steal.down(steal.sources, tail, shared=True)
-    steal.up(steal.drains, vdd, shared=True)
+    if dummy:
+        steal.up(steal.drains, sgate)
+    else:
+        steal.up(steal.drains, vdd, shared=True)
     steal.gates(sgate)
     sgate.draw(steal.left, steal.right)
-    tail.draw(min(steal.left, cascode.left), link + 0.3)
 
-    # LO row, mirrored about the column's centre with P and N swapped
+    # LO row, mirrored about the column's centre with P and N swapped, in a tap ring
     lo_x = x + (BODY - 10.6) / 2
     nep, lop, lon, nen = (Mos(lo_x + index * 2.85, y_lo, 2, 0.15, 4) for index in range(4))
+    tap_bar(left_gap, right_gap, y_lo - 0.87)
+    tap_bar(left_gap, right_gap, y_lo + 2 + STRAP_GAP + STRAP + 0.3)
+
+    if dummy:
+        for device in (nep, lop, lon, nen):
+            device.up(device.drains, vss_under)
+            device.gates(vss_under)
+            device.down(device.sources, tail_lo)
+        tail.draw(min(steal.left, cascode.left), max(steal.right, cascode.right))
+        tail_lo.draw(nep.left, nen.right)
+        riser(centre, [vss, vss_under], [mid, vss_cascode, tail, sgate, tail_lo, vss_under])
+        continue
+
     for device, drain, gate in ((nep, outn, gp), (lop, outp, gp), (lon, outn, gn), (nen, outp, gn)):
         device.up(device.drains, drain, reach=outn)
         device.gates(gate, reach=gn)
@@ -265,30 +325,20 @@ for position, (x, number) in enumerate(zip(columns, ORDER)):
     nen.down(nen.sources, vdd, shared=True)
     lop.down(lop.sources, tail_lo)
     lon.down(lon.sources, tail_lo)
-    tail_lo.draw(lop.left, link + 0.3)
 
-    # tail link over VDD, and the steal gate up to the top edge
-    riser(link, [tail, tail_lo], [tail, tail_lo])
-    centre = x + BODY / 2
+    # tail link over VDD, two cuts wide, and the steal gate up to the top edge
+    tail.draw(min(steal.left, cascode.left), right_gap + 0.5)
+    tail_lo.draw(lop.left, right_gap + 0.5)
+    riser(right_gap, [tail, tail_lo], [tail, tail_lo], half=0.4)
     rect(MET3, centre - 0.2, sgate.y0, centre + 0.2, top + 0.5)
     via2(centre, sgate)
     label(MET3_LABEL, f"s{number}", centre, top + 0.25)
 
-# dummies at the array ends, every terminal on VSS
-for x, outer in ((dummies[0], left), (dummies[1], right)):
-    dummy = Mos(x + (DUMMY_BODY - 2.05) / 2, y_lo, 2, 0.15, 4)
-    dummy.up(dummy.drains, vss_under)
-    dummy.gates(vss_under)
-    dummy.down(dummy.sources, tail_lo)
-    tail_lo.draw(min(outer, dummy.left) - 0.3, max(outer, dummy.right) + 0.3)
-
-# VSS risers join every VSS line and the dummies. VSS lines on both sides of each pair give
-# its two lines equal loads. The outputs have none between them and keep 1 um from those
-# outside: their capacitance to VSS compresses code 11 (see the design notes).
-for x in [left] + [gap - 0.8 for gap in gaps] + [right]:
-    joined = [vss_low, vss_decap, vss, vss_cascode, vss_under, vss_gates, vss_shield, vss_top]
-    joined += [tail_lo] if x in (left, right) else []
-    riser(x, [vss_low, vss_top], joined)
+# VSS risers join every VSS line. VSS lines on both sides of each pair give its two lines
+# equal loads. The outputs have none between them and keep 1 um from those outside: their
+# capacitance to VSS compresses code 11 (see the design notes).
+for x in [left] + [gap - RISER_OFFSET for gap in gaps[1:-1]] + [right]:
+    riser(x, [vss_low, vss_top], [vss_low, vss_decap, vss, vss_cascode, vss_under, vss_gates, vss_shield, vss_top])
 
 # decoupling: 10 pF on VCAS (12 units) and 2 pF on VMIR (3 units), 10 x 10 um gates
 decap_pitch = 11.6
@@ -300,13 +350,13 @@ for index in range(15):
     decap.down(decap.sources, vss_low)
     decap.up(decap.drains, vss, shared=True)
     decap.gates(dmir if 6 <= index < 9 else dcas, reach=dmir)
-riser(gaps[3] + 0.8, [dcas, vcas], [dcas, vcas])
-riser(gaps[7] + 0.8, [dmir, vmir], [dmir, vmir])
+riser(gaps[3] + RISER_OFFSET, [dcas, vcas], [dcas, vcas])
+riser(gaps[7] + RISER_OFFSET, [dmir, vmir], [dmir, vmir])
 
 # range switch: inverter, transmission gate and pull-down for the switched cascode line
 x = 15 * decap_pitch + 2.0
-(range_line, rangeb, vcasr_low), _ = stack(y_decap + 2 + ZONE_START, [NARROW, NARROW, NARROW])
-for track in (rvdd, rvcas, range_line, rangeb, vcasr_low):
+(range_line, rangeb, vcasr_low, en, enb), _ = stack(y_decap + 2 + ZONE_START, [NARROW] * 5)
+for track in (rvdd, rvcas, range_line, rangeb, vcasr_low, en, enb):
     track.draw(x - 0.5, right - 2.0)
 off = Mos(x, y_decap, 1, 0.15, 1)
 off.down(off.sources, vss_low)
@@ -330,16 +380,15 @@ inv_p.down(inv_p.sources, rvdd)
 inv_p.up(inv_p.drains, rangeb)
 inv_p.gates(range_line)
 
-# rangeb bleeds, their gates down to the opposite rail from both ends
+# rangeb bleeds, gated by EN and ENB from both ends
 bleed_p = Mos(x + 12.8, y_decap, 2, 4, 1, implant=PSDM, end_gates=True)
 bleed_p.down(bleed_p.sources, rvdd)
+bleed_p.up(bleed_p.drains, rangeb)
+bleed_p.gates(enb)
 bleed_n = Mos(x + 24.0, y_decap, 0.42, 4, 1, end_gates=True)
 bleed_n.down(bleed_n.sources, vss_low)
-for device, rail in ((bleed_p, vss_low), (bleed_n, rvdd)):
-    device.up(device.drains, rangeb)
-    for c in device.gate_contacts:
-        rect(MET1, c - 0.13, rail.y0, c + 0.13, device.gate + 0.29)
-        via1(c, rail.y0, rail.y1)
+bleed_n.up(bleed_n.drains, rangeb)
+bleed_n.gates(en)
 
 # n-well tap to VDD
 ntap = x + 19.2
@@ -352,16 +401,18 @@ rect(MET1, ntap - 0.13, rvdd.y0, ntap + 0.13, y_decap + 2.06)
 via1(ntap, rvdd.y0, rvdd.y1)
 rect(NWELL, x + 6.4, y_decap - 0.6, ntap + 0.8, y_decap + 3.4)
 
-riser(gaps[10] + 0.8, [rvcas, vcas], [rvcas, vcas])
-riser(gaps[11] + 0.8, [vcasr_low, vcasr], [vcasr_low, vcasr])
-riser(gaps[12] + 0.8, [rvdd, vdd], [rvdd, vdd])
+riser(gaps[10] + RISER_OFFSET, [rvcas, vcas], [rvcas, vcas])
+riser(gaps[11] + RISER_OFFSET, [vcasr_low, vcasr], [vcasr_low, vcasr])
+riser(gaps[12] + RISER_OFFSET, [rvdd, vdd], [rvdd, vdd])
 
-# ports
-label(MET2_LABEL, "vdd", left, vdd.middle)
-label(MET2_LABEL, "vss", left, vss.middle)
+# ports, the supplies at both ends
+for end in (left, right):
+    label(MET2_LABEL, "vdd", end, vdd.middle)
+    label(MET5_LABEL, "vss", end, vss.middle)
 label(MET2_LABEL, "vmir", left, vmir.middle)
 label(MET2_LABEL, "vcas", left, vcas.middle)
-label(MET2_LABEL, "range", x, range_line.middle)
+for name, track in (("range", range_line), ("en", en), ("enb", enb)):
+    label(MET2_LABEL, name, x, track.middle)
 for name, track in (("gp", gp), ("gn", gn), ("outp", outp), ("outn", outn)):
     label(MET2_LABEL, name, middle, track.middle)
 
