@@ -68,7 +68,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE OUTP OUTN`, in `cells/r
 
 Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
 
-The core is drawn by `layout/rfdac_core.py` (`make layout`), 225 x 53.6 um. The twelve slices stand in one row in a common-centroid order, with U0 in the middle and U1 and U2 alternating on both sides, and an LO-size dummy at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row. The decoupling capacitors and the range switch sit under the array. The switch-gate and output lines run along the top of the array as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and the unit ratio on the extracted core, and every bench of `signoff/rfdac.toml` simulates the extracted core.
+The core is drawn by `layout/rfdac_core.py` (`make layout`), 248.2 x 57.8 um. The twelve slices stand in one row in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7. Every unit has its centroid at the array's centre, and U0 and the two halves of the MSB have nearly equal second moments, so linear and bowl-shaped gradients both cancel. A full dummy slice column, with every terminal on VSS, stands at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row, and each LO row sits in a ring of substrate tap. A tap runs up every gap between columns, strapped on met1 and contacted to every VSS line it crosses. The decoupling capacitors and the range switch sit under the array. The mirrors return their 3.3 mA through a VSS line strapped on met4 and met5 over the lower half of the core (0.2 ohm from end to end, left out of the picture), with VSS labelled at both ends. VDD is a 4.5 um met2 line, also labelled at both ends, and every via that carries a slice's current has at least two cuts (current densities in the design notes). The switch-gate and output lines run along the top of the slices as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and DC rows on the core's resistance-and-capacitance extraction, and every bench of `signoff/rfdac.toml` simulates its capacitance-only extraction with the parallel fingers merged (`make extract`).
 
 ![Layout of rfdac_core (make layout-png)](doc/layout.png)
 

@@ -206,3 +206,63 @@ Three attempts were made on each row at ff_cold (`signoff sim signoff/rfdac.toml
 | vds 3 | as 1, with two 4 um long bleed devices that hold the output a millivolt or two off the rail (schematic core) | 1.9794 V | 9 uA in the high range and 27 uA in the low range |
 
 The capacitance on a steal line divides the tail's coupling down, but the driver's edges must stay within 80 to 150 ps over the corners, so the slowest edge can be at most 1.875 times the fastest. The poly edge resistor keeps that ratio at 1.71 today, and the added capacitance moves the edge onto the transistors (1.83 in attempt 2, 1.88 in attempt 3). Holding each steal line above VSS by a bleed would take about 30 uA per driver, 0.36 mA in all, and the RANGE input's own excursion still sets a floor of about 1.986 V. So `device_vdg` stays unmet at 2.008 V as built, with its three attempts recorded in the row itself. Attempt vds 3, with the PMOS bleed at twice the width for the drawn core's stronger coupling into the inverter's output, is now in the core and its layout, and gives 1.979 V at ff_cold (make signoff on b2d130e, extracted core).
+
+## Second cut of the core layout
+
+The second cut of `layout/rfdac_core.py` (35aa6d6) redraws the core for DC accuracy and current density. The slices stand in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7 between two full dummy columns, the mirrors return their current through a VSS line strapped on met4 and met5, and the substrate taps are strapped and ring every LO row. The core's own sign-off (`signoff/rfdac_core.toml`) now simulates Magic's resistance-and-capacitance extraction, while `make extract` keeps the capacitance-only view, with its fingers merged, for the whole-circuit benches. Signoff's LVS drops shorted dummies from both netlists (the netgen netlists of `signoff run` hold 94 devices each and none with every terminal on one net), so the dummy columns would match without `rfdac_dummy` in the schematic, which carries them all the same.
+
+### Current density at 125 C
+
+The kit on this machine states its limits only in the hd library's technology LEF (DCCURRENTDENSITY AVERAGE), at Tj = 90 C, and gives none for li1 or licon. We derate every limit from 90 C to 125 C by Black's equation at equal lifetime, J(125 C) = J(90 C) exp(-(Ea/nk)(1/363 K - 1/398 K)), with a current exponent n = 2 and Ea = 0.9 eV, because the kit gives neither. The factor is 0.28. Each slice carries 275 uA, 25 uA a mirror or cascode finger and 11.5 uA a steal finger, and each LO device 137 uA on average at code 11 (also with no LO, both gates at the common mode). Code 00 and code 11 can each be held indefinitely, so the table takes the larger of the two.
+
+| Line or via | Drawn | Current | Density | Limit at 125 C |
+|---|---|---|---|---|
+| mcon, mirror source or drain strip | 11 cuts | 50 uA | 4.5 uA a cut | 101 uA a cut |
+| mcon, cascode strip | 3 cuts | 50 uA | 17 uA a cut | 101 uA a cut |
+| mcon, LO source or drain strip | 6 cuts | 69 uA | 11 uA a cut | 101 uA a cut |
+| met1 strips, 0.26 um | | 69 uA at most (LO source) | 0.27 mA/um | 0.79 mA/um |
+| via1, mirror source strip to the mirror return | 2 cuts | 50 uA | 25 uA a cut | 82 uA a cut |
+| via1, mirror drain and cascode source strips to the mid line | 2 cuts | 50 uA | 25 uA a cut | 82 uA a cut |
+| via1, cascode drain and steal source strips to the tail line | 2 cuts | 50 uA | 25 uA a cut | 82 uA a cut |
+| via1, steal drain strip to VDD (code 00) | 6 cuts | 23 uA | 4 uA a cut | 82 uA a cut |
+| via1, LO source strip to the LO tail line | 2 cuts | 69 uA | 34 uA a cut | 82 uA a cut |
+| via1, LO drain strip to OUTP or OUTN | 6 cuts | 69 uA | 11 uA a cut | 82 uA a cut |
+| tail line, met2 1.5 um | | 275 uA | 0.18 mA/um | 0.79 mA/um |
+| LO tail line, met2 0.8 um | | 275 uA | 0.34 mA/um | 0.79 mA/um |
+| tail link, met3 0.8 um | | 275 uA | 0.34 mA/um | 1.92 mA/um |
+| via2, tail link into the LO tail line and the tail line | 4 and 6 cuts | 275 uA | 69 and 46 uA a cut | 135 uA a cut |
+| via2 and via3, return stacks (three a slice) | 10 cuts each | 92 uA | 9 uA a cut | 135 uA a cut |
+| mirror return strap, met4 and met5 over 21 um, fed from one end | | 3.3 mA | 0.16 mA/um | 1.92 mA/um (met4) |
+| via4, met4 to met5 | 1085 cuts | 3.3 mA | 3 uA a cut | 700 uA a cut |
+| VDD, met2 4.5 um, fed from one end (code 00) | | 3.3 mA | 0.73 mA/um | 0.79 mA/um |
+| OUTP and OUTN, met2 2 um, each half to the middle (code 11) | | 0.83 mA | 0.41 mA/um | 0.79 mA/um |
+
+VDD is the tightest item, at 92% of its limit if the assembly feeds it from one end only, and everything else is at 52% or less. The licon cuts carry 4.5 to 17 uA each, for which the kit states no limit.
+
+### Drop of the mirror return
+
+`signoff extract signoff/rfdac_core.toml rfdac_core`, then `python3 layout/return_drop.py build/extracted/rfdac_core.spice` (run once on 35aa6d6, outside CI), solves the extracted VSS network (43,567 resistors) with each mirror finger sinking its share of 268 uA a slice, the schematic's slice current at tt, and the port held at 0 V. The mirror currents do not depend on the code, so this is also the drop at code 11. The mirror sources sit 0.77 to 1.60 mV above the pin, 0.82 mV end to end over the 132 finger sources and 0.30 mV between the slices' means. The return line itself (the met2 line under the mirrors and its strap) sits 0.09 to 0.56 mV above the pin. The rest lies in each finger's own contacts, mostly the 11 licons of a source strip at 185 ohm a cut in the kit's Magic extraction. A core bench with a loop that released each slice alone from code 00 gave slice currents of 262.81 to 263.53 uA at tt, a spread of 0.28% (0.31% at ss_cold, 0.24% at ff_hot, `signoff run signoff/rfdac_core.toml -j 3` on 35aa6d6). That loop took the core's sign-off from 9 to 26 minutes, most of it at ss_cold, so the committed bench leaves it out.
+
+### One VSS label in the extraction
+
+Magic's resistance extraction holds a port at a single point. In the flat GDS that signoff hands to Magic (`signoff extract signoff/rfdac_core.toml rfdac_core`, first run with VSS labelled at both ends) only the left label remained, so the extracted return is fed from one end, while the assembly will tie both. The first strap, 10 um of met4, was sized for both ends and let the mirror sources rise 1.0 to 2.6 mV above the pin (`layout/return_drop.py` on the netlist of the first core run on the rc extraction, `signoff sim signoff/rfdac_core.toml core --corner tt`). The strap is now met4 and met5 over 21 um, 0.2 ohm from end to end, which keeps the return within budget from one end.
+
+### LSB current short on the rc extraction
+
+The first rc run gave an LSB current of 1045.8 uA at tt against 1071.9 uA for the schematic core on the same bias (the same command with and without `--schematic`). With the wider strap it is 1052.2 uA (-1.84%, `signoff run` on 35aa6d6), and the unit ratios are 2.0001 to 2.0004 at all three corners. Single operating points of private copies of the first rc netlist, with the resistors of chosen nets set to 1 uohm, read 1071.6 uA with every resistor shorted, 1066.2 uA with VSS shorted, 1068.8 uA with VSS and the mid nodes shorted and 1069.4 uA with VSS and the tail nodes shorted. The mirror sits near the edge of saturation, so the resistance of the mid and tail nodes, mostly the cascode's and LO pair's contacts, costs about 0.55%, and the licons of the mirror sources about 1% more, on top of the 0.4% of the return wiring that remains. A drawn reference diode in the bias block runs at the same current a finger and would carry nearly the same contact drop, but the benches simulate the bias as a schematic. So the row `lsb_current` (within 1% of 1085 uA) is missed at 1052.2 uA, and with the bias block's LSB current restored to 1084.8 uA it would read about 1065 uA, still short. By our estimate, double licon columns on the mirror sources would recover about 0.4% for 2.1 um more a column, which lengthens the switch-gate and output lines by 12%.
+
+### Dummy mirrors left floating
+
+The first draw of the dummy columns took the dummy mirror's gate strips into a mid piece that stopped at the end of the diffusion, so the gate vias landed on nothing. DRC reported m2.4_a and met2.5 at the dummies' gate contacts, for example (1.01, 24.79), and LVS two unmatched nets at (0.71, 23) and (228.21, 23), 58 nfet_01v8 against 56 (`signoff run signoff/rfdac_core.toml --only drc,lvs`). The dummy's mid piece now reaches 0.8 um beyond the row.
+
+### Oversized via2 under the dummies
+
+The same run reported via2.1a_b at the dummy columns' centres, for example (236.25, 16.5). The dummy's VSS riser dropped a single column of via2 onto the mirror return exactly where a return stack has its two-column array, and the overlapping cuts merged into oversized ones. The riser no longer vias into that line, and the stack's met3 joins the two.
+
+### Capacitance-only view for the benches
+
+With `rfdac_core.toml` on "rc", `signoff extract signoff/rfdac.toml rfdac_core` does not extract Magic's capacitance-only view. That configuration gives the core `extracted = build/extracted/rfdac_core.merged.spice`, so signoff copies the project's merged netlist and fails when it is absent, as on a fresh clone. The core configuration's parasitics now come from a [vars] entry, and `make extract` runs `signoff extract signoff/rfdac_core.toml -D view=c rfdac_core` before the finger merge (896 transistors merged into 75, with the 389 capacitors and their 1646 fF unchanged).
+
+### Whole circuit on the second cut
+
+On the merged capacitance-only extraction of 35aa6d6, with the bias block as committed (LSB current 1071.9 uA on the schematic core), the levels bench at tt gives -3.37 dBm at code 11 in the high range, a range step of 12.03 dB, codes 00 68.9 dB and 63.3 dB down, and level errors of 0.11%, 0.70% and 0.75% of a step in the high range and 0.21%, -0.07% and -0.06% in the low range (`signoff sim signoff/rfdac.toml levels --corner tt --samples 0`).
