@@ -3,13 +3,22 @@
 .subckt rfdac_bias vdd vss iref en vmir vcas vcm vli vbt enb endly
 
 * enable, inverted
-xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ENB drives about 0.3 pF of switch and pull-down gates, so a few ns of edge.
+xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * reference input switch, open in power-down with the mirror line pulled to VSS
 * The pin can't be held low instead, because the IP would then sink the whole reference.
-xswn iref en vmir vss sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=5 ad=2.9 as=2.9 pd=22.9 ps=22.9
-xswp iref enb vmir vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+* At ss_cold and 1.62 V the mirror line sits at 0.85 V, where a plain NMOS and PMOS pair leaves
+* 0.3 to 0.4 V across the switch. The NMOS is therefore lvt, in its own p-well (deep n-well) with
+* its body on the mirror line, which brings the drop to 70 mV there and 10 mV at tt.
+* In power-down the pin rises to its source's compliance. Every short PMOS that then has the
+* supply across it is pfet_01v8_hvt, because the L 0.15 pfet_01v8 leaks 180 nA/um at ff_hot and
+* the hvt 0.1 nA/um.
+xswn iref en vmir vmir sky130_fd_pr__nfet_01v8_lvt w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+xswp iref enb vmir vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
+* The pull-downs take the 26 pF mirror line and the 10 pF cascode line to within 0.1 mV of VSS
+* in 100 ns (shutdown bench).
 xoffmir vmir enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * reference: low-voltage cascode diode, 4 fingers of the core's 11 for 100 uA against 275 uA
@@ -26,7 +35,8 @@ xdref vss vmir vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=24 ad=2.9 as=2.9
 xcm pd vmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
 * PMOS gate line to VDD in power-down, so every copy stops
-xoffpd pd en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hvt, because in operation its leak would add to the diode's current
+xoffpd pd en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * 100 uA sources from VDD: pfet_01v8 L 1 for output resistance
 xpcas vcas pd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
@@ -45,10 +55,14 @@ xoffcas vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 * pair's on its tail, so its body effect matches, and its tempco is the LO pair's.
 * 100 uA in 6 um is the LO pair's 17 uA/um at I/2 (nfet_01v8 L 0.15 table, gm/ID 12)
 xbcm vcm vcm vcx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
-* divider, 4.5k over 0.8k: 0.34 mA keeps the replica's 100 uA to 68 mV of X (bias bench)
-* The divider's switch sits at its top, so that it opens the path and does not only short its foot.
-xswcm vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xrca vcmtop vcx vss sky130_fd_pr__res_high_po w=1.41 l=18.5
+* divider, 4.5k with its switch over 0.8k: 0.34 mA keeps the replica's 100 uA to 68 mV of X (bias bench)
+* The switch sits at the divider's top, so that it opens the path and does not only short its foot.
+* Every kohm in series with the top moves VCM by about 50 mV. The switch is 40 um of hvt (about
+* 100 ohm, which follows the poly within 10% over the corners), and the top resistor is shortened
+* by its typical value, so VCM stays within 1 mV of the divider without a switch at every corner.
+* Its fingers are 10 um wide, because the 5 um bin reads twice the resistance at the ff corners.
+xswcm vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xrca vcmtop vcx vss sky130_fd_pr__res_high_po w=1.41 l=18.06
 xrcc vcx vss vss sky130_fd_pr__res_high_po w=1.41 l=2.27
 xdcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xoffcm vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -62,18 +76,29 @@ xoffli vli enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * The swing is this current times the buffer's load, a ratio of two res_high_po, so it no longer
 * follows the resistor corner. It follows VDD instead, like the steal window: 0.22 V per side at
 * 1.62 V and 0.29 V at 1.98 V (buffer bench). 8.8 kohm gives 97 uA at tt.
-xswbt vbttop enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xrbt vbttop vbt vss sky130_fd_pr__res_high_po w=0.69 l=17.5
+* The switch's 100 ohm is taken off the poly, as at the divider, so the current is unchanged.
+xswbt vbttop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
+xrbt vbttop vbt vss sky130_fd_pr__res_high_po w=0.69 l=17.29
 xbbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drivers' enable: EN delayed on its rise by poly into MOS gate, and at once on its fall
-xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=100
-xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=5 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xdn1 ndly dly dmid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* Until VCAS turns on the reference's cascode, the mirror line overshoots by about 100 mV and the
+* slices would carry up to 1.6 times their current. The delay holds the steal gates high past that,
+* about 0.4 us at tt and 0.33 to 0.54 us over the corners, so the burst goes to VDD (wake bench).
+* The MOS capacitor is depleted below its threshold, which makes the start of the ramp fast.
+* The reset discharges the delay on EN's fall, so a short power-down gets the full delay too.
+xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=230
+xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* gate on the slow ramp: its dly devices are 2 um long, so the crowbar stays under 2 uA
+xdn1 ndly dly dmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdn2 dmid en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdp1 ndly dly vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdp1 ndly dly vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xdp2 ndly en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xden endly ndly vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdep endly ndly vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+
+* output, into the twelve drivers' EN inputs (about 60 fF)
+xden endly ndly vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdep endly ndly vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends rfdac_bias

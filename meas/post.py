@@ -1,4 +1,4 @@
-"""Post-processors of the levels, steps, rangestep, drift, levelsplit and pam4 benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
+"""Post-processors of the levels, steps, rangestep, drift, levelsplit, pam4, pd, shutdown and wake benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
 
 import argparse
 import math
@@ -10,8 +10,9 @@ from meas import MeasurementError, wave
 from meas.decide import code11_level, decide, mid_samples
 from meas.envelope import envelope
 from meas.levels import level, level_drift, level_error_pct, positive, power_dbm, range_db, suppression_db
-from meas.power import NGSPICE_SOURCE, average_power
+from meas.power import NGSPICE_SOURCE, average_current, average_power, window_mean
 from meas.transition import transition_time, worst
+from meas.wake import floor_db, mean_level, overshoot_pct, quiet_time, settle_time
 
 PORT = "v(port)"
 RANGES = ("high", "low")
@@ -43,6 +44,20 @@ PAM4_LEAD_IN = 8e-9
 PAM4_SYMBOL_TIME = 4e-9
 PAM4_DE_BRUIJN = (0, 0, 1, 0, 2, 0, 3, 1, 1, 2, 1, 3, 2, 2, 3, 3, 0)
 PAM4_PRBS_SYMBOLS = 31
+
+# pd bench: idle currents over whole data periods and 98 LO periods
+PD_FROM = 10e-9
+PD_TO = 50e-9
+
+# shutdown bench: EN falls at 10 ns, and the port is read from 100 ns later to the end
+SHUTDOWN_FALL = 10.05e-9
+SHUTDOWN_AFTER = 100e-9
+SHUTDOWN_FLOOR_DB = 60.0
+
+# wake bench: EN rises at 10 ns, and the level settled at the end of the run is its last 40 ns
+WAKE_RISE = 10.05e-9
+WAKE_SETTLED = 40e-9
+WAKE_TOLERANCE = 0.01
 
 
 def prbs9(count):
@@ -215,6 +230,48 @@ def pam4_bench(folder):
     return {"symbol_errors": errors, "supply_mw": supply * 1e3, "a11_mv": a11 * 1e3}, comments
 
 
+def pd_bench(folder):
+    figures = {}
+    for scale in RANGES:
+        waves = wave.read(folder / f"pd_{scale}.dat")
+        figures[f"supply_{scale}_ua"] = average_current(waves.time, waves["i(vsupply)"], PD_FROM, PD_TO, NGSPICE_SOURCE) * 1e6
+        figures[f"iref_{scale}_ua"] = average_current(waves.time, waves["i(vpin)"], PD_FROM, PD_TO, +1) * 1e6
+        figures[f"pin_{scale}_v"] = window_mean(waves.time, waves["v(iref)"], PD_FROM, PD_TO)
+    comments = []
+    for quantity in ("supply", "iref"):
+        scale, value = worst({scale: figures[f"{quantity}_{scale}_ua"] for scale in RANGES})
+        figures[f"{quantity}_ua"] = value
+        comments.append(f"largest {quantity} current: {scale} range")
+    return figures, comments
+
+
+def shutdown_bench(folder):
+    t, env = port_envelope(folder / "shutdown.dat")
+    a11 = level(t, env, 0.0, SHUTDOWN_FALL)
+    figures = {"shutdown_db": floor_db(t, env, SHUTDOWN_FALL + SHUTDOWN_AFTER, a11), "a11_mv": a11 * 1e3}
+    quiet = quiet_time(t, env, SHUTDOWN_FALL, a11 * 10 ** (-SHUTDOWN_FLOOR_DB / 20))
+    comments = []
+    if math.isinf(quiet):
+        comments.append(f"the envelope is not {SHUTDOWN_FLOOR_DB:g} dB below code 11 at the end of the run")
+    else:
+        figures["quiet_ns"] = quiet * 1e9
+    return figures, comments
+
+
+def wake_bench(folder):
+    t, env = port_envelope(folder / "wake.dat")
+    settled = mean_level(t, env, t[-1] - WAKE_SETTLED, t[-1])
+    settle = settle_time(t, env, WAKE_RISE, settled, WAKE_TOLERANCE)
+    if math.isinf(settle):
+        raise MeasurementError(f"code 11 is not within {WAKE_TOLERANCE:.0%} of its settled level at the end of the run")
+    figures = {
+        "settle_ns": settle * 1e9,
+        "overshoot_pct": overshoot_pct(t, env, WAKE_RISE, settled),
+        "a11_mv": settled * 1e3,
+    }
+    return figures, []
+
+
 BENCHES = {
     "levels": levels_bench,
     "steps": steps_bench,
@@ -222,6 +279,9 @@ BENCHES = {
     "drift": drift_bench,
     "levelsplit": levelsplit_bench,
     "pam4": pam4_bench,
+    "pd": pd_bench,
+    "shutdown": shutdown_bench,
+    "wake": wake_bench,
 }
 
 

@@ -1,4 +1,4 @@
-* Start-up bench body: the whole circuit on a supply ramp, with the reference present and late
+* Start-up bench body: the whole circuit on a supply ramp, with the reference present and late, and EN late
 .include $ROOT/cells/rfdac.spice
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
@@ -11,14 +11,18 @@
 .param f0=2.45e9
 
 * runs: 0 starts from the operating point at full supply and reference, 1 has the reference
-* rise with the supply, 2 has it start tlate after the supply is up. The including deck sets
-* tlead, how long the LO runs before the reading (from t = 0 at most, and at most 1 us in run 0).
+* rise with the supply, 2 has it start tlate after the supply is up, and 3 has the reference
+* rise with the supply and EN rise tlate after the supply is up. EN rises with the supply in
+* the other runs. The including deck sets tlead, how long the LO runs before the reading (from
+* t = 0 at most, and at most 1 us in run 0).
 .param run=0
 .param vstart={run == 0 ? 1 : 0}
 .param istart={run == 0 ? 1 : 0}
 .param tiref={run == 2 ? tramp + tlate : 1p}
 .param trise={run == 2 ? tedge : tramp}
-.param tread={run == 0 ? min(tlead, 1u) : tiref + trise + tready}
+.param enlate={run == 3 ? 1 : 0}
+.param ten={tramp + tlate}
+.param tread={run == 0 ? min(tlead, 1u) : (run == 3 ? ten + tready : tiref + trise + tready)}
 .param tlo={max(tread - tlead, 0)}
 .csparam tread={tread}
 .csparam tfrom={tread - 10/f0}
@@ -29,6 +33,10 @@ vlogic logic 0 pwl(0 {vstart*vdd} {tramp} {vdd})
 rd1 logic d1 1k
 rd0 logic d0 1k
 rrange logic range 1k
+
+* EN with the supply, or low until ten and then a 100 ps edge
+ven ens 0 pwl(0 {vstart*vdd} {tramp} {(1 - enlate)*vdd} {ten} {(1 - enlate)*vdd} {ten + 100p} {vdd})
+ren ens en 1k
 
 * reference: 100 uA mirrored from the supply by a PMOS pair, with 1 Mohm in parallel
 * A current source alone drove IREF to 7 V while the supply was at 0.9 V, so the output
@@ -51,7 +59,7 @@ rmark mark 0 1k
 
 * the balun's centre-tap feed carries the core's current, decoupled as on a board so that
 * the reading holds no 2f0 ripple
-xdut vdd 0 iref lop lon d1 d0 range vdd outp outn rfdac
+xdut vdd 0 iref lop lon d1 d0 range en outp outn rfdac
 vfeed vdd feed 0
 rfeed feed tap 1
 cfeed tap 0 1n
@@ -62,7 +70,7 @@ rport port 0 50
 set num_threads=1
 save i(vfeed)
 
-* working state, then the two ramps, each read as the core current over the last ten LO periods
+* working state, then the three ramps, each read as the core current over the last ten LO periods
 tran 1n $&tread 0 10n
 meas tran core_a avg i(vfeed) from=$&tfrom to=$&tread > /dev/null
 let final_ma = core_a*1e3
@@ -84,4 +92,12 @@ tran 1n $&tread 0 10n
 meas tran core_a avg i(vfeed) from=$&tfrom to=$&tread > /dev/null
 let late_pct = core_a*1e3/{$final_plot}.final_ma*100
 echo "core_late_pct = $&late_pct"
+
+* EN late
+alterparam run=3
+reset
+tran 1n $&tread 0 10n
+meas tran core_a avg i(vfeed) from=$&tfrom to=$&tread > /dev/null
+let en_pct = core_a*1e3/{$final_plot}.final_ma*100
+echo "core_en_pct = $&en_pct"
 .endc

@@ -1,0 +1,34 @@
+* Power-mode bench fixture: the whole circuit with EN driven and a reference that the IP can open
+* The including deck drives d1s, d0s, ranges and ens.
+.include $ROOT/cells/rfdac.spice
+.include $ROOT/tb/balun.spice
+.include $ROOT/tb/ctune.spice
+
+* supply of the IP's VDD pin and of the balun's centre tap
+vsupply vdd 0 {vdd}
+
+* reference: 100 uA mirrored by a PMOS pair from a supply of its own, with 1 Mohm in parallel
+* In power-down the IP opens its reference pin, and an ideal current source would drive it to
+* hundreds of volts. This one stops at its supply, as a real reference does. vpin reads the pin.
+vrefsupply vref 0 {vdd}
+iref0 rgate 0 100u
+xrefd rgate rgate vref vref sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+xrefo refout rgate vref vref sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=5.8 as=5.8 pd=42.3 ps=42.3
+rref vref refout 1meg
+vpin refout iref 0
+
+* LO: 0 dBm available from a ground-referenced 50 ohm source on each side
+vlop lops 0 sin(0 0.6325 2.45e9)
+rlop lops lop 50
+vlon lons 0 sin(0 -0.6325 2.45e9)
+rlon lons lon 50
+
+* data, range and enable through 1 kohm
+rd1 d1s d1 1k
+rd0 d0s d0 1k
+rrange ranges range 1k
+ren ens en 1k
+
+xdut vdd 0 iref lop lon d1 d0 range en outp outn rfdac
+xbalun outp outn vdd port balun ctune={ctune}
+rport port 0 50

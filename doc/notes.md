@@ -206,3 +206,33 @@ Three attempts were made on each row at ff_cold (`signoff sim signoff/rfdac.toml
 | vds 3 | as 1, with two 4 um long bleed devices that hold the output a millivolt or two off the rail (schematic core) | 1.9794 V | 9 uA in the high range and 27 uA in the low range |
 
 The capacitance on a steal line divides the tail's coupling down, but the driver's edges must stay within 80 to 150 ps over the corners, so the slowest edge can be at most 1.875 times the fastest. The poly edge resistor keeps that ratio at 1.71 today, and the added capacitance moves the edge onto the transistors (1.83 in attempt 2, 1.88 in attempt 3). Holding each steal line above VSS by a bleed would take about 30 uA per driver, 0.36 mA in all, and the RANGE input's own excursion still sets a floor of about 1.986 V. So `device_vdg` stays unmet at 2.008 V as built, with its three attempts recorded in the row itself. Attempt vds 3, with the PMOS bleed at twice the width for the drawn core's stronger coupling into the inverter's output, is now in the core and its layout, and gives 1.979 V at ff_cold (make signoff on b2d130e, extracted core).
+
+## Power-down mode
+
+EN low opens every path from VDD in the bias block and holds the steal gates high, and a delayed copy of EN releases the drivers on wake-up once the bias has settled. The first cut (11e472e) met the failures below. Unless a note says otherwise, its figures are from `signoff sim signoff/rfdac.toml BENCH --samples 0 --schematic` at the corners named, 2026-12-21.
+
+### Series switches moved the working point
+
+The switches at the top of the VCM divider and of the buffer-tail resistor were 4 um pfet_01v8, about 0.8 kohm at tt. Every kohm in series with the divider's top lowers VCM by about 50 mV, so VCM fell from 1.194 V to 1.148 V at tt, and the buffer tail lost about 7% of its current (LO crest 0.260 V against 0.279 V). The bias bench on 11e472e put the tail at the LO crossing at 0.277 V at ss_cold, under its 0.3 V row, and the buffer bench put the LO swing at 0.202 V there. Each switch is now 40 um of pfet_01v8_hvt, about 100 ohm, and its resistor is shortened by that typical value. The switch follows the poly within about 10% over the corners, so VCM is within 0.8 mV and VBT within 0.2 mV of the design before the switches at the five corners (bias bench), and the tail at ss_cold is 0.319 V again.
+
+A 5 um finger of the hvt device is a bin of its own. With 5 um fingers the switch read 214 ohm at ff_cold against 99 ohm at tt, and VCM fell 8 mV at ff_cold, while 10 um and 2 um fingers read 88 and 90 ohm (a DC deck of the bias block against the design before the switches, five corners). The switches have 10 um fingers.
+
+### Reference switch at the slow corner
+
+At ss_cold and 1.62 V the mirror line sits at 0.85 V. An NMOS with its body on VSS then has almost no gate drive left, and a PMOS needs about 1.2 V at its source. The first cut's transmission gate dropped 0.31 V there, and 0.41 V once its PMOS was made hvt against the leakage of the next note (a DC deck of the bias block). The pin then sat at 1.26 V, and through the bench's 1 Mohm the slice current at ss_cold fell by 0.4% (bias bench, 270.6 uA against 271.7 uA), which is compliance a real reference would lose too. The NMOS is now nfet_01v8_lvt in a p-well of its own with its body on the mirror line, which leaves 70 mV across the switch at ss_cold and 10 mV at tt, and the slice current at ss_cold is 271.5 uA.
+
+### PMOS leakage in power-down
+
+The pfet_01v8 at L 0.15 leaks 180 nA/um at ff_hot with the supply across it, against 0.1 nA/um for pfet_01v8_hvt and 0.2 nA/um at tt. The pd bench on 11e472e read 9.88 uA of supply current and 3.21 uA into IREF at ff_hot, the latter through the reference switch's PMOS, against 1 uA. The two series switches, the reference switch's PMOS and the drivers' first-inverter PMOS are now hvt, the last 3.8 um wide instead of 2.75 um for the same drive. With only the drivers' PMOS put back to 2.75 um of pfet_01v8, the pd bench read 7.72 uA at ff_hot (a private copy), against 1.72 uA as built. Most of what is left at ff_hot is the core's range inverter, whose 8 um PMOS is off in the high range and which EN does not reach (1.72 uA in the high range, 0.24 uA in the low range).
+
+### Drivers released before the bias settled
+
+The first cut's delay, 93 kohm of poly into five 10 x 10 um MOS capacitors, released the drivers 167 ns after EN rose at tt, while the mirror line was still overshooting, and the wake bench on 11e472e read an envelope 19.9% above the settled code 11. The MOS capacitor is depleted below its threshold, so the first part of the ramp is fast. The delay is now 230 um of poly (about 210 kohm) into eight such capacitors, with the gate that reads it made of 2 um long devices so that its crowbar current stays under 2 uA. It releases the drivers 329 to 538 ns after EN over the corners, and the envelope is within 1% of code 11 at most 2 ns later, with at most 0.08% overshoot (wake bench, five corners).
+
+### Steal window on the schematic
+
+The steal_window row reads 0.138 V at ss_cold on the schematic, against its 0.15 V, as it did before the power-down mode (0.137 V, bias bench on e364e1e). The schematic core has none of the switch-gate wiring, 161 fF a line in the extraction, so the buffer's crest is about 20 mV larger than on the drawn core, which gave 0.156 V (make signoff on b2d130e). The benches of this section ran on the schematic because the extracted core has no EN port yet.
+
+### Time step of the wake bench
+
+Resolving the LO over a microsecond is the wake bench's whole cost. At tt with the run to 1.21 us, steps of at most 6.25 ps took 15 minutes of CPU and steps of at most 25 ps 6 minutes, with the envelope's 6.25 ps grid interpolated from the latter. The 25 ps run read the settling time 0.12 ns later (412.21 ns against 412.09 ns) and the overshoot at 0.044% against 0.003%, and its envelope over its own settled level stayed within 0.042% of the fine run's outside the release itself, so the 1% band and the 10% overshoot are read well inside their accuracy. Larger steps cost more, because ngspice then needs more iterations a step. At 35 ps the run took 7.3 minutes and read 0.16% of overshoot, at 50 ps 6.7 minutes and 0.82% with the settling time 4.4 ns late. The bench runs to 1.06 us at 25 ps, which leaves the slowest corner 0.5 us after the drivers' release for the settled level.
