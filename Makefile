@@ -26,9 +26,20 @@ build/model/rfdac.osdi: model/rfdac.va
 model-cards:
 	$(PYTHON) -m meas.model cards --runs build/signoff/rfdac/spec/model
 
-# every configuration, whole, as CI runs it
+# every configuration, whole, as CI runs it. The configurations run side by side, each with its
+# own log, because the core's resistance extraction runs single operating points for minutes
+# while the whole-circuit benches queue for cores.
 signoff: extract model
-	@set -e; for config in $(RUNS); do echo "== signoff run $$config"; signoff run $$config; done
+	@mkdir -p build
+	@for config in $(RUNS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		( signoff run $$config > $$log 2>&1; echo "exit = $$?" >> $$log ) & \
+	done; wait
+	@status=0; for config in $(RUNS); do \
+		log=build/$$(basename $$config .toml).signoff.log; \
+		echo "== signoff run $$config"; cat $$log; \
+		tail -n 1 $$log | grep -qx 'exit = 0' || status=1; \
+	done; exit $$status
 
 # the PAM-4 demonstration at typical
 demo: extract

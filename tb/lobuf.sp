@@ -27,9 +27,9 @@ x9 GP GN OUTP OUTN VDD VSS lo_slice
 x10 GP GN OUTP OUTN VDD VSS lo_slice
 x11 GP GN OUTP OUTN VDD VSS lo_slice
 x12 GP GN OUTP OUTN VDD VSS lo_slice
-* switch-gate wiring of the drawn core, 161 fF a line in its extraction (rfdac_core.toml)
-cwp GP VSS 161f
-cwn GN VSS 161f
+* switch-gate wiring of the drawn core, 165 fF a line in its capacitance extraction (make extract)
+cwp GP VSS 165f
+cwn GN VSS 165f
 .ends lo_load
 
 * supplies, the buffer's own so its current is measured alone

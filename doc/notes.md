@@ -251,6 +251,17 @@ Magic's resistance extraction holds a port at a single point. In the flat GDS th
 
 The first rc run gave an LSB current of 1045.8 uA at tt against 1071.9 uA for the schematic core on the same bias (the same command with and without `--schematic`). With the wider strap it is 1052.2 uA (-1.84%, `signoff run` on 35aa6d6), and the unit ratios are 2.0001 to 2.0004 at all three corners. Single operating points of private copies of the first rc netlist, with the resistors of chosen nets set to 1 uohm, read 1071.6 uA with every resistor shorted, 1066.2 uA with VSS shorted, 1068.8 uA with VSS and the mid nodes shorted and 1069.4 uA with VSS and the tail nodes shorted. The mirror sits near the edge of saturation, so the resistance of the mid and tail nodes, mostly the cascode's and LO pair's contacts, costs about 0.55%, and the licons of the mirror sources about 1% more, on top of the 0.4% of the return wiring that remains. A drawn reference diode in the bias block runs at the same current a finger and would carry nearly the same contact drop, but the benches simulate the bias as a schematic. So the row `lsb_current` (within 1% of 1085 uA) is missed at 1052.2 uA, and with the bias block's LSB current restored to 1084.8 uA it would read about 1065 uA, still short. By our estimate, double licon columns on the mirror sources would recover about 0.4% for 2.1 um more a column, which lengthens the switch-gate and output lines by 12%.
 
+With the bias block's working point restored (LSB current 1084.8 uA on the schematic core), the drawn core reads 1066.2 uA at tt, -1.72% (`signoff sim signoff/rfdac_core.toml core --corner tt` on f1073b0). A third attempt gave the inner sources of the mirror and the cascode two contact columns each, so a mirror source strip holds 22 licons and a cascode source strip 6, with two columns of mcon and via1 above them. The columns stood 0.2 um apart, not at the minimum 0.17 um, because Magic merges cuts at the minimum spacing into one contact, places its node at the centre and adds the diffusion out to it. On a test pair of 4 um fingers in the same rc extraction, the shared source read 21.7 ohm with one column, 14.4 ohm with two merged columns and 11.8 ohm with two columns apart. The slice pitch grew from 17.5 to 19.35 um and the core to 274.1 x 57.8 um, and the LSB current at tt rose to 1071.3 uA, 1.24% below the schematic core, so the row was still missed (`signoff run signoff/rfdac_core.toml -j 3` on 049e708, a branch that was not merged). DRC was clean, LVS matched, the dropped-via fault was caught and the unit ratios were 2.0002 to 2.0003 at all three corners. Shorting the resistors of one kind of net in that netlist gave 1081.4 uA for VSS, 1072.6 uA for the mid nodes and 1073.3 uA for the tail nodes. About half of what VSS still cost lay in the 11 licons of each column, which a 4 um finger cannot grow, and a quarter in the strap, which the extraction feeds from its left label alone. More contacts in private copies did not close the gap:
+
+| On top of the third attempt | LSB current at tt |
+|---|---|
+| two columns on the cascode's inner drains (A) | 1071.7 uA |
+| A, and three columns on the mirror's inner sources (pitch 21.2 um) | 1072.8 uA |
+| A, and two columns on the mirror's inner drains and the LO devices' inner sources (pitch 21.2 um) | 1071.8 uA |
+| three columns on both sides of the cascode | 1072.0 uA |
+
+The third attempt is not in the design. It widens the core by 10% and adds 3.6 fF to each switch-gate line, which costs the LO swing about 0.7 mV where the thinnest crossing had 0.3 mV to spare, and it buys no accuracy on the chip. The reference diode in the bias block runs 25 uA a finger like the slices' mirrors, so once both are drawn with the same contacts their drops cancel, and slices with more contacts than the diode would read high instead of low. The row `lsb_current` therefore stands in `signoff/pending` at 1066.2 uA, out of reach after three attempts, until the bias block is drawn and the core's DC rows can be judged against a drawn reference.
+
 ### Dummy mirrors left floating
 
 The first draw of the dummy columns took the dummy mirror's gate strips into a mid piece that stopped at the end of the diffusion, so the gate vias landed on nothing. DRC reported m2.4_a and met2.5 at the dummies' gate contacts, for example (1.01, 24.79), and LVS two unmatched nets at (0.71, 23) and (228.21, 23), 58 nfet_01v8 against 56 (`signoff run signoff/rfdac_core.toml --only drc,lvs`). The dummy's mid piece now reaches 0.8 um beyond the row.
