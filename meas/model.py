@@ -227,7 +227,11 @@ def model_card(values, name="rfdac_model"):
     return f".model {name} rfdac {fields}\n"
 
 
+# The model runs with Gear integration. Under the trapezoidal rule its tail-node states can ring
+# from the first step, and the time step then collapses to femtoseconds for some cards (the eye
+# at tt, design notes).
 MODEL_DUT = """.include $ROOT/tb/fixture.spice
+.option method=gear
 {card}
 ndut vdd 0 iref lop lon d1 d0 range outp outn rfdac_model
 """

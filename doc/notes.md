@@ -307,3 +307,11 @@ The steal_window row reads 0.138 V at ss_cold on the schematic, against its 0.15
 ### Time step of the wake bench
 
 Resolving the LO over a microsecond is the wake bench's whole cost. At tt with the run to 1.21 us, steps of at most 6.25 ps took 15 minutes of CPU and steps of at most 25 ps 6 minutes, with the envelope's 6.25 ps grid interpolated from the latter. The 25 ps run read the settling time 0.12 ns later (412.21 ns against 412.09 ns) and the overshoot at 0.044% against 0.003%, and its envelope over its own settled level stayed within 0.042% of the fine run's outside the release itself, so the 1% band and the 10% overshoot are read well inside their accuracy. Larger steps cost more, because ngspice then needs more iterations a step. At 35 ps the run took 7.3 minutes and read 0.16% of overshoot, at 50 ps 6.7 minutes and 0.82% with the settling time 4.4 ns late. The bench runs to 1.06 us at 25 ps, which leaves the slowest corner 0.5 us after the drivers' release for the settled level.
+
+## Eye bench stalled on the model
+
+The first CI run of the power-down mode (`.ci/run` on a fresh clone of 14cfdb5) stopped the eye bench after its 30 minutes, and the stretch row was left unmeasured. Its ngspice run of the model had spent the whole time within the first 0.1 ps, with steps near 3e-16 s. A copy of that deck, run alone, stalled the same way, and it ran the whole 2.1 us in 13 s once either the card's i_msb_high was put back from 2.16957 mA to the previous run's 2.16966 mA or the deck used Gear integration. So the model's stiff tail-node states ring under the trapezoidal rule from the first step for some cards, and whether they do hangs on the fifth digit of a parameter. The model's instance template in `meas/model.py` now sets `.option method=gear` for every run of the model, in the model bench and the eye bench alike, and the datasheet tells users to do the same. The model's own robustness at its limits is part of its repairs, which follow the drawn IP.
+
+## Operating points of the rc extraction
+
+The core's DC bench on the resistance-and-capacitance extraction (43,567 resistors on VSS alone) took 5 minutes at tt and about 12 at ss_cold with ngspice's default sparse solver, and the core's configuration needed 13 minutes in the same CI run. With `klu` in its options the same deck at tt ran in 32 s and gave the same figures to the last printed digit (a copy of the tt run of that CI run).
