@@ -33,10 +33,11 @@ xm2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 
 
 * tail, 62 copies of the VBT diode: nfet_01v8 L 0.5 table, 25 uA/um is vdsat 0.24 V
 * Copies keep the diode's two-finger geometry because one nf=112 device read 17% high. 62 and not
-* 56 copies, because the drawn core's switch-gate lines carry 161 fF each, not the 30 fF first
-* estimated. At 60 the swing missed 0.2 V at two hot 1.62 V crossings with low passives, and 62
-* gives 0.200 V at the thinner one. More would take the crest into the steal window, which has
-* 0.156 V at ss_cold here and had 0.151 V at 63 copies (bias bench).
+* 56 copies, because the first drawn core's switch-gate lines carried 161 fF each (165 fF on the
+* second cut), not the 30 fF first estimated. At 60 the swing missed 0.2 V at two hot 1.62 V
+* crossings with low passives, and 62 gave 0.200 V at the thinner one on the first cut. More would
+* take the crest into the steal window, which has 0.157 V at ss_cold here and had 0.151 V at 63
+* copies (bias bench).
 xm3 tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 m=62 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * loads, 2 x 208 ohm per side
