@@ -16,7 +16,7 @@ D1 -----> 8 drv -------|--> U1, U2 steal gates                  |
 RANGE --> every drv    +----------------------------------------+
 ```
 
-Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. EN low powers the IP down for a duty-cycled radio: the reference pin is switched open, every bias line is pulled to its off rail, every path from VDD is opened, and the drivers hold every steal gate high, so the IP draws only leakage while the LO runs and the data toggle. On wake-up the drivers wait about 0.4 us, until the bias lines have settled, so the mirror line's overshoot goes to VDD and not to the outputs. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
+Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. EN low powers the IP down for a duty-cycled radio: the reference pin is switched open, every bias line is pulled to its off rail, every path from VDD is opened, and the drivers hold every steal gate high, so the IP draws only leakage while the LO runs and the data toggle. On wake-up the drivers wait about 0.4 us (411 ns at tt in the wake bench of .ci/run on 27e0753), until the bias lines have settled, so the mirror line's overshoot goes to VDD and not to the outputs. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
 
 ## Results
 
@@ -57,7 +57,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
 | RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.06 ns of a change either way at every corner (rangestep bench, .ci/run on 27e0753, extracted core) |
-| EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait about 0.4 us after EN rises before they release the slices. |
+| EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait 329 to 538 ns after EN rises before they release the slices (wake bench, .ci/run on 27e0753, core extracted, other blocks as schematics). |
 | OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap. The drawn core's own capacitance across OUTP-OUTN is 169 fF at code 11 and at code 00 (cout bench, tt, extracted, `make ctune` of 2026-12-21), which the balun's tuning must absorb. The balun's primary must hold the outputs' common mode at 2f0 as a centre-tapped winding does (the benches couple its halves at k = 0.8), because a common mode left free there reaches the switch gates and costs about 2% of a step of level error (design notes). |
 
 ## Blocks
@@ -74,7 +74,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 
 Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
 
-The core is drawn by `layout/rfdac_core.py` (`make layout`), 248.2 x 57.8 um. The twelve slices stand in one row in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7. Every unit has its centroid at the array's centre, and U0 and the two halves of the MSB have nearly equal second moments, so linear and bowl-shaped gradients both cancel. A full dummy slice column, with every terminal on VSS, stands at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row, and each LO row sits in a ring of substrate tap. A tap runs up every gap between columns, strapped on met1 and contacted to every VSS line it crosses. The decoupling capacitors and the range switch sit under the array. The mirrors return their 3.3 mA through a VSS line strapped on met4 and met5 over the lower half of the core (0.2 ohm from end to end, left out of the picture), with VSS labelled at both ends. VDD is a 4.5 um met2 line, also labelled at both ends, and every via that carries a slice's current has at least two cuts (current densities in the design notes). The switch-gate and output lines run along the top of the slices as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and DC rows on the core's resistance-and-capacitance extraction, and every bench of `signoff/rfdac.toml` simulates its capacitance-only extraction with the parallel fingers merged (`make extract`).
+The core is drawn by `layout/rfdac_core.py` (`make layout`), 248.2 x 57.8 um. The twelve slices stand in one row in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7. Every unit has its centroid at the array's centre, and U0 and the two halves of the MSB have nearly equal second moments, so linear and bowl-shaped gradients both cancel. A full dummy slice column, with every terminal on VSS, stands at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row, and each LO row sits in a ring of substrate tap. A tap runs up every gap between columns, strapped on met1 and contacted to every VSS line it crosses. The decoupling capacitors and the range switch sit under the array. The mirrors return their 3.3 mA through a VSS line strapped on met4 and met5 over the lower half of the core (0.2 ohm from end to end in the rc extraction of `signoff/rfdac_core.toml`, design notes, and left out of the picture), with VSS labelled at both ends. VDD is a 4.5 um met2 line, also labelled at both ends, and every via that carries a slice's current has at least two cuts (current densities in the design notes). The switch-gate and output lines run along the top of the slices as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and DC rows on the core's resistance-and-capacitance extraction, and every bench of `signoff/rfdac.toml` simulates its capacitance-only extraction with the parallel fingers merged (`make extract`).
 
 ![Layout of rfdac_core (make layout-png)](doc/layout.png)
 

@@ -29,7 +29,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN` (cells/rf
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | input | 100 uA sunk by the IP from an external reference, about 0.82 V at the pin at tt. The pin reaches the reference diode through a switch, which opens while EN is low, so the pin then rises to the reference's compliance. |
+| IREF | input | 100 uA sunk by the IP from an external reference, about 0.82 V at the pin at tt (v_ref of the model bench's DC block run, .ci/run on 27e0753, core extracted). The pin reaches the reference diode through a switch, which opens while EN is low, so the pin then rises to the reference's compliance. |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from 50 ohm on each side, ground referenced. Each pin is terminated by 50 ohm to VSS inside and AC coupled, so no DC level is needed. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS. A high bit steers its current to the output. |
 | RANGE | input | high for the high range, low for the low range (12 dB down) |
@@ -122,7 +122,7 @@ The bias block and the LO buffer take 6.4 mA at tt (the model bench's LO block r
 
 EN low powers the IP down while the LO may keep running, the data may toggle and the reference may stay on. The IREF pin is switched open and the internal mirror line is pulled to VSS, so the IP sinks none of the reference, and the pin rises to the reference's compliance. The cascode line, the switch-gate common mode and the buffer's biases are pulled to VSS, the PMOS copies of the reference have their gate line pulled to VDD, and the two resistor paths from VDD (the common-mode divider and the buffer's tail resistor) are opened by switches at their top. The drivers take EN through a delay, and at once when it falls, so every steal gate sits high and toggling data draws nothing. The core's range bleeds are gated by EN too.
 
-When EN rises, the reference charges the mirror line before the cascode line has turned the reference's own cascode on, so the line overshoots by about 100 mV. The drivers therefore see EN through a delay of about 0.4 us (poly into MOS gate), and the overshoot goes to VDD through the steal devices and never reaches the outputs. The power-down benches feed IREF from a PMOS-mirror reference on a supply of its own, with the LO running from its 50 ohm sources and both data bits toggling, and take every current from a transient.
+When EN rises, the reference charges the mirror line before the cascode line has turned the reference's own cascode on, so the line overshoots by 96 to 128 mV over the corners (wake bench). The drivers therefore see EN through a delay of about 0.4 us (poly into MOS gate), and the overshoot goes to VDD through the steal devices and never reaches the outputs. The power-down benches feed IREF from a PMOS-mirror reference on a supply of its own, with the LO running from its 50 ohm sources and both data bits toggling, and take every current from a transient. The figures below are from .ci/run on 27e0753, with the core extracted (capacitance only) and the other blocks as schematics.
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
