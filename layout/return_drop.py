@@ -82,7 +82,10 @@ def solve(resistors, injected, pin):
     rz = residual @ z
     for _ in range(20 * size):
         applied = apply(direction)
-        step = rz / (direction @ applied)
+        curvature = direction @ applied
+        if not curvature > 0:
+            break
+        step = rz / curvature
         v += step * direction
         residual -= step * applied
         if np.linalg.norm(residual) < 1e-12 * np.linalg.norm(rhs):
