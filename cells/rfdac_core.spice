@@ -61,7 +61,9 @@ xs11 vdd vss gp gn outp outn s11 vmir vcasr rfdac_slice
 * the switched line well inside a symbol.
 * inverter four times the first width, to hold rangeb against the charge coupled in at code changes
 xrinvn rangeb range vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xrinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.3 ps=18.3
+* In power-down with RANGE high this PMOS is off with the supply across it, so it is hvt, 1.5 times
+* wider for about the first width's drive. As pfet_01v8 it leaked about 1.5 uA at ff_hot (pd bench).
+xrinvp rangeb range vdd vdd sky130_fd_pr__pfet_01v8_hvt w=12 l=0.15 nf=6 ad=3.48 as=3.48 pd=27.5 ps=27.5
 xtgn vcasr range vcas vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xtgp vcasr rangeb vcas vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 xoff vcasr rangeb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
