@@ -50,20 +50,27 @@ xoffcas vcas enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29
 
 * switch-gate common mode: an LO device at I/2 stacked on a share of VDD
 * The window closes at low supply, where the stolen tail (VDD less the steal device's Vgs) sits
-* lowest, so VCM = Vgs(LO, I/2) + X with X a resistor ratio of VDD. X is 0.31 V at 1.62 V and
-* rises at high supply, where the window has room. The replica's source sits at X like the LO
-* pair's on its tail, so its body effect matches, and its tempco is the LO pair's.
+* lowest, so VCM = Vgs(LO, I/2) + X with X a resistor ratio of VDD. X is 0.305 V at ss_cold and
+* 0.349 V at tt (bias bench), so it rises at high supply, where the window has room. The replica's
+* source sits at X like the LO pair's on its tail, so its body effect matches, and its tempco is
+* the LO pair's.
 * 100 uA in 6 um is the LO pair's 17 uA/um at I/2 (nfet_01v8 L 0.15 table, gm/ID 12)
 xbcm vcm vcm vcx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.74 as=1.74 pd=13.7 ps=13.7
-* divider, 4.5k with its switch over 0.8k: 0.34 mA keeps the replica's 100 uA to 68 mV of X (bias bench)
+* divider, 4.3k with its switch over 1.04k, 0.34 mA at tt
 * The switch sits at the divider's top, so that it opens the path and does not only short its foot.
-* Every kohm in series with the top moves VCM by about 50 mV. The switch is 40 um of hvt (about
+* Every kohm in series with the top moves VCM by about 60 mV. The switch is 40 um of hvt (about
 * 100 ohm, which follows the poly within 10% over the corners), and the top resistor is shortened
 * by its typical value, so VCM stays within 1 mV of the divider without a switch at every corner.
 * Its fingers are 10 um wide, because the 5 um bin reads twice the resistance at the ff corners.
 xswcm vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xrca vcmtop vcx vss sky130_fd_pr__res_high_po w=1.41 l=18.06
-xrcc vcx vss vss sky130_fd_pr__res_high_po w=1.41 l=2.27
+xrca vcmtop vcx vss sky130_fd_pr__res_high_po w=1.41 l=17.03
+xrcc vcx vss vss sky130_fd_pr__res_high_po w=1.41 l=3.30
+* The replica's 100 uA leaves through a copy of the reference's mirror device, so that X stays near
+* a ratio of VDD.
+* Through the divider it added 68 mV, which moved 9 mV either way with the resistor corner. VCM then
+* sat 18 mV higher at high resistance than at low, which thinned the window at ss_cold and the tail
+* headroom at ss_cold_rclow at once (bias bench).
+xsnk vcx vmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 xdcm vss vcm vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xoffcm vcm enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -72,14 +79,15 @@ xbli vli vli vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.174 as=0.174
 xdli vss vli vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 ad=2.9 as=2.9 pd=20.6 ps=20.6
 xoffli vli enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* buffer tail: (VDD - Vgs)/R into the diode, w 4 l 0.5 per 100 uA of the buffer's tail
-* The swing is this current times the buffer's load, a ratio of two res_high_po, so it no longer
-* follows the resistor corner. It follows VDD instead, like the steal window: 0.22 V per side at
-* 1.62 V and 0.29 V at 1.98 V (buffer bench). 8.8 kohm gives 97 uA at tt.
+* buffer tail: (VDD - Vgs)/R into the diode, whose copies at half its width make the buffer's tail
+* The swing is this current times the buffer's load, a ratio of two res_high_po, and it follows VDD
+* like the steal window: 0.21 to 0.23 V per side at 1.62 V and 0.29 to 0.31 V at 1.98 V (buffer
+* bench). 8.8 kohm gives 107 uA at tt, 13 uA/um in the diode (L 0.5 table, vdsat 0.18 V), where its
+* Vgs moves less with the current than at the former 25 uA/um (see the buffer's tail).
 * The switch's 100 ohm is taken off the poly, as at the divider, so the current is unchanged.
 xswbt vbttop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
 xrbt vbttop vbt vss sky130_fd_pr__res_high_po w=0.69 l=17.29
-xbbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xbbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * drivers' enable: EN delayed on its rise by poly into MOS gate, and at once on its fall

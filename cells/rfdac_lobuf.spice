@@ -15,7 +15,7 @@ xtn3 LON VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 xtn4 LON VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 
 * input coupling and gate bias
-* 1 pF against about 0.1 pF of pair gate, so 90% of the pin swing reaches the gate
+* 1 pF against about 0.15 pF of pair gate, so 85% of the pin swing reaches the gate
 xcip LOP inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 xcin LON inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 10 kohm, 150 times the 65 ohm of the coupling capacitor at 2.45 GHz
@@ -26,36 +26,43 @@ cwip inp VSS 20f
 cwin inn VSS 20f
 
 * switching pair
-* nfet_01v8 L 0.15 table, 33 uA/um at balance is gm/ID 9.1 and fT 38 GHz, so the 0.56 V peak
-* differential at the gates switches it fully
-xm1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2
-xm2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=80 l=0.15 nf=40 ad=23.2 as=23.2 pd=183.2 ps=183.2
+* nfet_01v8 L 0.15 table, 24 uA/um at balance is gm/ID 10.5 and fT 32 GHz.
+* 120 um and not 80, because the pair does not switch fully at the low-resistance crossings,
+* where the termination passes less LO and the tail current is highest. At 62 copies the wider
+* pair took the swing at ss_hot_rclow from 0.195 V to 0.199 V (buffer bench).
+xm1 outn inp tail VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=60 ad=34.8 as=34.8 pd=274.8 ps=274.8
+xm2 outp inn tail VSS sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=60 ad=34.8 as=34.8 pd=274.8 ps=274.8
 
-* tail, 62 copies of the VBT diode: nfet_01v8 L 0.5 table, 25 uA/um is vdsat 0.24 V
-* Copies keep the diode's two-finger geometry because one nf=112 device read 17% high. 62 and not
-* 56 copies, because the first drawn core's switch-gate lines carried 161 fF each (165 fF on the
-* second cut), not the 30 fF first estimated. At 60 the swing missed 0.2 V at two hot 1.62 V
-* crossings with low passives, and 62 gave 0.200 V at the thinner one on the first cut. More would
-* take the crest into the steal window, which has 0.157 V at ss_cold here and had 0.151 V at 63
-* copies (bias bench).
-xm3 tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 m=62 ad=1.16 as=1.16 pd=9.16 ps=9.16
+* tail, 113 copies of half the VBT diode: nfet_01v8 L 0.5 table, 12.5 uA/um is vdsat 0.18 V
+* Copies keep the diode's finger geometry because one nf=112 device read 17% high.
+* The swing wants more copies at the hot low-resistance crossings and the steal window fewer at
+* ss_cold, and a copy moves each by about 2 mV. At the diode's former 25 uA/um, 62 copies read
+* 0.195 V at ss_hot_rclow against a 0.214 V crest at ss_cold. At half the density the diode's
+* Vgs rises less with the current of a low-resistance corner and falls faster with temperature,
+* so the swing now follows the window: 0.2116 V at ss_cold_rclow, its thinnest crossing (buffer
+* bench), with a 0.218 V crest and a 0.1639 V window at ss_cold, its thinnest corner (bias
+* bench). Both benches carry the GP and GN straps' 30 fF.
+xm3 tail VBT VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 m=113 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
 * loads, 2 x 208 ohm per side
-* 104 ohm gives 0.25 V peak at the switch gates at tt with the core's line load. The tail current
-* is VDD less a Vgs over the same poly, so the swing is a resistor ratio (bias block).
+* 104 ohm gives 0.26 V peak at the switch gates at tt with the core's line and the strap. The tail
+* current is VDD less a Vgs over the same poly, so the swing is a resistor ratio (bias block).
 xrlp1 VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 xrlp2 VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 xrln1 VDD outn VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 xrln2 VDD outn VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 * wire and MIM bottom-plate estimate
+* The coupling MIM's bottom plate, about 25 fF to substrate at 38.6 um square on metal 3, is on
+* the drain side, and wire takes the rest.
 cwop outp VSS 50f
 cwon outn VSS 50f
 
 * output coupling and switch-gate bias
-* 3 pF, 14 times the 0.22 pF of the switch-gate line
-xcop outp GP sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-xcon outn GN sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
-* 10 kohm, 30 times the line's reactance at 2.45 GHz
+* 3 pF, about nine times a switch-gate line of 0.35 pF (core wiring, strap and slice gates)
+* Bottom plate (second terminal) on the drain, so the switch-gate line carries only the top plate.
+xcop GP outp sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+xcon GN outn sky130_fd_pr__cap_mim_m3_1 w=38.6 l=38.6
+* 10 kohm, about 50 times the line's reactance at 2.45 GHz
 xrgp VCM GP VSS sky130_fd_pr__res_high_po w=0.35 l=9
 xrgn VCM GN VSS sky130_fd_pr__res_high_po w=0.35 l=9
 

@@ -2,6 +2,7 @@
 .include $ROOT/cells/rfdac_bias.spice
 .include $ROOT/cells/rfdac_lobuf.spice
 .include $ROOT/cells/rfdac_core.spice
+.include $ROOT/tb/strap.spice
 
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
@@ -30,7 +31,7 @@ voutp vdd outp 0
 voutn vdd outn 0
 xcore vdd 0 gpx gnx vmir vcas range vdd enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s11 outp outn rfdac_core
 
-* LO crest: the buffer as in the whole circuit, driving a second core held at code 00
+* LO crest: the buffer as in the whole circuit, driving a second core held at code 00 through the straps
 vddl vddl 0 {vdd}
 irefl vddl irefl 100u
 rrefl vddl irefl 1meg
@@ -40,6 +41,7 @@ rlop lops lop 50
 vlon lons 0 dc 0 sin(0 -0.6325 2.45e9)
 rlon lons lon 50
 xlobuf vddl 0 lop lon vlil vbtl vcml lgp lgn rfdac_lobuf
+xstrapl lgp lgn 0 gate_straps
 xcorel vddl 0 lgp lgn vmirl vcasl vddl vddl enbl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl vddl loutp loutn rfdac_core
 vloutp vddl loutp 0
 vloutn vddl loutn 0
@@ -90,17 +92,21 @@ let vg = v(gpx) - v(vcm)
 meas dc onset find vg when leak=1
 let tail_stolen_v = v(xcore.xs0.tail)[0]
 let steal_margin_v = onset - tran1.crest_v
+let window_margin_mv = (steal_margin_v - 0.15)*1e3
+let headroom_margin_mv = (op1.tail_min_v - 0.3)*1e3
 echo "vcm_v = $&op1.vcm_v"
 echo "vcas_v = $&op1.vcas_v"
 echo "vmir_v = $&op1.vmir_v"
 echo "vli_v = $&op1.vli_v"
 echo "vbt_v = $&op1.vbt_v"
 echo "tail_min_v = $&op1.tail_min_v"
+echo "headroom_margin_mv = $&headroom_margin_mv"
 echo "mirror_vds_v = $&op1.mirror_vds_v"
 echo "slice_ua = $&op1.slice_ua"
 echo "bias_ua = $&op1.bias_ua"
 echo "crest_v = $&tran1.crest_v"
 echo "tail_stolen_v = $&tail_stolen_v"
 echo "steal_margin_v = $&steal_margin_v"
+echo "window_margin_mv = $&window_margin_mv"
 .endc
 .end

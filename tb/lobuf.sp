@@ -1,6 +1,7 @@
-* lobuf: LO swing at the switch gates with the core's LO load
+* lobuf: LO swing at the switch gates with the core's LO load and the gate-line straps
 .include $ROOT/cells/rfdac_lobuf.spice
 .include $ROOT/cells/rfdac_bias.spice
+.include $ROOT/tb/strap.spice
 
 .param f0=2.45e9
 
@@ -53,6 +54,7 @@ xdut vdd 0 lop lon vli vbt vcm gp gn rfdac_lobuf
 
 * load
 xload gp gn outp outn vddc 0 lo_load
+xstrap gp gn 0 gate_straps
 rop vddc outp 100
 ron vddc outn 100
 
@@ -78,6 +80,7 @@ meas tran t_gn when v(gn)=gn_mean rise=1 td=$&tfrom > /dev/null
 let swing_p = (gp_max - gp_min)/2
 let swing_n = (gn_max - gn_min)/2
 let swing_min = min(swing_p, swing_n)
+let swing_margin = (swing_min - 0.2)*1e3
 let supply = -idd*1e3
 let phase = 360*(t_gn - t_gp)/period
 if phase < 0
@@ -87,6 +90,7 @@ let balance = 100*(swing_p - swing_n)/swing_min
 echo "swing_p_v = $&swing_p"
 echo "swing_n_v = $&swing_n"
 echo "swing_min_v = $&swing_min"
+echo "swing_margin_mv = $&swing_margin"
 echo "supply_ma = $&supply"
 echo "vcm_gate_v = $&gp_mean"
 echo "vli_v = $&vli_dc"
