@@ -1,4 +1,4 @@
-"""Post-processors of the levels, steps, rangestep, drift, levelsplit, pam4, pd, shutdown and wake benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
+"""Post-processors of the levels, steps, rangestep, drift, levelsplit, pam4, pd, shutdown, wake, wake_short and wake_short_lo benches: python3 -m meas.post BENCH [--pwl D1|D0]."""
 
 import argparse
 import math
@@ -6,13 +6,15 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+
 from meas import MeasurementError, wave
 from meas.decide import code11_level, decide, mid_samples
 from meas.envelope import envelope
 from meas.levels import level, level_drift, level_error_pct, positive, power_dbm, range_db, suppression_db
 from meas.power import NGSPICE_SOURCE, average_current, average_power, window_mean
 from meas.transition import transition_time, worst
-from meas.wake import floor_db, mean_level, overshoot_pct, quiet_time, settle_time
+from meas.wake import floor_db, last_rise, mean_level, overshoot_pct, quiet_time, release_time, running_mean, settle_time
 
 PORT = "v(port)"
 RANGES = ("high", "low")
@@ -58,6 +60,17 @@ SHUTDOWN_FLOOR_DB = 60.0
 WAKE_RISE = 10.05e-9
 WAKE_SETTLED = 40e-9
 WAKE_TOLERANCE = 0.01
+
+# wake_short and wake_short_lo benches: EN's rise and the drivers' release are read from the
+# waveforms, at half the supply, and the LO-resolved run must start its LO this long before the release
+WAKE_SHORT_RUNS = ("short", "held")
+WAKE_LO_LEAD = 20e-9
+
+# The core's current is read in 4 ns means, a symbol at 250 Mbaud. The release discharges the
+# tails through the LO pairs within 0.1 ns, a spike of 15% at ss_cold that the port envelope does
+# not show (wake bench) and whose charge depends on the time step, while the bias's overshoot
+# lasts tens of ns.
+WAKE_SHORT_WINDOW = 4e-9
 
 
 def prbs9(count):
@@ -258,15 +271,68 @@ def shutdown_bench(folder):
     return figures, comments
 
 
-def wake_bench(folder):
-    t, env = port_envelope(folder / "wake.dat")
-    settled = mean_level(t, env, t[-1] - WAKE_SETTLED, t[-1])
-    settle = settle_time(t, env, WAKE_RISE, settled, WAKE_TOLERANCE)
+def wake_figures(t, signal, rise):
+    """Settling time and overshoot after EN's rise against the level of the run's last 40 ns, and that level."""
+    settled = mean_level(t, signal, t[-1] - WAKE_SETTLED, t[-1])
+    settle = settle_time(t, signal, rise, settled, WAKE_TOLERANCE)
     if math.isinf(settle):
         raise MeasurementError(f"code 11 is not within {WAKE_TOLERANCE:.0%} of its settled level at the end of the run")
+    return settle, overshoot_pct(t, signal, rise, settled), settled
+
+
+def wake_bench(folder):
+    t, env = port_envelope(folder / "wake.dat")
+    settle, overshoot, settled = wake_figures(t, env, WAKE_RISE)
+    return {"settle_ns": settle * 1e9, "overshoot_pct": overshoot, "a11_mv": settled * 1e3}, []
+
+
+def enable_times(waves):
+    """EN's last rise and the drivers' release after it, both at half the supply."""
+    half = 0.5 * positive(float(np.mean(waves["v(vdd)"])), "supply")
+    rise = last_rise(waves.time, waves["v(ens)"], half, "EN source")
+    release = release_time(waves.time, waves["v(xdut.endly)"], half, rise, "drivers' enable")
+    if math.isinf(release):
+        raise MeasurementError("the drivers' enable does not reach half the supply after EN rises")
+    return rise, release
+
+
+def wake_short_bench(folder):
+    figures = {}
+    for run in WAKE_SHORT_RUNS:
+        waves = wave.read(folder / f"wake_{run}.dat")
+        rise, release = enable_times(waves)
+        try:
+            t, current = running_mean(waves.time, waves["i(vtap)"], WAKE_SHORT_WINDOW)
+            settle, overshoot, settled = wake_figures(t, current, rise)
+        except MeasurementError as error:
+            raise MeasurementError(f"{run} power-down: {error}") from None
+        prefix = "" if run == "short" else f"{run}_"
+        figures[f"{prefix}release_ns"] = release * 1e9
+        figures[f"{prefix}settle_ns"] = settle * 1e9
+        figures[f"{prefix}overshoot_pct"] = overshoot
+        figures[f"{prefix}core_ma"] = settled * 1e3
+    return figures, []
+
+
+def wake_short_lo_bench(folder):
+    waves = wave.read(folder / "wake_short_lo.dat")
+    rise, release = enable_times(waves)
+    lo = np.abs(waves["v(lops)"])
+    start = waves.time[0]
+    lo_start = start + release_time(waves.time, lo, 0.01 * positive(float(lo.max()), "LO peak"), start, "LO source")
+    lead = rise + release - lo_start
+    if lead < WAKE_LO_LEAD:
+        raise MeasurementError(
+            f"the drivers release {release * 1e9:.4g} ns after EN rises and {lead * 1e9:.4g} ns after the LO starts, "
+            f"where the port needs {WAKE_LO_LEAD * 1e9:g} ns of LO to show the wake-up"
+        )
+    t, env = envelope(waves.time, waves[PORT])
+    settle, overshoot, settled = wake_figures(t, env, rise)
     figures = {
+        "release_ns": release * 1e9,
+        "lo_lead_ns": lead * 1e9,
         "settle_ns": settle * 1e9,
-        "overshoot_pct": overshoot_pct(t, env, WAKE_RISE, settled),
+        "overshoot_pct": overshoot,
         "a11_mv": settled * 1e3,
     }
     return figures, []
@@ -282,6 +348,8 @@ BENCHES = {
     "pd": pd_bench,
     "shutdown": shutdown_bench,
     "wake": wake_bench,
+    "wake_short": wake_short_bench,
+    "wake_short_lo": wake_short_lo_bench,
 }
 
 

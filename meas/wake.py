@@ -1,4 +1,4 @@
-"""Envelope figures of the power modes: settling after a wake-up, overshoot and the floor after a shut-down."""
+"""Figures of the power modes: settling after a wake-up, overshoot, the drivers' release and the floor after a shut-down."""
 
 import math
 
@@ -74,3 +74,59 @@ def quiet_time(t, envelope, start, limit):
         return 0.0
     last = np.flatnonzero(above)[-1]
     return crossing(times[last], values[last], times[last + 1], values[last + 1], limit) - start
+
+
+def last_rise(t, signal, level, what):
+    """Time of the last upward crossing of level."""
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(signal, dtype=float)
+    if t.shape != values.shape or len(t) < 2:
+        raise MeasurementError(f"the {what} needs matching time and value vectors of at least two points")
+    rising = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    if rising.size == 0:
+        raise MeasurementError(f"the {what} never rises through {level:.4g}")
+    index = rising[-1]
+    return crossing(t[index], values[index], t[index + 1], values[index + 1], level)
+
+
+def release_time(t, signal, level, start, what):
+    """Time from start to the first upward crossing of level; infinity if the signal stays below it.
+
+    A signal already at or above level at start was never held, and fails.
+    """
+    times, values = after(t, signal, start, what)
+    if values[0] >= level:
+        raise MeasurementError(f"the {what} is already at {values[0]:.4g}, not below {level:.4g}, at {start:.4g} s")
+    above = np.flatnonzero(values >= level)
+    if above.size == 0:
+        return math.inf
+    index = above[0]
+    return crossing(times[index - 1], values[index - 1], times[index], values[index], level) - start
+
+
+def running_mean(t, signal, width):
+    """Means of the piecewise-linear signal over windows of width ending at each point from t[0] + width on.
+
+    The grid need not be uniform. Each mean is placed at its window's centre.
+    """
+    t = np.asarray(t, dtype=float)
+    values = np.asarray(signal, dtype=float)
+    if t.shape != values.shape or len(t) < 2:
+        raise MeasurementError("a running mean needs matching time and value vectors of at least two points")
+    if not width > 0:
+        raise MeasurementError(f"running mean over {width:.4g} s")
+    steps = np.diff(t)
+    if np.any(steps <= 0):
+        raise MeasurementError("time does not increase")
+    ends = np.flatnonzero(t >= t[0] + width)
+    if ends.size == 0:
+        raise MeasurementError(f"the signal from {t[0]:.4g} to {t[-1]:.4g} s is shorter than {width:.4g} s")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (values[1:] + values[:-1]) * steps)))
+
+    # exact integral of the linear interpolant from the sample before each window start
+    starts = t[ends] - width
+    lower = np.clip(np.searchsorted(t, starts, side="right") - 1, 0, len(t) - 2)
+    offset = starts - t[lower]
+    slope = (values[lower + 1] - values[lower]) / steps[lower]
+    partial = offset * values[lower] + 0.5 * offset**2 * slope
+    return t[ends] - 0.5 * width, (cumulative[ends] - cumulative[lower] - partial) / width

@@ -1,5 +1,5 @@
 * Power-mode bench fixture: the whole circuit with EN driven and a reference that the IP can open
-* The including deck drives d1s, d0s, ranges and ens.
+* The including deck drives d1s, d0s, ranges and ens, and may set lo_peak and lo_start after the include.
 .include $ROOT/cells/rfdac.spice
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
@@ -18,9 +18,11 @@ rref vref refout 1meg
 vpin refout iref 0
 
 * LO: 0 dBm available from a ground-referenced 50 ohm source on each side
-vlop lops 0 sin(0 0.6325 2.45e9)
+.param lo_peak=0.6325
+.param lo_start=0
+vlop lops 0 sin(0 {lo_peak} 2.45e9 {lo_start})
 rlop lops lop 50
-vlon lons 0 sin(0 -0.6325 2.45e9)
+vlon lons 0 sin(0 {-lo_peak} 2.45e9 {lo_start})
 rlon lons lon 50
 
 * data, range and enable through 1 kohm
@@ -29,6 +31,8 @@ rd0 d0s d0 1k
 rrange ranges range 1k
 ren ens en 1k
 
+* vtap reads the core's summed output current at the balun's centre tap
 xdut vdd 0 iref lop lon d1 d0 range en outp outn rfdac
-xbalun outp outn vdd port balun ctune={ctune}
+vtap vdd tap 0
+xbalun outp outn tap port balun ctune={ctune}
 rport port 0 50
