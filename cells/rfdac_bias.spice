@@ -87,10 +87,21 @@ xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * slices would carry up to 1.6 times their current. The delay holds the steal gates high past that,
 * about 0.4 us at tt and 0.33 to 0.54 us over the corners, so the burst goes to VDD (wake bench).
 * The MOS capacitor is depleted below its threshold, which makes the start of the ramp fast.
-* The reset discharges the delay on EN's fall, so a short power-down gets the full delay too.
 xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=230
 xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
-xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* reset of the delay on EN's fall
+* It must empty the node within 5 ns, faster than the bias lines fall, because any charge left
+* shortens the delay: the drivers are released when the node passes 0.70 V (tt). A 0.42 um reset
+* left 1.22 V after 20 ns of power-down at tt, the drivers were released 1 ns after EN rose, and
+* the core's current overshot by 24% (13% at ss_cold). 8 um leaves at most 17 mV 5 ns after EN
+* falls (ss_hot), and the drivers are released 412.6 ns after a 20 ns power-down at tt against
+* 412.5 ns after a held one, within 0.2 ns of each other at every corner (wake_short bench).
+* A power-down under 5 ns leaves part of the delay (88% after 4 ns at ss_hot), but the bias has
+* hardly moved: after 2 ns the drivers are released 5 ns after EN rises at tt, and the core's
+* current overshoots by 0.02%.
+* In operation it leaks 3.5 nA from EN at ff_hot.
+xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * gate on the slow ramp: its dly devices are 2 um long, so the crowbar stays under 2 uA
 xdn1 ndly dly dmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
