@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo model model-cards
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards
 
 all: test
 
@@ -66,6 +66,13 @@ plots:
 # about 30 minutes of CPU a corner
 startup-lo:
 	signoff sim signoff/rfdac.toml startup_lo --corner tt,ss_cold --samples 0 -j 2
+
+# the wake_short bench with EN low for other lengths than CI's 20 ns, at tt and ss_cold, outside
+# CI. Each line gives the drivers' release after that power-down (release_ns) beside the one
+# after a held power-down (held_release_ns), and the core current's overshoot.
+SHORTPD_LENGTHS ?= 2,3,4,5,10,50,100,200
+shortpd-lengths: extract
+	signoff sim signoff/rfdac.toml wake_short --corner tt,ss_cold --samples 0 -j 2 --at low_ns=$(SHORTPD_LENGTHS) --out build/signoff/shortpd
 
 # the shortest benches once at each crossing of the specification's ranges, outside CI,
 # two runs at a time, tabled in doc/crossings.md

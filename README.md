@@ -115,6 +115,10 @@ Run the start-up bench with the LO resolved through the supply ramp, at tt and s
 
     make startup-lo
 
+Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 100 and 200 ns (CI runs 20 ns), at tt and ss_cold, outside CI:
+
+    make shortpd-lengths
+
 `.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core and compiles the model before signing off. `make signoff` runs the two configurations side by side and prints each one's log when both are done. `.ci/run` on a fresh clone of 27e0753 with an empty HOME took 20 minutes 26 seconds on 8 cores. It ended SIGNOFF PASS on `signoff/rfdac.toml` and SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row (the LSB current on the resistance-and-capacitance extraction) stands in the pending list.
 
 ## Layout of the repository
