@@ -8,9 +8,9 @@ vd0 d0s 0 {vdd}
 * EN from the operating point in operation, low from 10 ns to 30 ns
 ven ens 0 pwl(0 {vdd} 10n {vdd} 10.1n 0 30n 0 30.1n {vdd})
 
-* The LO starts 300 ns after EN rises, about 30 ns before the earliest release at any corner
-* (ff_cold, wake_short bench), because resolving it is the run's whole cost. meas.post fails the
-* run if the drivers release less than 20 ns after the LO starts.
+* The LO starts 300 ns after EN rises, about 30 ns before the earliest release of the five corners
+* (ff_cold, wake_short bench), because resolving it costs about four fifths of the run. meas.post
+* fails the run if the drivers release less than 20 ns after the LO starts.
 .param lo_start=330n
 
 * A breakpoint where the LO starts restarts the time step small, as in the start-up bench.
