@@ -1,17 +1,22 @@
 * drv: steal-gate edges and delays of eight slice drivers on one data line
 .include $ROOT/cells/rfdac_drv.spice
 
-* the slice's steal device and tail sink
+* the slice's steal device, with its junctions as extracted, and tail sink
 * Two LO devices at the tt switch-gate common mode stand in for the LO pair at its crossing.
 * Without them the tail falls below ground while S is low and the steal gate is bootstrapped,
 * which shortens the edges.
 .subckt steal_load S VCM VDD VSS
-xst VDD S tail VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=13.9 as=13.9 pd=110 ps=110
+xst VDD S tail VSS sky130_fd_pr__nfet_01v8_lvt w=48 l=0.15 nf=24 ad=6.96 as=7.54 pd=54.96 ps=59.54
 xlop VDD VCM tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xlon VDD VCM tail VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 itail tail VSS 0.275m
-* wire estimate
-cw S VSS 10f
+* steal-gate wiring
+* The drawn line is the sum of the capacitors on s5 in the core's capacitance extraction
+* (13.1 fF, the same on every steal line). The top-level strap is taken as 100 um of met3 at
+* 0.1 fF/um: 0.3 um wide at 12.37 aF/um2 of area and 40.99 aF/um of fringe on each edge is
+* 86 aF/um in the kit's Magic technology file (100 aF/um at its maximum corner), rounded up.
+cline S VSS 13.1f
+cstrap S VSS 10f
 .ends steal_load
 
 * supplies, the drivers' own so their current is measured alone
