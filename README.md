@@ -67,7 +67,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 | rfdac | cells/rfdac.spice | top level, instances only |
 | rfdac_bias | cells/rfdac_bias.spice | reference switch and diode, cascode bias, switch-gate common mode, buffer input and tail biases, the power-down switches and the drivers' delayed enable |
 | rfdac_lobuf | cells/rfdac_lobuf.spice | 50 ohm termination per side, input AC coupling, resistively loaded NMOS pair, AC coupling to the switch gates |
-| rfdac_drv | cells/rfdac_drv.spice | one slice's driver, a NAND3 of its data bit, RANGE and the delayed enable, followed by four inverters and an edge resistor |
+| rfdac_drv | cells/rfdac_drv.spice | one slice's driver, a NAND3 of its data bit, RANGE and the delayed enable, followed by a tapered inverter chain and an edge resistor |
 | rfdac_core | cells/rfdac_core.spice | twelve slices, their tail mirrors, the range switch, bias decoupling, dummies |
 | balun | tb/balun.spice | lumped balun and centre-tap feed, the benches' load |
 | rfdac (model) | model/rfdac.va | Verilog-A model of the whole IP, with a card for each corner in model/rfdac_CORNER.spice |
