@@ -30,7 +30,8 @@ xp2 n1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.07 as=1.07 pd=7
 * With both output gates on one node, the falling gate coupled through the output devices'
 * gate-drain capacitance while the NMOS still held the output, which pulled the steal gate about
 * 29 mV below VSS just before it rose (2.0087 V on device_vdg, levels bench at ff_cold). The NMOS
-* gate now falls later than the PMOS gate, so the PMOS already conducts when the NMOS lets go.
+* gate now falls later than the PMOS gate, so the PMOS already conducts when the NMOS lets go,
+* and device_vdg reads 1.9999 V there.
 xn3p up n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
 xp3p up n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * half the NMOS of the PMOS gate's inverter sets the lag
