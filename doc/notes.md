@@ -315,3 +315,37 @@ The first CI run of the power-down mode (`.ci/run` on a fresh clone of 14cfdb5) 
 ## Operating points of the rc extraction
 
 The core's DC bench on the resistance-and-capacitance extraction (43,567 resistors on VSS alone) took 5 minutes at tt and about 12 at ss_cold with ngspice's default sparse solver, and the core's configuration needed 13 minutes in the same CI run. With `klu` in its options the same deck at tt ran in 32 s and gave the same figures to the last printed digit (a copy of the tt run of that CI run).
+
+## Repairs before the other blocks are drawn
+
+Four blocks changed before the LO buffer, the drivers and the bias are drawn, because each repair changes devices that are then drawn. Unless a note says otherwise, its figures are from `signoff sim signoff/rfdac.toml BENCH --samples 0` (or `crossings/rfdac.toml` at a crossing) on the extracted core, 2026-12-21.
+
+### Short power-down released the drivers at once
+
+The drivers' delay is about 210 kohm of poly into 6.7 pF of MOS gate, and its reset was 0.42 um at L 0.15, which needs about 100 ns to empty it. After EN was low for 20 ns at tt the delay node still held 1.22 V, so EN's return released the drivers about 1 ns later, while the bias lines had fallen almost to VSS and the reference was recharging the mirror line before VCAS turned its cascode on. On that circuit the wake_short bench read the core's summed current 24.0% over its settled value at tt and 13.1% at ss_cold, settling 279 ns and 259 ns after EN rose. After 50 ns of power-down at ss_cold the drivers were released 45.8 ns after EN rose and the current overshot by 18.0% (`make shortpd-lengths`). A node left just under the gate's threshold gives only part of the delay. The gate releases when the node reaches about 0.70 V at tt, not the 0.78 V first estimated from the release time.
+
+The reset is now 8 um wide. The node is within 17 mV of VSS 5 ns after EN falls at every corner (ss_hot the worst), and the release after a 20 ns power-down is within 0.2 ns of the release after a held one at the five corners and within 0.13 ns at the nine crossings. The extra 11 fF on ENB moved its rise at ss_cold by 0.02 ns, and the reset leaks 3.5 nA from EN at ff_hot in operation. Power-downs shorter than 5 ns leave part of the delay (88% after 4 ns at ss_hot), but the bias has hardly moved by then: after 2 ns the drivers are released about 5 ns after EN rises at tt and the current overshoots by 0.02%.
+
+| EN low | tt: release, overshoot | ss_cold: release, overshoot |
+|---|---|---|
+| 2 ns | 4.91 ns, 0.022% | 3.00 ns, 0.0002% |
+| 3 ns | 390.1 ns, 0.0002% | 286.2 ns, 0.0004% |
+| 4 ns | 412.36 ns, 0.0002% | 405.33 ns, 0.0005% |
+| 5, 10, 50, 100, 200 ns | 412.35 to 412.57 ns, at most 0.0002% | 405.67 to 406.13 ns, 0.0005% |
+| held | 412.54 ns | 406.21 ns |
+
+The table is `make shortpd-lengths` on 669a31c (wake_short bench at tt and ss_cold, LO off), about 2.5 minutes on two cores.
+
+The wake_short bench judges every corner on the core's summed current at the balun's centre tap with the LO off, which costs seconds where the LO-resolved wake bench costs minutes. Two traps came up in it. At steps of 1 ns the trapezoidal rule left the centre tap's current ringing by about 4% from the release to the end of the run, and the held run read a 634 ns settling time and a 10.2% overshoot. Under Gear integration the release reads 0.2 ns early and the settling 0.6 ns early against a trapezoidal run at 10 ps steps (ss_cold), and the current agrees within 0.07% from 3 ns after the release. Point samples of the current also read the tails' discharge through the LO pairs at the release (within 0.1 ns) as an 11% overshoot at ss_cold, which the port envelope does not show (wake bench, 0.03%). The current is therefore judged as a 4 ns running mean, one symbol at 250 Mbaud. The overshoot that the row guards lasts tens of nanoseconds, and the mean still reads 24% and 13% on the old reset. The wake_short_lo bench then judges the port envelope at tt, with the LO resolved from 300 ns after EN rises, for about half the wake bench's time.
+
+### Range inverter leaked in power-down
+
+EN low at ff_hot drew 1.70 uA in the high range against 0.23 uA in the low range. The difference was the core's range inverter, 8 um of pfet_01v8 at L 0.15 with its gate at VDD in the high range, which EN does not reach. Its PMOS is now 12 um of pfet_01v8_hvt (six fingers, drawn under HVTP), 1.5 times the width for about the old drive, and the pd bench reads 0.254 uA at ff_hot. The rangestep bench at ss_cold, where the PMOS is weakest, reads 1.06 ns after RANGE goes high and 0.75 ns after it goes low, as before. The pd_supply row now holds 1 uA at every corner.
+
+### LO swing against the steal window with the strap
+
+The GP and GN straps of the top level are held at one fixed 30 fF a line (`tb/strap.spice`), which the buffer and bias benches both carry. The buffer's output MIMs are turned round, so that their bottom plate (about 25 fF at 38.6 um square on metal 3), which the kit's extraction puts on the second terminal, hangs on the buffer's drain and not on the switch-gate line. With the strap the landed buffer (62 tail copies, an 80 um pair) read 0.1950 V of swing at ss_hot_rclow and 0.2006 V at ff_hot_lv_rclow, the tail at the LO crossing 0.3034 V at ss_cold_rclow, and the window 0.1615 V at ss_cold. At low resistance the termination passes less LO and the tail current is highest, so the 80 um pair did not switch fully, and the tail diode's Vgs rose with that current. The replica's 100 uA also flowed through the VCM divider and lifted VCM 18 mV at high resistance against low, which thinned the window at ss_cold and the headroom at ss_cold_rclow at once.
+
+A wider pair alone did not do it: 120, 160 and 200 um read 0.1994, 0.2005 and 0.2000 V at ss_hot_rclow, and at 120 um with 64 copies the swing reached 0.2050 V but the crest at ss_cold rose with it and left the window about 3 mV. The swing at ss_hot_rclow was still 0.93 of the swing at ss_cold. A tail diode at half the current density (13 uA/um at L 0.5) has a Vgs that rises less with the current of a low-resistance corner and falls faster with temperature, so the swing follows the window. That ratio went to 0.955, and a third or a quarter of the density gained nothing more for 1.4 to 1.7 times the area. The buffer now has a 120 um pair and 113 copies of half the VBT diode (5.78 mA at tt against 5.62 mA), and a copy of the reference's mirror device takes the replica's current out of the divider. With 110 copies the margins were unbalanced (6.6 mV of swing, 23.5 mV of window, 9.4 mV of headroom), and 113 copies with X raised about 4 mV through the divider balanced them. X reads 0.305 V at ss_cold against the 0.315 V aimed, because at low supply the PMOS copy that feeds the replica gives less than the sink takes. The rows are judged on the measured figures.
+
+The three margins at the five corners and nine crossings, from the lobuf and bias benches on ba1736d, are at least 11.6 mV for the swing (0.2116 V at ss_cold_rclow), 13.9 mV for the window (0.1639 V at ss_cold) and 13.1 mV for the headroom (0.3131 V at ss_cold). At the ends of the strap's 10% band (private copies of the benches) the swing at ss_cold_rclow reads 0.2112 V at 33 fF and the window at ss_cold 0.1635 V at 27 fF. The bias bench's crest at ss_cold (0.218 V) now differs from the buffer bench's swing (0.223 V) by 5 mV, where they agreed within 0.5 mV before, because the bias bench drives the extracted core at code 00 with every pair stolen and the buffer bench drives conducting slices. The window is read from the crest in the bias bench.
