@@ -349,3 +349,11 @@ The GP and GN straps of the top level are held at one fixed 30 fF a line (`tb/st
 A wider pair alone did not do it: 120, 160 and 200 um read 0.1994, 0.2005 and 0.2000 V at ss_hot_rclow, and at 120 um with 64 copies the swing reached 0.2050 V but the crest at ss_cold rose with it and left the window about 3 mV. The swing at ss_hot_rclow was still 0.93 of the swing at ss_cold. A tail diode at half the current density (13 uA/um at L 0.5) has a Vgs that rises less with the current of a low-resistance corner and falls faster with temperature, so the swing follows the window. That ratio went to 0.955, and a third or a quarter of the density gained nothing more for 1.4 to 1.7 times the area. The buffer now has a 120 um pair and 113 copies of half the VBT diode (5.78 mA at tt against 5.62 mA), and a copy of the reference's mirror device takes the replica's current out of the divider. With 110 copies the margins were unbalanced (6.6 mV of swing, 23.5 mV of window, 9.4 mV of headroom), and 113 copies with X raised about 4 mV through the divider balanced them. X reads 0.305 V at ss_cold against the 0.315 V aimed, because at low supply the PMOS copy that feeds the replica gives less than the sink takes. The rows are judged on the measured figures.
 
 The three margins at the five corners and nine crossings, from the lobuf and bias benches on ba1736d, are at least 11.6 mV for the swing (0.2116 V at ss_cold_rclow), 13.9 mV for the window (0.1639 V at ss_cold) and 13.1 mV for the headroom (0.3131 V at ss_cold). At the ends of the strap's 10% band (private copies of the benches) the swing at ss_cold_rclow reads 0.2112 V at 33 fF and the window at ss_cold 0.1635 V at 27 fF. The bias bench's crest at ss_cold (0.218 V) now differs from the buffer bench's swing (0.223 V) by 5 mV, where they agreed within 0.5 mV before, because the bias bench drives the extracted core at code 00 with every pair stolen and the buffer bench drives conducting slices. The window is read from the crest in the bias bench.
+
+### Driver edges with the drawn steal gate
+
+The driver bench loaded each driver with the steal device and 10 fF of wire. It now carries the steal device with the drawn junctions, the drawn steal line (13.1 fF, the capacitors on s5 in the core's capacitance extraction, the same on all twelve lines within 0.01 fF) and 10 fF for the top level's strap (100 um of 0.3 um metal 3 at 86 aF/um from the area and fringe values of the kit's Magic technology file, 100 aF/um at its maximum corner, rounded up). On that load the landed driver read 107.9 to 185.6 ps over the five corners and nine crossings, and missed the 80 to 150 ps row at seven of them. Its hvt first inverter drove the 18 um output inverter with a 113 to 163 ps edge, and the output devices added 160 to 250 ohm to the poly.
+
+Two enlarged inverters narrowed the spread but left the delay from a falling D up to 151 ps longer than from a rising one (sf_cold_lv), because D's 0.84 um PMOS is the NAND's only pull-up, and widening it to 1.26 um raised the input capacitance to 2.77 fF and still left 50 ps. A poly resistor for each output device hung the idle device's drain on the steal gate (106 to 190 ps, and a 45 mV dip below VSS). The driver is now a taper of four inverters with a 20 um NMOS and 32 um PMOS at the output, and the third stage is split into one inverter for each output gate, with the NMOS gate falling later. With a single third inverter the edges were 88.3 to 140.8 ps, but the output gate's fall coupled through the output devices' overlap while the NMOS still held the steal gate, which dipped about 29 mV below VSS and took device_vdg to 2.0087 V at ff_cold. With the split stage the edges are 89.06 to 140.90 ps at the fourteen conditions (drv bench on 80987f5), at least 9 ps from each bound, the rise and fall delays from D within 18 ps of each other, and D's input capacitance is 2.24 fF as before. device_vdg reads 1.9999 V at ff_cold, where it read 2.0033 V. It moves with where the data edge falls against the steal gate's ripple at 2f0: over data edges shifted in 25 ps steps (private copies of the levels deck) it spans 2.0010 to 2.0102 V for the old driver and up to 2.0047 V for this one. An ideal step through the same poly into this load already spreads 1.52 between its slowest and fastest corner, because the kit's corners move the poly from 640 to 925 ohm here, and the driver's edges spread 1.58.
+
+The cost is the drivers' current, 453 uA at tt in the driver bench (eight drivers toggling every 4 ns) against 194 uA for the old driver on the same load.
