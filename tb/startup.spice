@@ -3,6 +3,11 @@
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
 
+* KLU runs the whole circuit's transients 20 to 28% faster than the default solver, with
+* the same figures to the printed digit in the levels, pam4 and shutdown benches at tt, and within
+* 0.01% in the startup bench
+.option klu
+
 * timing: supply ramp, the late reference's delay and rise, and the reading 1 us after both are up
 .param tramp=2u
 .param tlate=1u
