@@ -56,8 +56,7 @@ SHUTDOWN_FALL = 10.05e-9
 SHUTDOWN_AFTER = 100e-9
 SHUTDOWN_FLOOR_DB = 60.0
 
-# wake bench: EN rises at 10 ns, and the level settled at the end of the run is its last 40 ns
-WAKE_RISE = 10.05e-9
+# wake benches: the level settled at the end of the run is its last 40 ns
 WAKE_SETTLED = 40e-9
 WAKE_TOLERANCE = 0.01
 
@@ -280,12 +279,6 @@ def wake_figures(t, signal, rise):
     return settle, overshoot_pct(t, signal, rise, settled), settled
 
 
-def wake_bench(folder):
-    t, env = port_envelope(folder / "wake.dat")
-    settle, overshoot, settled = wake_figures(t, env, WAKE_RISE)
-    return {"settle_ns": settle * 1e9, "overshoot_pct": overshoot, "a11_mv": settled * 1e3}, []
-
-
 def enable_times(waves):
     """EN's last rise and the drivers' release after it, both at half the supply."""
     half = 0.5 * positive(float(np.mean(waves["v(vdd)"])), "supply")
@@ -314,8 +307,9 @@ def wake_short_bench(folder):
     return figures, []
 
 
-def wake_short_lo_bench(folder):
-    waves = wave.read(folder / "wake_short_lo.dat")
+def lo_wake(path):
+    """Port envelope after EN's last rise, with the LO started shortly before the drivers' release."""
+    waves = wave.read(path)
     rise, release = enable_times(waves)
     lo = np.abs(waves["v(lops)"])
     start = waves.time[0]
@@ -335,7 +329,15 @@ def wake_short_lo_bench(folder):
         "overshoot_pct": overshoot,
         "a11_mv": settled * 1e3,
     }
-    return figures, []
+    return figures
+
+
+def wake_bench(folder):
+    return lo_wake(folder / "wake.dat"), []
+
+
+def wake_short_lo_bench(folder):
+    return lo_wake(folder / "wake_short_lo.dat"), []
 
 
 BENCHES = {

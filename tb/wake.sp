@@ -5,14 +5,23 @@ vrange ranges 0 {vdd}
 vd1 d1s 0 {vdd}
 vd0 d0s 0 {vdd}
 
-* The operating point is the held power-down state. EN rises at 10 ns (meas.post wake reads the
-* same time).
+* The operating point is the held power-down state, and EN rises at 10 ns.
 ven ens 0 pwl(0 0 10n 0 10.1n {vdd})
+
+* The LO starts 290 ns after EN rises, about 40 ns before the earliest release of the five corners
+* (ff_cold), because resolving it is most of the run's cost. meas.post fails the run if the
+* drivers release less than 20 ns after the LO starts.
+.param lo_start=300n
+
+* A breakpoint where the LO starts restarts the time step small, as in the start-up bench.
+vmark mark 0 pwl(0 0 {lo_start + 1p} 0 {lo_start + 2p} 1)
+rmark mark 0 1k
 
 .control
 set num_threads=1
 set wr_vecnames
-save v(port) v(vdd) v(xdut.endly) v(xdut.vmir) v(xdut.vcas) i(vsupply) i(vpin)
+set wr_singlescale
+save v(port) v(lops) v(ens) v(vdd) v(xdut.endly) v(xdut.vmir) v(xdut.vcas) i(vsupply) i(vpin)
 
 * Steps up to 25 ps, with the envelope's 6.25 ps grid interpolated. Against a run at 6.25 ps
 * steps this moves the settling time by under 1 ns and the overshoot by under 0.1% (design notes).
@@ -36,7 +45,7 @@ echo "held_iref_ua = $&iref_pd_ua"
 echo "endly_ns = $&endly_ns"
 echo "vmir_over_mv = $&vmir_over_mv"
 echo "vcas_end_v = $&vcas_end"
-linearize v(port)
-wrdata wake.dat v(port)
+linearize v(port) v(lops) v(xdut.endly) v(ens) v(vdd)
+wrdata wake.dat v(port) v(lops) v(xdut.endly) v(ens) v(vdd)
 .endc
 .end

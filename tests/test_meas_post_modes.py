@@ -81,56 +81,6 @@ def test_shutdown_still_loud(tmp_path):
     assert "quiet_ns" not in figures and "not 60 dB below" in result.stdout
 
 
-def wake_envelope(t, start=400 * NS, tau=15 * NS, overshoot=0.0):
-    x = np.maximum(t - start, 0.0) / tau
-    return np.where(t >= start, 0.2 * (1 - np.exp(-x) + overshoot * x * np.exp(1 - x)), 0.0)
-
-
-def test_wake_settling(tmp_path):
-    t = np.arange(0, 600 * NS, STEP)
-    write_port(tmp_path / "wake.dat", t, wake_envelope(t))
-    result, figures = run_post(tmp_path, "wake")
-    assert result.returncode == 0, result.stderr
-    settle = 400 - 10.05 + 15 * math.log(100)
-    assert settle < figures["settle_ns"] < settle + 0.41
-    assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
-    assert figures["a11_mv"] == pytest.approx(200, abs=0.01)
-
-
-def test_wake_overshoot(tmp_path):
-    # the excess x e^(1 - x) peaks at one time constant, where the rise is at 1 - 1/e
-    t = np.arange(0, 600 * NS, STEP)
-    write_port(tmp_path / "wake.dat", t, wake_envelope(t, start=300 * NS, tau=10 * NS, overshoot=0.5))
-    result, figures = run_post(tmp_path, "wake")
-    assert result.returncode == 0, result.stderr
-    x = np.linspace(0, 30, 300001)
-    peak = np.max(1 - np.exp(-x) + 0.5 * x * np.exp(1 - x)) - 1
-    assert figures["overshoot_pct"] == pytest.approx(peak * 100, abs=0.3)
-    assert figures["overshoot_pct"] > 20
-    assert figures["settle_ns"] > 300 - 10.05 + 10 * math.log(100)
-
-
-def test_wake_late_rise_fails(tmp_path):
-    t = np.arange(0, 600 * NS, STEP)
-    write_port(tmp_path / "wake.dat", t, wake_envelope(t, start=560 * NS, tau=40 * NS))
-    result, figures = run_post(tmp_path, "wake")
-    assert result.returncode != 0
-    assert "settled" in result.stderr or "within" in result.stderr
-
-
-@pytest.mark.parametrize("damage, message", [
-    (lambda path: path.unlink(), "cannot read"),
-    (lambda path: path.write_text(path.read_text().replace("e-07", "e-O7", 1)), "not a number"),
-])
-def test_wake_bad_file_fails(tmp_path, damage, message):
-    t = np.arange(0, 600 * NS, STEP)
-    write_port(tmp_path / "wake.dat", t, wake_envelope(t))
-    damage(tmp_path / "wake.dat")
-    result, figures = run_post(tmp_path, "wake")
-    assert result.returncode != 0 and message in result.stderr
-    assert figures == {}
-
-
 # wake_short bench: the core's current at the centre tap, after a 20 ns power-down and after a held one
 def write_singlescale(path, t, vectors):
     header = " ".join(["time", *vectors])
@@ -247,20 +197,25 @@ def test_wake_short_drivers_not_held_fails(tmp_path):
     assert figures == {}
 
 
-# wake_short_lo bench: the port envelope with the LO from 330 ns
-def write_wake_short_lo(folder, release, overshoot=0.0, lo_start=330 * NS):
+# wake and wake_short_lo benches: the port envelope with the LO from shortly before the release,
+# after a held power-down (EN from low) and after a 20 ns one (EN from high)
+LO_WAKES = [("wake", True), ("wake_short_lo", False)]
+
+
+def write_lo_wake(folder, bench, held, release, overshoot=0.0, lo_start=330 * NS):
     t = np.arange(0, 630 * NS, STEP)
-    en, endly = enable_waves(t, release, held=False)
+    en, endly = enable_waves(t, release, held)
     lo = np.where(t >= lo_start, 0.6325 * np.sin(2 * np.pi * F0 * (t - lo_start)), 0.0)
     amplitude = core_current(t, release, overshoot, bump=(60 * NS, 20 * NS)) / 3e-3 * 0.2
     envelope = np.where(t >= lo_start, amplitude, 0.0)
     vectors = {"v(port)": carrier(t, envelope), "v(lops)": lo, "v(xdut.endly)": endly, "v(ens)": en, "v(vdd)": np.full_like(t, 1.8)}
-    write_singlescale(folder / "wake_short_lo.dat", t, vectors)
+    write_singlescale(folder / f"{bench}.dat", t, vectors)
 
 
-def test_wake_short_lo_figures(tmp_path):
-    write_wake_short_lo(tmp_path, 400 * NS, overshoot=0.15)
-    result, figures = run_post(tmp_path, "wake_short_lo")
+@pytest.mark.parametrize("bench, held", LO_WAKES)
+def test_lo_wake_figures(tmp_path, bench, held):
+    write_lo_wake(tmp_path, bench, held, 400 * NS, overshoot=0.15)
+    result, figures = run_post(tmp_path, bench)
     assert result.returncode == 0, result.stderr
     assert figures["release_ns"] == pytest.approx(400, abs=0.01)
     assert figures["lo_lead_ns"] == pytest.approx(100.05, abs=0.02)
@@ -273,9 +228,10 @@ def test_wake_short_lo_figures(tmp_path):
     assert settle - 0.5 < figures["settle_ns"] < settle + 0.5
 
 
-def test_wake_short_lo_settling(tmp_path):
-    write_wake_short_lo(tmp_path, 400 * NS)
-    result, figures = run_post(tmp_path, "wake_short_lo")
+@pytest.mark.parametrize("bench, held", LO_WAKES)
+def test_lo_wake_settling(tmp_path, bench, held):
+    write_lo_wake(tmp_path, bench, held, 400 * NS)
+    result, figures = run_post(tmp_path, bench)
     assert result.returncode == 0, result.stderr
     # plus up to one carrier period of averaging
     settle = 400 + 10 * math.log(100)
@@ -283,17 +239,32 @@ def test_wake_short_lo_settling(tmp_path):
     assert figures["overshoot_pct"] == pytest.approx(0, abs=0.01)
 
 
-def test_wake_short_lo_release_before_the_lo_fails(tmp_path):
-    write_wake_short_lo(tmp_path, 1 * NS, overshoot=0.25)
-    result, figures = run_post(tmp_path, "wake_short_lo")
+@pytest.mark.parametrize("bench, held", LO_WAKES)
+def test_lo_wake_release_before_the_lo_fails(tmp_path, bench, held):
+    write_lo_wake(tmp_path, bench, held, 1 * NS, overshoot=0.25)
+    result, figures = run_post(tmp_path, bench)
     assert result.returncode != 0 and "after the LO starts" in result.stderr
     assert figures == {}
 
 
-def test_wake_short_lo_missing_vector_fails(tmp_path):
-    write_wake_short_lo(tmp_path, 400 * NS)
-    path = tmp_path / "wake_short_lo.dat"
-    path.write_text(path.read_text().replace("v(lops)", "v(lons)", 1))
-    result, figures = run_post(tmp_path, "wake_short_lo")
-    assert result.returncode != 0 and "v(lops)" in result.stderr
+@pytest.mark.parametrize("bench, held", LO_WAKES)
+def test_lo_wake_late_rise_fails(tmp_path, bench, held):
+    # a wake-up still rising over the last 40 ns has no settled level to be judged against
+    write_lo_wake(tmp_path, bench, held, 560 * NS)
+    result, figures = run_post(tmp_path, bench)
+    assert result.returncode != 0 and "settled level" in result.stderr
+    assert figures == {}
+
+
+@pytest.mark.parametrize("bench, held", LO_WAKES)
+@pytest.mark.parametrize("damage, message", [
+    (lambda path: path.unlink(), "cannot read"),
+    (lambda path: path.write_text(path.read_text().replace("e-07", "e-O7", 1)), "not a number"),
+    (lambda path: path.write_text(path.read_text().replace("v(lops)", "v(lons)", 1)), "v(lops)"),
+])
+def test_lo_wake_bad_file_fails(tmp_path, bench, held, damage, message):
+    write_lo_wake(tmp_path, bench, held, 400 * NS)
+    damage(tmp_path / f"{bench}.dat")
+    result, figures = run_post(tmp_path, bench)
+    assert result.returncode != 0 and message in result.stderr
     assert figures == {}
