@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The landed IP with its core drawn was read as layout, netlists, waveforms and documents, which gave L1 to L4, M1 to M3, D1 and D2, and the plan's part beyond the specification (power-down, the whole IP drawn, resistance in the core's view, 915 MHz) was reviewed again, which gave P1 to P5. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from ``.ci/run`` on a fresh clone of 27e0753 (2026-12-21) (drawn core extracted, the other blocks as schematics), unless a row names another run. A finding that later work takes is marked open, with what takes it.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The landed IP with its core drawn was read as layout, netlists, waveforms and documents, which gave L1 to L4, M1 to M3, D1 and D2, and the plan's part beyond the specification (power-down, the whole IP drawn, resistance in the core's view, 915 MHz) was reviewed again, which gave P1 to P5. The power-down mode and the redrawn core were then read again, which gave W1 to W5, and a reading of the repairs and of the plan for drawing the other blocks amended W1 and W4 and added W6 and W7. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from ``.ci/run`` on a fresh clone of 27e0753 (2026-12-21) (drawn core extracted, the other blocks as schematics), unless a row names another run. A finding that later work takes is marked open, with what takes it.
 
 .. list-table::
    :header-rows: 1
@@ -111,11 +111,11 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The range bleeds drew 10 uA at tt and 27 uA at ff_cold, and toggling data through drivers that did not take EN switched about 270 uA.
      - blocks the design
      - Every driver is a NAND of its data, RANGE (VDD for slices 0, 4 and 8) and the drivers' enable, so the steal gates sit high in power-down. The bleeds' gates are EN and ENB. Every path from VDD in the bias block has a series switch at its top.
-     - Rows ``pd_supply_typical`` and ``pd_supply`` with both data bits toggling, both ranges: 0.055 uA at tt, 1.70 uA at most (ff_hot). Fault ``divider_switch_at_foot`` (the VCM divider's switch replaced by a pull-down at its foot) reads 275 to 491 uA over the corners and fails ``pd_supply``.
+     - Row ``pd_supply`` with both data bits toggling, both ranges: 0.055 uA at tt, 1.70 uA at most (ff_hot), against 10 uA then. Since W2 the row holds 1 uA at every corner, and ``.ci/run`` on a fresh clone of ff12d81 (2026-12-21) reads 0.42 uA at most (ff_hot). Fault ``divider_switch_at_foot`` (the VCM divider's switch replaced by a pull-down at its foot) reads 275 to 491 uA over the corners and fails ``pd_supply``.
    * - P3
      - EN rising with code 11 applied lets the reference charge the mirror line with no diode until VCAS is up, so the line overshoots by about 100 mV and the core carries up to 1.6 times its current 170 to 190 ns after release.
      - costs a row
-     - The drivers see EN through a delay of 210 kohm of poly into eight 10 x 10 um MOS gates, released at once when EN falls, so the burst goes to VDD through the steal devices. The delay resets on EN's fall, so a short power-down also gets the full delay.
+     - The drivers see EN through a delay of 210 kohm of poly into eight 10 x 10 um MOS gates, released at once when EN falls, so the burst goes to VDD through the steal devices. A short power-down did not get the full delay until W1's repair.
      - Rows ``wake`` and ``wake_overshoot`` at every corner: within 1% of code 11 413 ns after EN at tt and 543 ns at most (ss_hot), overshoot 0.05% at most, with the drivers released 329 to 538 ns after EN. Row ``shutdown``: 104.7 dB at tt and 100.9 dB at least (ss_hot), 60 dB down within 3 ns of EN's fall. Row ``startup_en`` (EN rising 1 us after the supply and the reference): 99.969% (ss_cold) to 99.999% of the working state.
    * - P4
      - At 915 MHz the buffer's gain rises from 0.86 to 0.98 and the crest by about 16 mV at ss_cold, where the steal window has few millivolts to spare.
@@ -146,4 +146,39 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The datasheet lacks the port harmonics, supply power per corner, the inputs' capacitance and threshold, IREF's voltage over the corners, the outputs' allowed swing, the whole IP's area and pins, and what the IP does with the LO or IREF absent.
      - costs the IP's use
      - Open: the datasheet for integrators follows the drawn IP. The power-down figures are in the datasheet now.
+     - Open.
+   * - W1
+     - Code 11, the LO running, EN low for 20 ns and high again. The bias lines fall almost to VSS, but the drivers' delay node falls only to 1.22 V because its 0.42 um reset needs about 100 ns, so the drivers are released within a few ns of EN's return while the reference recharges the mirror line before VCAS is up. The port envelope peaked 26 to 31% over the settled code 11 at tt. A node left just under the gate's threshold gives only part of the delay.
+     - costs the overshoot row
+     - The reset is 8 um wide and takes the delay node within 17 mV of VSS 5 ns after EN falls at every corner, so every power-down of 5 ns or more ends with the whole delay. A wake_short bench at every corner judges the core's summed current with the LO off after a 20 ns power-down and prints the release beside the release after a held one, and a wake_short_lo bench judges the port at tt with the LO resolved from 300 ns after EN rises. ``make shortpd-lengths`` runs 2 to 200 ns at tt and ss_cold outside CI (design notes).
+     - Rows ``wake_short`` and ``wake_short_overshoot`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): within 1% 418 ns after EN rises at tt and 567 ns at most (ss_hot), overshoot 0.002% at most, with the release after the 20 ns power-down within 0.2 ns of the held one's (412.5 against 412.6 ns at tt). Rows ``wake_short_lo`` and ``wake_short_lo_overshoot`` at tt: 414.2 ns and 0.03%. Fault ``delay_reset_weak`` (the old 0.42 um reset) fails ``wake_short_overshoot``: on the old circuit the bench read 24.0% at tt and 13.1% at ss_cold.
+   * - W2
+     - EN low at ff_hot drew 1.70 uA in the high range against 0.23 uA in the low range. The difference was the core's range inverter, 8 um of pfet_01v8 at L 0.15 with its gate at VDD in the high range, which EN does not reach.
+     - costs margin
+     - The range inverter's PMOS is 12 um of pfet_01v8_hvt, drawn under HVTP, for about its old drive, and the power-down supply row holds 1 uA at every corner.
+     - Row ``pd_supply`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 0.055 uA at tt and 0.42 uA at most (ff_hot), against 1 uA. Rangestep bench: code 11 settles 1.05 ns after RANGE goes high and 0.75 ns after it goes low at worst (ss_cold), as before. Row ``range``: 11.92 to 12.10 dB.
+   * - W3
+     - The LSB current on the core's resistance-and-capacitance extraction is judged against a schematic reference diode, which does not share the slices' source-contact drop, and with the return fed from one of its two VSS labels. It reads 1066.2 uA at tt against 1074 to 1096 uA.
+     - costs a row
+     - Open: once the bias block is drawn, the row is judged on the whole IP's resistance-and-capacitance extraction, with the reference diode's fingers contacted as the mirror segments are and its ground tied to the mirror return. That follows the drawing of the bias block and the assembly of the top.
+     - Open. The row stands in ``signoff/pending`` after three recorded attempts, at 1069.1 uA in ``.ci/run`` on a fresh clone of ff12d81 (2026-12-21).
+   * - W4
+     - The buffer bench at ss, 125 C, 1.62 V with low passives read 0.1993 V of swing on the redrawn core, before any strap, and the buffer's output MIM put its bottom plate (about 25 fF) on the switch-gate line.
+     - costs a row
+     - The MIMs are turned round so that their bottom plate hangs on the buffer's drain. The buffer bench loads each output with the core's gate line and the top level's fixed strap load (W6), and the buffer is resized with the bias (W6).
+     - Row ``lo_swing`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 0.262 V at tt and 0.223 V at least (ss_cold). ``make crossings`` of 2026-12-21 on f34c35b (doc/crossings.md): 0.2116 V at its thinnest crossing (ss_cold_rclow), 11.6 mV over the row.
+   * - W5
+     - ``make crossings`` on the landed work read a steal gate's falling edge at 150.56 ps at ff, 125 C, 1.62 V with high passives, against 80 to 150 ps. On the drawn steal line with a strap estimate the landed driver read 107.9 to 185.6 ps over the corners and crossings.
+     - costs a row
+     - The driver bench carries the drawn steal line (13.1 fF from the core's extraction) and 10 fF for the top level's strap. The driver is a taper of four inverters with its third stage split, one inverter for each output gate, and a 20 um and 32 um output stage behind the poly edge resistor.
+     - Rows ``drv_rise`` and ``drv_fall`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 89.1 to 140.9 ps. ``make crossings`` of 2026-12-21 on f34c35b: 100.3 to 139.4 ps at the nine crossings. Steps bench: worst transition 0.73 ns at most.
+   * - W6
+     - With the strap's 30 fF on GP and GN the swing at the ss, 125 C, 1.62 V, low-resistance crossing needs more tail copies, and each copy takes about 3.2 mV off the steal window at ss_cold, while the bias bench loaded its buffer with no strap. 64 copies passed both with 0.2 mV and 1 mV to spare.
+     - costs a row
+     - One fixed strap load, 30 fF a line, in the buffer and bias benches (``tb/strap.spice``). The buffer has a 120 um pair and 113 copies of half the tail diode, whose Vgs falls faster with temperature and rises less with the current of a low-resistance corner, so the swing follows the window. A copy of the reference's mirror device takes the common-mode replica's current out of the divider, whose drop had moved VCM 18 mV with the resistor corner. Each bench prints its margin.
+     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 23.1, 13.9 and 13.1 mV over their rows at worst (ss_cold). ``make crossings`` on f34c35b: 11.6, 17.6 and 14.5 mV at worst (ss_cold_rclow, fs_cold_lv, sf_cold_lv). Supply power at tt 18.64 mW against 24 mW.
+   * - W7
+     - The buffer sinks 4 to 8 mA. If that current entered the mirror return at the centre of the core, with both ends pinned, the centre would rise about 15 mV and the centred low-range slices would lose 10 to 12% of their current, and the bias block's other branches would share the reference diode's ground. The capacitance-only views can't see it.
+     - costs several rows, unseen
+     - Open: VSS wired as a star at its pins, with only the mirror sources and the reference diode on one Kelvin branch that the bias block brings out on a strap of its own, and the unit ratio, range ratio and mirror-source drop printed on the whole IP's resistance-and-capacitance extraction. That follows the drawing of the bias block and the assembly of the top.
      - Open.

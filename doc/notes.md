@@ -357,3 +357,13 @@ The driver bench loaded each driver with the steal device and 10 fF of wire. It 
 Two enlarged inverters narrowed the spread but left the delay from a falling D up to 151 ps longer than from a rising one (sf_cold_lv), because D's 0.84 um PMOS is the NAND's only pull-up, and widening it to 1.26 um raised the input capacitance to 2.77 fF and still left 50 ps. A poly resistor for each output device hung the idle device's drain on the steal gate (106 to 190 ps, and a 45 mV dip below VSS). The driver is now a taper of four inverters with a 20 um NMOS and 32 um PMOS at the output, and the third stage is split into one inverter for each output gate, with the NMOS gate falling later. With a single third inverter the edges were 88.3 to 140.8 ps, but the output gate's fall coupled through the output devices' overlap while the NMOS still held the steal gate, which dipped about 29 mV below VSS and took device_vdg to 2.0087 V at ff_cold. With the split stage the edges are 89.06 to 140.90 ps at the fourteen conditions (drv bench on 80987f5), at least 9 ps from each bound, the rise and fall delays from D within 18 ps of each other, and D's input capacitance is 2.24 fF as before. device_vdg reads 1.9999 V at ff_cold, where it read 2.0033 V. It moves with where the data edge falls against the steal gate's ripple at 2f0: over data edges shifted in 25 ps steps (private copies of the levels deck) it spans 2.0010 to 2.0102 V for the old driver and up to 2.0047 V for this one. An ideal step through the same poly into this load already spreads 1.52 between its slowest and fastest corner, because the kit's corners move the poly from 640 to 925 ohm here, and the driver's edges spread 1.58.
 
 The cost is the drivers' current, 453 uA at tt in the driver bench (eight drivers toggling every 4 ns) against 194 uA for the old driver on the same load.
+
+### CI's time with the larger blocks
+
+The first whole run of these repairs (`.ci/run` on a fresh clone of f34c35b) passed in 33 minutes on 8 cores with 208.7 minutes of CPU, against 161 before them. The wider buffer pair, the longer driver chain and the two new wake-up benches made every whole-circuit run longer, and the wake bench alone took about 49 minutes of the CPU. Two changes brought it back. KLU solves the whole circuit's transients 20 to 28% faster than ngspice's default solver (levels, pam4, shutdown and startup benches at tt, run side by side with and without it), with the same figures to the printed digit except the startup bench, which moved within 0.01%. It is set in the benches' shared harnesses, not in the configuration, because the model bench's Verilog-A runs were slower under it (2.6 against 1.8 minutes at tt) with the same figures. The wake bench now resolves the LO only from 290 ns after EN rises, about 40 ns before the earliest release of the five corners (ff_cold, 330.7 ns), and fails its run when the drivers release less than 20 ns after the LO starts, as the short power-down's LO bench does. It reads 414.2 ns and 0.032% at tt and 332.2 ns and 0.052% at ff_cold, against 414.2 ns and 0.029% and 332.2 ns and 0.048% with the LO from the start (the first run above), in about four fifths of the time.
+
+`make crossings` ran on f34c35b, before these two changes. They change no block, and KLU moved none of the crossing benches' figures beyond the startup bench's 0.01% at tt, so doc/crossings.md stands for the blocks as they are.
+
+### Supply power at the fast corners
+
+The whole IP now takes 24.85 mW at ff_cold and 24.26 mW at ff_hot in the PAM-4 run (.ci/run on ff12d81), against 23.88 and 22.49 mW before these repairs, and 18.64 mW at tt against 17.98 mW. The specification's 24 mW applies at tt. The buffer's tail at half density draws 7.75 mA at ff_cold in the buffer bench, and the larger drivers take about 0.3 mA more at 250 Mbaud. A design that must hold 24 mW at the fast corners too would trim the buffer's tail resistor at high supply, which the swing at 1.98 V (0.297 V at ff_cold) has room for.
