@@ -166,17 +166,17 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The buffer bench at ss, 125 C, 1.62 V with low passives read 0.1993 V of swing on the redrawn core, before any strap, and the buffer's output MIM put its bottom plate (about 25 fF) on the switch-gate line.
      - costs a row
      - The MIMs are turned round so that their bottom plate hangs on the buffer's drain. The buffer bench loads each output with the core's gate line and the top level's fixed strap load (W6), and the buffer is resized with the bias (W6).
-     - Row ``lo_swing`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 0.262 V at tt and 0.223 V at least (ss_cold). ``make crossings`` of 2026-12-21 on f34c35b (doc/crossings.md): 0.2116 V at its thinnest crossing (ss_cold_rclow), 11.6 mV over the row.
+     - Row ``lo_swing`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 0.262 V at tt and 0.223 V at least (ss_cold). ``make crossings`` on d1bb0d6 (doc/crossings.md): 0.2116 V at its thinnest crossing (ss_cold_rclow), 11.6 mV over the row.
    * - W5
      - ``make crossings`` on the landed work read a steal gate's falling edge at 150.56 ps at ff, 125 C, 1.62 V with high passives, against 80 to 150 ps. On the drawn steal line with a strap estimate the landed driver read 107.9 to 185.6 ps over the corners and crossings.
      - costs a row
      - The driver bench carries the drawn steal line (13.1 fF from the core's extraction) and 10 fF for the top level's strap. The driver is a taper of four inverters with its third stage split, one inverter for each output gate, and a 20 um and 32 um output stage behind the poly edge resistor.
-     - Rows ``drv_rise`` and ``drv_fall`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 89.1 to 140.9 ps. ``make crossings`` of 2026-12-21 on f34c35b: 100.3 to 139.4 ps at the nine crossings. Steps bench: worst transition 0.73 ns at most.
+     - Rows ``drv_rise`` and ``drv_fall`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 89.1 to 140.9 ps. ``make crossings`` on d1bb0d6: 100.3 to 139.4 ps at the nine crossings. Steps bench: worst transition 0.73 ns at most.
    * - W6
      - With the strap's 30 fF on GP and GN the swing at the ss, 125 C, 1.62 V, low-resistance crossing needs more tail copies, and each copy takes about 3.2 mV off the steal window at ss_cold, while the bias bench loaded its buffer with no strap. 64 copies passed both with 0.2 mV and 1 mV to spare.
      - costs a row
      - One fixed strap load, 30 fF a line, in the buffer and bias benches (``tb/strap.spice``). The buffer has a 120 um pair and 113 copies of half the tail diode, whose Vgs falls faster with temperature and rises less with the current of a low-resistance corner, so the swing follows the window. A copy of the reference's mirror device takes the common-mode replica's current out of the divider, whose drop had moved VCM 18 mV with the resistor corner. Each bench prints its margin.
-     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 23.1, 13.9 and 13.1 mV over their rows at worst (ss_cold). ``make crossings`` on f34c35b: 11.6, 17.6 and 14.5 mV at worst (ss_cold_rclow, fs_cold_lv, sf_cold_lv). Supply power at tt 18.64 mW against 24 mW.
+     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 23.1, 13.9 and 13.1 mV over their rows at worst (ss_cold). ``make crossings`` on d1bb0d6: 11.6, 17.6 and 14.5 mV at worst (ss_cold_rclow, fs_cold_lv, sf_cold_lv). Supply power at tt 18.64 mW against 24 mW.
    * - W7
      - The buffer sinks 4 to 8 mA. If that current entered the mirror return at the centre of the core, with both ends pinned, the centre would rise about 15 mV and the centred low-range slices would lose 10 to 12% of their current, and the bias block's other branches would share the reference diode's ground. The capacitance-only views can't see it.
      - costs several rows, unseen

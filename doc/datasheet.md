@@ -228,7 +228,7 @@ The eye bench sends all 511 symbols of PRBS-9 (two bits a symbol) at 250 Mbaud t
 Every row of the specification is met at every corner, on transistors with the core extracted, and the model row and the eye on the model are met too. The power-down rows are met at every corner. Two things stand open:
 
 - The core's own configuration holds the LSB current on its resistance-and-capacitance extraction within 1% of the schematic's 1085 uA at tt. It reads 1069.1 uA, 1.5% low, and three recorded attempts (signoff/attempts) reached 1071.3 uA at best. The shift lies mostly in the slices' own source contacts, which a drawn reference diode at the same current a finger shares, and it moves the full-scale power by about 0.13 dB and no level. The row stays in `signoff/pending` until the bias block is drawn.
-- The stretch row on the core's largest drain-gate voltage reads 2.001 V at ff_cold against the supply's top of 1.98 V, and 2.006 V at the fast, cold crossing with high-resistance passives (`make crossings`, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
+- The stretch row on the core's largest drain-gate voltage reads 2.001 V at ff_cold against the supply's top of 1.98 V, and 2.006 V at the fast, cold crossing with high-resistance passives (`make crossings` on d1bb0d6, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
 
 The nine crossings of the specification's ranges (`make crossings`, outside CI, tabled in doc/crossings.md) were run on the blocks as they stand. Every row holds there but that stretch row. The thinnest margins are the LO swing, 11.6 mV over its 0.2 V at slow transistors, -40 C and 1.62 V with low passives, the steal window, 17.6 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (13.9 mV at the ss_cold corner), and the drivers' edges, 89 to 141 ps at the corners and crossings against 80 to 150 ps.
 

@@ -362,7 +362,7 @@ The cost is the drivers' current, 453 uA at tt in the driver bench (eight driver
 
 The first whole run of these repairs (`.ci/run` on a fresh clone of f34c35b) passed in 33 minutes on 8 cores with 208.7 minutes of CPU, against 161 before them. The wider buffer pair, the longer driver chain and the two new wake-up benches made every whole-circuit run longer, and the wake bench alone took about 49 minutes of the CPU. Two changes brought it back. KLU solves the whole circuit's transients 20 to 28% faster than ngspice's default solver (levels, pam4, shutdown and startup benches at tt, run side by side with and without it), with the same figures to the printed digit except the startup bench, which moved within 0.01%. It is set in the benches' shared harnesses, not in the configuration, because the model bench's Verilog-A runs were slower under it (2.6 against 1.8 minutes at tt) with the same figures. The wake bench now resolves the LO only from 290 ns after EN rises, about 40 ns before the earliest release of the five corners (ff_cold, 330.7 ns), and fails its run when the drivers release less than 20 ns after the LO starts, as the short power-down's LO bench does. It reads 414.2 ns and 0.032% at tt and 332.2 ns and 0.052% at ff_cold, against 414.2 ns and 0.029% and 332.2 ns and 0.048% with the LO from the start (the first run above), in about four fifths of the time.
 
-`make crossings` ran on f34c35b, before these two changes. They change no block, and KLU moved none of the crossing benches' figures beyond the startup bench's 0.01% at tt, so doc/crossings.md stands for the blocks as they are.
+`make crossings` ran first on f34c35b, before these two changes, and again on d1bb0d6 after them, where every figure agreed within 0.03% (the startup bench's readings) or to the printed digit. doc/crossings.md is the second run.
 
 ### Supply power at the fast corners
 
