@@ -120,7 +120,7 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 
     make shortpd-lengths
 
-`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core and compiles the model before signing off. `make signoff` runs the two configurations side by side and prints each one's log when both are done. `.ci/run` on a fresh clone of ff12d81 with an empty HOME took 29 minutes 21 seconds on 8 cores, with 180 minutes of CPU (user and system time). It ended SIGNOFF PASS on `signoff/rfdac.toml` and SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row (the LSB current on the resistance-and-capacitance extraction) stands in the pending list.
+`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core and compiles the model before signing off. `make signoff` runs the two configurations side by side and prints each one's log when both are done. `.ci/run` on a fresh clone of ff12d81 with an empty HOME took 29 minutes 21 seconds on 8 cores, with 180 minutes of CPU (user and system time), and on a fresh clone of ed1f29b, which adds only the documents from that run, 27 minutes 40 seconds with 173 minutes of CPU. Both ended SIGNOFF PASS on `signoff/rfdac.toml` and SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row (the LSB current on the resistance-and-capacitance extraction) stands in the pending list.
 
 ## Layout of the repository
 
