@@ -60,8 +60,8 @@ SHUTDOWN_FLOOR_DB = 60.0
 WAKE_SETTLED = 40e-9
 WAKE_TOLERANCE = 0.01
 
-# wake_short and wake_short_lo benches: EN's rise and the drivers' release are read from the
-# waveforms, at half the supply, and the LO-resolved run must start its LO this long before the release
+# wake benches: EN's rise and the drivers' release are read from the waveforms, at half the
+# supply, and the LO-resolved runs (wake, wake_short_lo) must start their LO this long before the release
 WAKE_SHORT_RUNS = ("short", "held")
 WAKE_LO_LEAD = 20e-9
 

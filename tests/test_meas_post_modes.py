@@ -175,12 +175,16 @@ def test_wake_short_bad_file_fails(tmp_path, damage, message):
     assert figures == {}
 
 
+def hold_enable(path, value):
+    """Rewrite a wake_short run with the drivers' enable held at value throughout."""
+    data = np.loadtxt(path, skiprows=1)
+    data[:, 2] = value
+    write_singlescale(path, data[:, 0], {"i(vtap)": data[:, 1], "v(xdut.endly)": data[:, 2], "v(ens)": data[:, 3], "v(vdd)": data[:, 4]})
+
+
 def test_wake_short_drivers_never_released_fails(tmp_path):
     write_wake_short(tmp_path, short=(400 * NS, 0.0), held=(410 * NS, 0.0))
-    path = tmp_path / "wake_held.dat"
-    data = np.loadtxt(path, skiprows=1)
-    data[:, 2] = 0.0
-    write_singlescale(path, data[:, 0], {"i(vtap)": data[:, 1], "v(xdut.endly)": data[:, 2], "v(ens)": data[:, 3], "v(vdd)": data[:, 4]})
+    hold_enable(tmp_path / "wake_held.dat", 0.0)
     result, figures = run_post(tmp_path, "wake_short")
     assert result.returncode != 0 and "does not reach half the supply" in result.stderr
     assert figures == {}
@@ -188,10 +192,7 @@ def test_wake_short_drivers_never_released_fails(tmp_path):
 
 def test_wake_short_drivers_not_held_fails(tmp_path):
     write_wake_short(tmp_path, short=(400 * NS, 0.0), held=(410 * NS, 0.0))
-    path = tmp_path / "wake_short.dat"
-    data = np.loadtxt(path, skiprows=1)
-    data[:, 2] = 1.8
-    write_singlescale(path, data[:, 0], {"i(vtap)": data[:, 1], "v(xdut.endly)": data[:, 2], "v(ens)": data[:, 3], "v(vdd)": data[:, 4]})
+    hold_enable(tmp_path / "wake_short.dat", 1.8)
     result, figures = run_post(tmp_path, "wake_short")
     assert result.returncode != 0 and "already at" in result.stderr
     assert figures == {}
