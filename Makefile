@@ -94,17 +94,19 @@ build/crossings/%.out:
 	@echo "== $(notdir $*) at $(notdir $(@D))"
 	@signoff sim crossings/rfdac.toml $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	@mv $@.part $@
-# the drawn core, build/gds/rfdac_core.gds
+# the drawn blocks, each from its own script layout/BLOCK.py into build/gds/BLOCK.gds
+BLOCKS := rfdac_core
 layout:
-	$(PYTHON) layout/rfdac_core.py
+	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
-# Magic's capacitance-only extraction of the drawn core with its parallel fingers merged, which
-# the benches simulate. The core's own sign-off extracts resistance too, so view=c is set here.
+# Magic's capacitance-only extraction of each drawn block with its parallel fingers merged, which
+# the benches simulate. The core's own sign-off extracts resistance too, so view=c is set for it.
+EXTRACT_VARS_rfdac_core := -D view=c
 extract: layout
-	signoff extract signoff/rfdac_core.toml -D view=c rfdac_core
-	$(PYTHON) layout/merge_fingers.py build/extracted/rfdac_core.spice build/extracted/rfdac_core.merged.spice
+	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml $(EXTRACT_VARS_$(block)) $(block) && \
+		$(PYTHON) layout/merge_fingers.py build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
 
-# its picture for the docs, doc/layout.png
+# their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
 

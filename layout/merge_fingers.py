@@ -4,13 +4,15 @@
 Magic extracts every finger as its own transistor, so the drawn core simulates about eight
 times as many devices as its schematic. Fingers with the same model, length, finger width and
 nets are one device: this writes them as one instance with the total width and nf, and the
-summed junction areas and perimeters. Every wiring capacitor is kept as it is.
+summed junction areas and perimeters. Every wiring capacitor, resistor and MIM capacitor is kept
+as it is.
 """
 
 import re
 import sys
 from pathlib import Path
 
+MOS = re.compile(r"^X\S*(\s+\S+){4}\s+sky130_fd_pr__[np]fet_", re.IGNORECASE)
 PARAMETER = re.compile(r"^([a-z]+)=(\S+)$", re.IGNORECASE)
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
@@ -48,7 +50,7 @@ def merge(lines):
     out = []
     groups = {}
     for line in lines:
-        if line[:1].upper() == "X" and "sky130_fd_pr__" in line:
+        if MOS.match(line):
             name, drain, gate, source, body, model, parameters = device(line)
             if (drain, source) > (source, drain):
                 drain, source = source, drain

@@ -2,41 +2,12 @@
 """Layout of rfdac_core (cells/rfdac_core.spice), written to build/gds/rfdac_core.gds."""
 
 import math
-import pathlib
 
-import gdstk
+from kit import (
+    HVTP, MET2_LABEL, MET3, MET3_LABEL, MET4, MET5, MET5_LABEL, NWELL, PSDM, VIA3, VIA4, Mos, cuts, label,
+    STRAP, STRAP_GAP, ntap, rect, riser, stack, start, tap_bar, tap_column, tap_row, via2, write,
+)
 
-# kit layers, from its KLayout layer table
-NWELL = (64, 20)
-DIFF = (65, 20)
-TAP = (65, 44)
-POLY = (66, 20)
-LICON = (66, 44)
-LI = (67, 20)
-MCON = (67, 44)
-MET1 = (68, 20)
-VIA1 = (68, 44)
-MET2 = (69, 20)
-VIA2 = (69, 44)
-MET3 = (70, 20)
-VIA3 = (70, 44)
-MET4 = (71, 20)
-VIA4 = (71, 44)
-MET5 = (72, 20)
-NSDM = (93, 44)
-PSDM = (94, 20)
-NPC = (95, 20)
-LVTN = (125, 44)
-HVTP = (78, 44)
-MET2_LABEL = (69, 5)
-MET3_LABEL = (70, 5)
-MET5_LABEL = (72, 5)
-
-GRID = 0.005
-SD = 0.29            # contacted source or drain between two gates
-STRAP_GAP = 0.3      # diffusion to the gate strap above it
-STRAP = 0.37
-TRACK_GAP = 0.3
 ROW_GAP = 0.5        # last track below a row to its diffusion
 ZONE_START = 0.7     # a row's diffusion top to its first track
 
@@ -67,67 +38,7 @@ BODY = 14.5          # a slice column, as wide as its mirror row
 PITCH = BODY + 3.0   # the 3 um gap holds a substrate tap, the tail link and bias risers
 RISER_OFFSET = 1.1   # VSS risers left and bias risers right of a gap's centre, clear of the tail link
 
-cell = gdstk.Cell("rfdac_core")
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def rect(layer, x0, y0, x1, y1):
-    cell.add(gdstk.rectangle((snap(x0), snap(y0)), (snap(x1), snap(y1)), layer=layer[0], datatype=layer[1]))
-
-
-def cuts(layer, size, space, x0, y0, x1, y1):
-    """As many cuts as fit in the box, centred in it."""
-    counts, starts = [], []
-    for low, length in ((x0, x1 - x0), (y0, y1 - y0)):
-        count = max(1, math.floor((length + space) / (size + space) + 1e-6))
-        counts.append(count)
-        starts.append(snap(low + (length - count * size - (count - 1) * space) / 2))
-    for column in range(counts[0]):
-        for row in range(counts[1]):
-            x, y = starts[0] + column * (size + space), starts[1] + row * (size + space)
-            rect(layer, x, y, x + size, y + size)
-
-
-def label(layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
-
-
-class Track:
-    """A horizontal met2 line."""
-
-    def __init__(self, y0, width):
-        self.y0, self.y1 = snap(y0), snap(y0 + width)
-        self.middle = snap(y0 + width / 2)
-
-    def draw(self, x0, x1):
-        rect(MET2, x0, self.y0, x1, self.y1)
-
-
-def stack(y, widths, gap=TRACK_GAP):
-    """Tracks upwards from y; returns them and the y above the last."""
-    tracks = []
-    for width in widths:
-        tracks.append(Track(y, width))
-        y = tracks[-1].y1 + gap
-    return tracks, y - gap
-
-
-def via1(x, y0, y1):
-    cuts(VIA1, 0.15, 0.17, x - 0.075, y0 + 0.09, x + 0.075, y1 - 0.09)
-
-
-def via2(x, track, half=0.2):
-    cuts(VIA2, 0.2, 0.2, x - half + 0.1, track.y0 + 0.1, x + half - 0.1, track.y1 - 0.1)
-
-
-def riser(x, tracks, joined, half=0.2):
-    """A met3 line up through tracks, with vias into the joined ones."""
-    rect(MET3, x - half, min(t.y0 for t in tracks), x + half, max(t.y1 for t in tracks))
-    for track in joined:
-        via2(x, track, half)
+start("rfdac_core")
 
 
 def to_strap(x, track):
@@ -135,98 +46,6 @@ def to_strap(x, track):
     rect(MET3, x - 0.5, track.y0, x + 0.5, track.y1)
     via2(x, track, half=0.4)
     cuts(VIA3, 0.2, 0.2, x - 0.3, track.y0 + 0.1, x + 0.3, track.y1 - 0.1)
-
-
-class Mos:
-    """A row of fingers from x, diffusion from y to y + w, with the gate strap above.
-
-    Sources are the even contacts and drains the odd ones. Source strips run down,
-    drain strips and gate contacts run up. Gate contacts sit at the source positions, or
-    with end_gates beyond both ends of the row, clear of the drain strips."""
-
-    def __init__(self, x, y, w, l, fingers, implant=NSDM, lvt=False, end_gates=False):
-        pitch = l + SD
-        self.left, self.right = x, x + fingers * pitch + SD
-        self.bottom, self.top = y, y + w
-        rect(DIFF, x, y, self.right, self.top)
-        rect(implant, x - 0.15, y - 0.15, self.right + 0.15, self.top + 0.15)
-        if lvt:
-            rect(LVTN, x - 0.18, y - 0.18, self.right + 0.18, self.top + 0.18)
-
-        # gates and their strap
-        strap = self.top + STRAP_GAP
-        overhang = 0.8 if end_gates else 0.1
-        rect(POLY, x - overhang, strap, self.right + overhang, strap + STRAP)
-        rect(NPC, x - overhang, strap, self.right + overhang, strap + STRAP)
-        for finger in range(fingers):
-            gate = x + SD + finger * pitch
-            rect(POLY, gate, y - 0.13, gate + l, strap)
-
-        # source and drain contacts up to li and mcon
-        contacts = [snap(x + SD / 2 + index * pitch) for index in range(fingers + 1)]
-        for c in contacts:
-            cuts(LICON, 0.17, 0.17, c - 0.085, y + 0.06, c + 0.085, self.top - 0.06)
-            rect(LI, c - 0.085, y - 0.02, c + 0.085, self.top + 0.02)
-            cuts(MCON, 0.17, 0.19, c - 0.085, y, c + 0.085, self.top)
-        self.sources, self.drains = contacts[0::2], contacts[1::2]
-
-        # gate contacts over the strap
-        self.gate_contacts = [x - 0.5, self.right + 0.5] if end_gates else self.sources
-        for c in self.gate_contacts:
-            rect(LICON, c - 0.085, strap + 0.1, c + 0.085, strap + 0.27)
-            rect(LI, c - 0.175, strap + 0.1, c + 0.175, strap + 0.27)
-            rect(MCON, c - 0.085, strap + 0.1, c + 0.085, strap + 0.27)
-        self.gate = strap + 0.04
-
-    def down(self, xs, track, reach=None, shared=False):
-        """Source strips down into a track; a shared track is met from both sides, so stop at its middle."""
-        end = track.middle + 0.07 if shared else (reach or track).y0
-        for x in xs:
-            rect(MET1, x - 0.13, end, x + 0.13, self.top + 0.06)
-            via1(x, max(end, track.y0), track.y1)
-
-    def up(self, xs, track, reach=None, shared=False):
-        end = track.middle - 0.07 if shared else (reach or track).y1
-        for x in xs:
-            rect(MET1, x - 0.13, self.bottom - 0.06, x + 0.13, end)
-            via1(x, track.y0, min(end, track.y1))
-
-    def gates(self, track, reach=None):
-        for x in self.gate_contacts:
-            rect(MET1, x - 0.13, self.gate, x + 0.13, (reach or track).y1)
-            via1(x, track.y0, track.y1)
-
-
-def tap_row(x0, x1, track):
-    """Substrate tap under a VSS track, joined to it by the source strips that cross it."""
-    middle = track.middle
-    rect(TAP, x0, middle - 0.21, x1, middle + 0.21)
-    rect(PSDM, x0 - 0.15, middle - 0.36, x1 + 0.15, middle + 0.36)
-    cuts(LICON, 0.17, 0.17, x0 + 0.1, middle - 0.085, x1 - 0.1, middle + 0.085)
-    rect(LI, x0, middle - 0.085, x1, middle + 0.085)
-    cuts(MCON, 0.17, 0.19, x0 + 0.06, middle - 0.085, x1 - 0.06, middle + 0.085)
-    rect(MET1, x0, middle - 0.2, x1, middle + 0.2)
-
-
-def tap_column(x, y0, y1, crossings):
-    """Substrate tap up a column gap with a met1 strap over it, and vias into each VSS line it crosses."""
-    rect(TAP, x - 0.21, y0, x + 0.21, y1)
-    rect(PSDM, x - 0.36, y0, x + 0.36, y1)
-    cuts(LICON, 0.17, 0.17, x - 0.085, y0 + 0.5, x + 0.085, y1 - 0.1)
-    rect(LI, x - 0.085, y0, x + 0.085, y1)
-    cuts(MCON, 0.17, 0.19, x - 0.085, y0 + 0.5, x + 0.085, y1 - 0.1)
-    rect(MET1, x - 0.3, y0, x + 0.3, y1)
-    for track in crossings:
-        cuts(VIA1, 0.15, 0.17, x - 0.24, track.y0 + 0.09, x + 0.24, track.y1 - 0.09)
-
-
-def tap_bar(x0, x1, y):
-    """A horizontal substrate tap from y up, met at its ends by the tap columns."""
-    middle = y + 0.21
-    rect(TAP, x0, y, x1, y + 0.42)
-    rect(PSDM, x0, y - 0.15, x1, y + 0.57)
-    cuts(LICON, 0.17, 0.17, x0 + 0.5, middle - 0.085, x1 - 0.5, middle + 0.085)
-    rect(LI, x0, middle - 0.085, x1, middle + 0.085)
 
 
 # Floor plan, bottom to top: range-switch tracks and VSS, decoupling row and range switch,
@@ -393,15 +212,9 @@ bleed_n.up(bleed_n.drains, rangeb)
 bleed_n.gates(en)
 
 # n-well tap to VDD
-ntap = x + 20.2
-rect(TAP, ntap - 0.21, y_decap, ntap + 0.21, y_decap + 2)
-rect(NSDM, ntap - 0.35, y_decap - 0.15, ntap + 0.35, y_decap + 2.15)
-cuts(LICON, 0.17, 0.17, ntap - 0.085, y_decap + 0.06, ntap + 0.085, y_decap + 1.94)
-rect(LI, ntap - 0.085, y_decap - 0.02, ntap + 0.085, y_decap + 2.02)
-cuts(MCON, 0.17, 0.19, ntap - 0.085, y_decap, ntap + 0.085, y_decap + 2)
-rect(MET1, ntap - 0.13, rvdd.y0, ntap + 0.13, y_decap + 2.06)
-via1(ntap, rvdd.y0, rvdd.y1)
-rect(NWELL, x + 6.4, y_decap - 0.6, ntap + 0.8, y_decap + 3.4)
+ntap_x = x + 20.2
+ntap(ntap_x, y_decap, y_decap + 2, rvdd)
+rect(NWELL, x + 6.4, y_decap - 0.6, ntap_x + 0.8, y_decap + 3.4)
 
 riser(gaps[10] + RISER_OFFSET, [rvcas, vcas], [rvcas, vcas])
 riser(gaps[11] + RISER_OFFSET, [vcasr_low, vcasr], [vcasr_low, vcasr])
@@ -418,10 +231,4 @@ for name, track in (("range", range_line), ("en", en), ("enb", enb)):
 for name, track in (("gp", gp), ("gn", gn), ("outp", outp), ("outn", outn)):
     label(MET2_LABEL, name, middle, track.middle)
 
-library = gdstk.Library(unit=1e-6, precision=1e-9)
-library.add(cell)
-out = pathlib.Path("build/gds/rfdac_core.gds")
-out.parent.mkdir(parents=True, exist_ok=True)
-library.write_gds(out)
-(x0, y0), (x1, y1) = cell.bounding_box()
-print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
+write()

@@ -49,6 +49,17 @@ def test_capacitors_and_subcircuit_lines_are_kept():
     assert merged[-1] == ".ends core"
 
 
+def test_resistors_and_mims_are_kept_apart_from_transistors():
+    lines = [
+        ".subckt buf lop vss gp outp",
+        "X0 lop vss vss sky130_fd_pr__res_high_po_5p73 l=2.24",
+        "X1 lop vss vss sky130_fd_pr__res_high_po_5p73 l=2.24",
+        "X2 gp outp sky130_fd_pr__cap_mim_m3_1 l=38.6 w=38.6",
+        ".ends buf",
+    ]
+    assert merge(lines) == lines
+
+
 # bad input
 def test_unparsed_parameter_fails():
     with pytest.raises(NetlistError, match="unparsed"):
