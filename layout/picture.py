@@ -1,10 +1,13 @@
-# PNG of the drawn core; run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG
+# PNG of a drawn block; run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd width=W -rd height=H]
 import os
 
 import pya
 
-# only the layers that show the array
-SHOWN = {(64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20), (125, 44)}
+# only the layers that show the devices and their wiring
+SHOWN = {
+    (64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
+    (78, 44), (86, 20), (89, 44), (125, 44),
+}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)
@@ -16,4 +19,4 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.max_hier()
 view.zoom_fit()
-view.save_image(png, 1800, 420)
+view.save_image(png, int(globals().get("width", 1800)), int(globals().get("height", 420)))
