@@ -25,7 +25,9 @@ save v(port) v(lops) v(ens) v(vdd) v(xdut.endly) v(xdut.vmir) v(xdut.vcas) i(vsu
 
 * Steps up to 25 ps, with the envelope's 6.25 ps grid interpolated. Against a run at 6.25 ps
 * steps this moves the settling time by under 1 ns and the overshoot by under 0.1% (design notes).
-tran 6.25p 1.06u 0 25p
+* The run ends 260 ns after the slowest corner's release (ss_hot), which leaves the last 40 ns
+* for the settled level. Cut from 1.06 us, it read the same figures within 0.2 ns (design notes).
+tran 6.25p 800n 0 25p
 
 * the held state, the drivers' enable and the mirror line's overshoot
 meas tran supply_pd avg i(vsupply) from=1n to=9n > /dev/null
@@ -33,9 +35,9 @@ meas tran iref_pd avg i(vpin) from=1n to=9n > /dev/null
 meas tran vhigh max v(vdd) > /dev/null
 let half = 0.5*vhigh
 meas tran endly_at when v(xdut.endly)=$&half rise=1 > /dev/null
-meas tran vmir_peak max v(xdut.vmir) from=10n to=1.06u > /dev/null
-meas tran vmir_end find v(xdut.vmir) at=1.06u > /dev/null
-meas tran vcas_end find v(xdut.vcas) at=1.06u > /dev/null
+meas tran vmir_peak max v(xdut.vmir) from=10n to=800n > /dev/null
+meas tran vmir_end find v(xdut.vmir) at=800n > /dev/null
+meas tran vcas_end find v(xdut.vcas) at=800n > /dev/null
 let supply_pd_ua = -supply_pd*1e6
 let iref_pd_ua = iref_pd*1e6
 let endly_ns = (endly_at - 10.05n)*1e9
