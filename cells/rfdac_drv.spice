@@ -19,11 +19,13 @@ xpd3 nand EN VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.12
 * falling D ran up to 150 ps longer than from a rising one (drv bench), so three stages grow about
 * three times each. Power-down leaves the first stage's PMOS and both third-stage PMOS off with
 * the supply across them, so they are hvt (pfet_01v8 at L 0.15 leaks 180 nA/um at ff_hot).
-xn1 sb nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78
+* The drawn wiring slowed the delay from a falling D more than from a rising one, 33 ps apart at
+* tt with a 0.6 um first NMOS (drv bench, extracted), and 0.75 um centres them again.
+xn1 sb nand VSS VSS sky130_fd_pr__nfet_01v8 w=0.75 l=0.15 nf=1 ad=0.22 as=0.22 pd=2.08 ps=2.08
 xp1 sb nand VDD VDD sky130_fd_pr__pfet_01v8_hvt w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
 xn2 n1 sb VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 nf=1 ad=0.44 as=0.44 pd=3.58 ps=3.58
-* 3.7 um centres the rise and fall delays from D, within 19 ps of each other at every corner
-* and crossing (drv bench)
+* 3.7 um with the 0.75 um first NMOS keeps the rise and fall delays from D within 38 ps of each
+* other at every corner and crossing (drv bench, extracted; 19 ps on the schematic)
 xp2 n1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.07 as=1.07 pd=7.98 ps=7.98
 
 * third stage, one inverter for each output gate
@@ -32,20 +34,23 @@ xp2 n1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.07 as=1.07 pd=7
 * 29 mV below VSS just before it rose (2.0087 V on device_vdg, levels bench at ff_cold). The NMOS
 * gate now falls later than the PMOS gate, so the PMOS already conducts when the NMOS lets go,
 * and device_vdg reads 1.9999 V there.
-xn3p up n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=1 ad=1.04 as=1.04 pd=7.78 ps=7.78
-xp3p up n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xn3p up n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=1.04 as=1.04 pd=8.36 ps=8.36
+xp3p up n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * half the NMOS of the PMOS gate's inverter sets the lag
 xn3n dn n1 VSS VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.15 nf=1 ad=0.52 as=0.52 pd=4.18 ps=4.18
-xp3n dn n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xp3n dn n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=6 l=0.15 nf=2 ad=1.74 as=1.74 pd=13.16 ps=13.16
 
 * output stage and edge resistor
 * The steal gate is at most about 80 fF (48 um at 1.2 fF/um in nfet_01v8_lvt_l0p15.csv, and 23 fF
-* of drawn line and strap). About 770 ohm of poly sets the edge, and the output devices add only
+* of drawn line and strap). About 735 ohm of poly sets the edge, and the output devices add only
 * about 40 and 110 ohm at tt (815 and 3430 ohm um), because the transistors spread more over the
-* corners than the poly (640 to 925 ohm). The PMOS is left the weaker on purpose: the steal gate
+* corners than the poly (610 to 880 ohm). The PMOS is left the weaker on purpose: the steal gate
 * alone falls about 8% slower than it rises, and the extra resistance evens the two edges.
-xn4 so dn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=5 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* The drawn driver's own wiring (14 fF on so, 8 fF on up and 6 fF on dn) slowed the edges by 3
+* to 7 ps with l 5.5 um, and l 5.2 um holds them at 89.0 to 141.7 ps over the corners and
+* crossings (drv bench, extracted).
+xn4 so dn VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=10 ad=5.8 as=5.8 pd=45.8 ps=45.8
 xp4 so up VDD VDD sky130_fd_pr__pfet_01v8 w=32 l=0.15 nf=8 ad=9.28 as=9.28 pd=68.64 ps=68.64
-xre so S VSS sky130_fd_pr__res_high_po w=2.85 l=5.5
+xre so S VSS sky130_fd_pr__res_high_po w=2.85 l=5.2
 
 .ends rfdac_drv

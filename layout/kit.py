@@ -233,3 +233,42 @@ def ntap(x, y0, y1, track):
     cuts(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
     rect(MET1, x - 0.13, track.y0, x + 0.13, y1 + 0.06)
     via1(x, track.y0, track.y1)
+
+
+# poly resistor and n-well tap row
+
+def res_high_po(x, y, length, width=2.85):
+    """A res_high_po lying along x from x, its body length um between the contact slots.
+
+    The heads are covered with li only, so that met1 may cross them; the caller puts mcon
+    where a wire joins a head. Returns the two heads' li boxes (x0, y0, x1, y1), left first.
+    Layers and sizes are those of the kit's own generator: 0.19 x 2.0 um slots at a 0.71 um
+    pitch across the width, poly 0.08 um past the slots, NPC, PSDM and RPM around the poly."""
+    head = 2.08
+    x1 = x + length + 2 * head
+    rect(POLY, x, y, x1, y + width)
+    rect(POLY_RES, x + head, y, x + head + length, y + width)
+    rect(NPC, x - 0.095, y - 0.095, x1 + 0.095, y + width + 0.095)
+    rect(PSDM, x - 0.11, y - 0.11, x1 + 0.11, y + width + 0.11)
+    rect(RPM, x - 0.2, y - 0.2, x1 + 0.2, y + width + 0.2)
+    slots = max(1, math.floor((width - 0.53 + 0.52) / 0.71 + 1e-6))
+    first = y + (width - (slots - 1) * 0.71 - 0.19) / 2
+    heads = []
+    for start in (x + 0.08, x1 - head):
+        for index in range(slots):
+            rect(LICON, start, first + index * 0.71, start + 2.0, first + index * 0.71 + 0.19)
+        box = (start - 0.08, y, start + 2.08, y + width)
+        rect(LI, *box)
+        heads.append(box)
+    return heads
+
+
+def ntap_row(x0, x1, track):
+    """N-well tap under a VDD track, joined to it by the source strips that cross it."""
+    middle = track.middle
+    rect(TAP, x0, middle - 0.21, x1, middle + 0.21)
+    rect(NSDM, x0 - 0.15, middle - 0.36, x1 + 0.15, middle + 0.36)
+    cuts(LICON, 0.17, 0.17, x0 + 0.1, middle - 0.085, x1 - 0.1, middle + 0.085)
+    rect(LI, x0, middle - 0.085, x1, middle + 0.085)
+    cuts(MCON, 0.17, 0.19, x0 + 0.06, middle - 0.085, x1 - 0.06, middle + 0.085)
+    rect(MET1, x0, middle - 0.2, x1, middle + 0.2)
