@@ -109,7 +109,7 @@ extract: layout
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
-	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_drv.gds -rd png=doc/layout_rfdac_drv.png -rd width=630 -rd height=600
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_drv.gds -rd png=doc/layout_rfdac_drv.png -rd width=630 -rd height=615
 
 clean:
 	rm -rf build

@@ -33,7 +33,9 @@ xp2 n1 sb VDD VDD sky130_fd_pr__pfet_01v8 w=3.7 l=0.15 nf=1 ad=1.07 as=1.07 pd=7
 * gate-drain capacitance while the NMOS still held the output, which pulled the steal gate about
 * 29 mV below VSS just before it rose (2.0087 V on device_vdg, levels bench at ff_cold). The NMOS
 * gate now falls later than the PMOS gate, so the PMOS already conducts when the NMOS lets go,
-* and device_vdg reads 1.9999 V there.
+* and device_vdg read 1.9999 V there. It moves with where the data edge falls against the steal
+* gate's ripple: 2.0014 V for the schematic driver and 2.0038 V for the drawn one, whose edges
+* come later (levels bench at ff_cold, core extracted).
 xn3p up n1 VSS VSS sky130_fd_pr__nfet_01v8 w=3.6 l=0.15 nf=2 ad=1.04 as=1.04 pd=8.36 ps=8.36
 xp3p up n1 VDD VDD sky130_fd_pr__pfet_01v8_hvt w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 * half the NMOS of the PMOS gate's inverter sets the lag
