@@ -16,15 +16,15 @@ TRACK = 0.4
 TRACK_GAP = 0.3
 RESISTOR_WIDTH = 2.85  # xre, w and l as in the schematic
 RESISTOR_LENGTH = 5.2
+TAP_OFFSET = 0.9     # resistor poly to the VSS rail's middle, for the tap's spacings to the resistor
 
 cell = start("rfdac_drv")
 
 # Floor plan, bottom to top: the edge resistor, VSS rail, NMOS row, a channel of four tracks,
 # PMOS row, VDD rail. Every device's diffusion ends at the channel, so the gate straps line up
-# along both its sides. The resistor keeps 0.48 um of poly to the substrate tap and 0.38 um
-# between the two PSDM layers.
+# along both its sides.
 resistor_y = 0.2
-vss = Track(resistor_y + RESISTOR_WIDTH + 0.11 + 0.38 + 0.36 + 0.05 - RAIL / 2, RAIL)
+vss = Track(resistor_y + RESISTOR_WIDTH + TAP_OFFSET - RAIL / 2, RAIL)
 channel_low = vss.y1 + ROW_GAP + NMOS_HEIGHT
 rows = [Track(channel_low + 0.7 + index * (TRACK + TRACK_GAP), TRACK) for index in range(4)]
 nand_n1, sb_dn, up_d_range, en_row = rows
