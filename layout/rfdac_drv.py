@@ -104,11 +104,13 @@ def output_stage(mos, rail, gate):
 
 output_stage(xn4, vss, sb_dn)
 
-# substrate tap under VSS, open where the output's drains pass down to the resistor
+# Substrate tap under VSS, open where the output's drains pass down to the resistor. The taps'
+# implants run to the cell's edges so that they merge with the next cell's.
 vss.draw(0, WIDTH)
 so_strips = [x for x in xn4.drains if so_head[0] + 0.1 <= x <= so_head[2] - 0.1]
 tap_row(0.2, so_strips[0] - 0.4, vss)
 tap_row(so_strips[-1] + 0.4, WIDTH - 0.2, vss)
+rect(PSDM, 0, vss.middle - 0.36, WIDTH, vss.middle + 0.36)
 
 # PMOS half, unmirrored
 drawn = len(cell.polygons)
@@ -138,6 +140,7 @@ output_stage(xp4, vdd, flipped(up_d_range))
 # n-well over the whole width, so that abutted cells share it, with its tap under VDD
 vdd.draw(0, WIDTH)
 ntap_row(0.2, WIDTH - 0.2, vdd)
+rect(NSDM, 0, vdd.middle - 0.36, WIDTH, vdd.middle + 0.36)
 rect(NWELL, 0, vdd.y0, WIDTH, channel_low + 0.18)
 
 for polygon in cell.polygons[drawn:]:
