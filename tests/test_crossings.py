@@ -123,3 +123,17 @@ def test_rows_at_named_corners_are_not_judged(tmp_path):
     assert entries == [("row", None, 10, False)]
     assert misses((2.0, 2.0), entries) == []
     assert misses((11.0, 11.0), entries) == ["row"]
+
+
+@pytest.mark.parametrize("tail, netlist", [
+    ("Not a sign-off. Extracted netlists; runs in build/x/spec\n", "every block extracted. Do not edit."),
+    ("Not a sign-off. Schematic of rfdac_bias; runs in build/x/spec\n", "extracted rfdac_lobuf, rfdac_drv, rfdac_core, schematic for the rest."),
+])
+def test_netlists_named_in_the_header(tmp_path, files, tail, netlist):
+    config, rows = files
+    runs = tmp_path / "runs"
+    for crossing in ("slow", "fast"):
+        write(runs / crossing / "levels.out", f"levels {crossing}: core_vds_max_v=1.62\n" + tail + "exit = 0\n")
+        write(runs / crossing / "bias.out", f"bias {crossing}: tail_min_v=0.35\n" + tail + "exit = 0\n")
+    text, _ = collect(runs, config, rows, ("levels", "bias"))
+    assert netlist in text.splitlines()[0]
