@@ -95,20 +95,24 @@ build/crossings/%.out:
 	@signoff sim crossings/rfdac.toml $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	@mv $@.part $@
 # the drawn blocks, each from its own script layout/BLOCK.py into build/gds/BLOCK.gds
-BLOCKS := rfdac_core
+BLOCKS := rfdac_core rfdac_lobuf
 layout:
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # Magic's capacitance-only extraction of each drawn block with its parallel fingers merged, which
 # the benches simulate. The core's own sign-off extracts resistance too, so view=c is set for it.
+# The buffer's fingers are merged into copies, because its tail node carries the LO's second
+# harmonic, where one wide device misstates the body resistance (layout/merge_fingers.py).
 EXTRACT_VARS_rfdac_core := -D view=c
+MERGE_VARS_rfdac_lobuf := --copies
 extract: layout
 	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml $(EXTRACT_VARS_$(block)) $(block) && \
-		$(PYTHON) layout/merge_fingers.py build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
+		$(PYTHON) layout/merge_fingers.py $(MERGE_VARS_$(block)) build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
 
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_lobuf.gds -rd png=doc/layout_rfdac_lobuf.png -rd width=600 -rd height=600
 
 clean:
 	rm -rf build

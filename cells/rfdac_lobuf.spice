@@ -16,14 +16,11 @@ xtn4 LON VSS VSS sky130_fd_pr__res_high_po w=5.73 l=2.24
 
 * input coupling and gate bias
 * 1 pF against about 0.15 pF of pair gate, so 85% of the pin swing reaches the gate
-xcip LOP inp sky130_fd_pr__cap_mim_m3_1 w=22 l=22
-xcin LON inn sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcip inp LOP sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xcin inn LON sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 * 10 kohm, 150 times the 65 ohm of the coupling capacitor at 2.45 GHz
 xrip VLI inp VSS sky130_fd_pr__res_high_po w=0.35 l=9
 xrin VLI inn VSS sky130_fd_pr__res_high_po w=0.35 l=9
-* wire estimate
-cwip inp VSS 20f
-cwin inn VSS 20f
 
 * switching pair
 * nfet_01v8 L 0.15 table, 24 uA/um at balance is gm/ID 10.5 and fT 32 GHz.
@@ -51,11 +48,6 @@ xrlp1 VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 xrlp2 VDD outp VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 xrln1 VDD outn VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
 xrln2 VDD outn VSS sky130_fd_pr__res_high_po w=5.73 l=2.38
-* wire and MIM bottom-plate estimate
-* The coupling MIM's bottom plate, about 25 fF to substrate at 38.6 um square on metal 3, is on
-* the drain side, and wire takes the rest.
-cwop outp VSS 50f
-cwon outn VSS 50f
 
 * output coupling and switch-gate bias
 * 3 pF, about nine times a switch-gate line of 0.35 pF (core wiring, strap and slice gates)

@@ -233,3 +233,71 @@ def ntap(x, y0, y1, track):
     cuts(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
     rect(MET1, x - 0.13, track.y0, x + 0.13, y1 + 0.06)
     via1(x, track.y0, track.y1)
+
+
+# poly resistors, MIM capacitors and via stacks, first drawn for the LO buffer
+
+RES_HEAD = 2.08      # poly beyond a res_high_po body at each end, under its contact slots
+RES_SLOT = 0.19      # the kit's resistor contact, 0.19 x 2.0 um
+RES_SLOT_PITCH = 0.71
+METALS = (MET1, MET2, MET3, MET4, MET5)
+VIAS = ((VIA1, 0.15, 0.17, 0.1), (VIA2, 0.2, 0.2, 0.1), (VIA3, 0.2, 0.2, 0.1), (VIA4, 0.8, 0.8, 0.19))
+
+
+def poly_resistor(x, y, w, l, across=False):
+    """A res_high_po centred on (x, y), its body l long along y (along x if across) and w wide.
+
+    Returns the met1 boxes of its two ends, (x0, y0, x1, y1) each, the lower (or left) one first.
+    The body is the resistor marker between the contact heads, as the kit's extraction reads it."""
+
+    def box(layer, u0, v0, u1, v1):
+        if across:
+            rect(layer, x + u0, y + v0, x + u1, y + v1)
+        else:
+            rect(layer, x + v0, y + u0, x + v1, y + u1)
+        return (x + u0, y + v0, x + u1, y + v1) if across else (x + v0, y + u0, x + v1, y + u1)
+
+    half, end = w / 2, l / 2 + RES_HEAD
+    box(POLY, -end, -half, end, half)
+    box(POLY_RES, -l / 2, -half, l / 2, half)
+    box(PSDM, -end - 0.11, -half - 0.11, end + 0.11, half + 0.11)
+    box(NPC, -end - 0.095, -half - 0.095, end + 0.095, half + 0.095)
+    box(RPM, -end - 0.2, -max(half + 0.2, 0.635), end + 0.2, max(half + 0.2, 0.635))
+
+    slots = max(1, math.floor((w - 0.16 + RES_SLOT_PITCH - RES_SLOT) / RES_SLOT_PITCH + 1e-6))
+    first = -(slots * RES_SLOT + (slots - 1) * (RES_SLOT_PITCH - RES_SLOT)) / 2
+    mcon_columns = max(1, math.floor((w - 0.12 + 0.19) / 0.36 + 1e-6))
+    mcon_first = -(mcon_columns * 0.17 + (mcon_columns - 1) * 0.19) / 2
+    ends = []
+    for sign in (-1, 1):
+        inner, outer = sign * l / 2, sign * (l / 2 + 2.0)
+        u0, u1 = min(inner, outer), max(inner, outer)
+        for slot in range(slots):
+            v = snap(first + slot * RES_SLOT_PITCH)
+            box(LICON, u0, v, u1, v + RES_SLOT)
+        box(LI, min(u0 - 0.08 * (sign > 0), sign * end), -half, max(u1 + 0.08 * (sign < 0), sign * end), half)
+        for row in range(6):
+            u = snap(u0 + 0.015 + row * 0.36)
+            for column in range(mcon_columns):
+                v = snap(mcon_first + column * 0.36)
+                box(MCON, u, v, u + 0.17, v + 0.17)
+        ends.append(box(MET1, u0 - 0.045, mcon_first - 0.06, u1 + 0.045, -mcon_first + 0.06))
+    return ends
+
+
+def mim(x, y, side):
+    """A cap_mim_m3_1 whose top plate (capm) is side um square from (x, y): a metal 3 bottom plate
+    0.2 um round it, via3 over the whole plate and metal 4 over that."""
+    rect(CAPM, x, y, x + side, y + side)
+    rect(MET3, x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    cuts(VIA3, 0.2, 0.2, x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3)
+    rect(MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
+
+
+def via_stack(x0, y0, x1, y1, low, high):
+    """The box on every metal from low to high (1 to 5), with as many cuts between each pair as fit."""
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], x0, y0, x1, y1)
+    for level in range(low, high):
+        layer, size, space, inset = VIAS[level - 1]
+        cuts(layer, size, space, x0 + inset, y0 + inset, x1 - inset, y1 - inset)

@@ -6,6 +6,12 @@ times as many devices as its schematic. Fingers with the same model, length, fin
 nets are one device: this writes them as one instance with the total width and nf, and the
 summed junction areas and perimeters. Every wiring capacitor, resistor and MIM capacitor is kept
 as it is.
+
+With --copies the fingers become m copies of one finger instead. The kit's nfet and pfet take
+their body resistance (rbodymod = 1) once for each instance, whatever its width, so one wide
+device puts all its junction capacitance behind one finger's body resistance. That changes
+nothing at DC, but at 4.9 GHz a 226-finger device read about twice the fingers' drain
+conductance, where m copies each keep their own.
 """
 
 import re
@@ -45,7 +51,7 @@ def device(line):
     return tokens[0], *tokens[1:6], parameters
 
 
-def merge(lines):
+def merge(lines, copies=False):
     """Netlist lines with the parallel fingers of each subcircuit merged."""
     out = []
     groups = {}
@@ -67,21 +73,28 @@ def merge(lines):
             for area in ("ad", "as", "pd", "ps"):
                 group[area] += parameters.get(area, 0.0)
         elif line.lower().startswith(".ends") and groups:
-            out = [written(entry, groups) for entry in out]
+            out = [written(entry, groups, copies) for entry in out]
             groups = {}
             out.append(line)
         else:
             out.append(line)
     if groups:
         raise NetlistError("transistors after the last .ends")
-    return [entry if isinstance(entry, str) else written(entry, groups) for entry in out]
+    return [entry if isinstance(entry, str) else written(entry, groups, copies) for entry in out]
 
 
-def written(entry, groups):
+def written(entry, groups, copies=False):
     if isinstance(entry, str):
         return entry
-    model, drain, gate, source, body, length, _ = entry
+    model, drain, gate, source, body, length, finger = entry
     group = groups[entry]
+    if copies:
+        count = group["nf"]
+        return (
+            f"{group['name']} {drain} {gate} {source} {body} {model} w={finger:.6g} l={length:.6g} nf=1 m={count} "
+            f"ad={group['ad'] / count:.6g} as={group['as'] / count:.6g} pd={group['pd'] / count:.6g} "
+            f"ps={group['ps'] / count:.6g}"
+        )
     return (
         f"{group['name']} {drain} {gate} {source} {body} {model} w={group['w']:.6g} l={length:.6g} nf={group['nf']} "
         f"ad={group['ad']:.6g} as={group['as']:.6g} pd={group['pd']:.6g} ps={group['ps']:.6g}"
@@ -90,13 +103,15 @@ def written(entry, groups):
 
 def main(argv=None):
     argv = sys.argv[1:] if argv is None else argv
+    copies = argv[:1] == ["--copies"]
+    argv = argv[1:] if copies else argv
     if len(argv) != 2:
-        print("usage: merge_fingers.py EXTRACTED.spice MERGED.spice", file=sys.stderr)
+        print("usage: merge_fingers.py [--copies] EXTRACTED.spice MERGED.spice", file=sys.stderr)
         return 2
     source, target = map(Path, argv)
     try:
         lines = source.read_text().splitlines()
-        merged = merge(lines)
+        merged = merge(lines, copies)
     except (OSError, NetlistError) as error:
         print(f"merge_fingers: {error}", file=sys.stderr)
         return 1

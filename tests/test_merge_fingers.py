@@ -35,6 +35,38 @@ def test_parallel_fingers_become_one_device():
     assert values == {"w": "4", "l": "0.15", "nf": "2", "ad": "0.58", "as": "1.16", "pd": "4.58", "ps": "9.16"}
 
 
+def test_copies_keep_one_finger_each():
+    merged = transistors(merge(CORE.splitlines(), copies=True))
+    assert len(merged) == 4
+    values = dict(token.split("=") for token in merged[0][6:])
+    assert values == {"w": "2", "l": "0.15", "nf": "1", "m": "2", "ad": "0.29", "as": "0.58", "pd": "2.29", "ps": "4.58"}
+    assert "m=1" in merged[1] and "w=2" in merged[1]
+
+
+def test_copies_option_on_the_command_line(tmp_path):
+    source, target = tmp_path / "in.spice", tmp_path / "out.spice"
+    source.write_text(CORE)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "merge_fingers.py"), "--copies", str(source), str(target)],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 0
+    assert "nf=1 m=2 " in target.read_text()
+
+
+def test_unknown_option_fails(tmp_path):
+    source = tmp_path / "in.spice"
+    source.write_text(CORE)
+    result = subprocess.run(
+        [sys.executable, str(ROOT / "layout" / "merge_fingers.py"), "--copy", str(source), str(tmp_path / "out.spice")],
+        capture_output=True,
+        text=True,
+    )
+    assert result.returncode == 2
+    assert not (tmp_path / "out.spice").exists()
+
+
 def test_other_nets_models_and_lengths_stay_apart():
     merged = transistors(merge(CORE.splitlines()))
     assert [sorted((device[1], device[3])) for device in merged] == [["a", "tail"], ["b", "tail"], ["tail", "vdd"], ["a", "tail"]]
