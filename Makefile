@@ -112,7 +112,7 @@ extract: layout
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
-	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_lobuf.gds -rd png=doc/layout_rfdac_lobuf.png -rd width=600 -rd height=600
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_lobuf.gds -rd png=doc/layout_rfdac_lobuf.png -rd width=600 -rd height=640
 
 clean:
 	rm -rf build

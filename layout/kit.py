@@ -275,7 +275,8 @@ def poly_resistor(x, y, w, l, across=False):
         for slot in range(slots):
             v = snap(first + slot * RES_SLOT_PITCH)
             box(LICON, u0, v, u1, v + RES_SLOT)
-        box(LI, min(u0 - 0.08 * (sign > 0), sign * end), -half, max(u1 + 0.08 * (sign < 0), sign * end), half)
+        into_body = inner - sign * 0.08
+        box(LI, min(sign * end, into_body), -half, max(sign * end, into_body), half)
         for row in range(6):
             u = snap(u0 + 0.015 + row * 0.36)
             for column in range(mcon_columns):

@@ -2,36 +2,39 @@
 """Layout of rfdac_lobuf (cells/rfdac_lobuf.spice), written to build/gds/rfdac_lobuf.gds."""
 
 from kit import (
-    MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, Mos, Track, label, poly_resistor, mim, rect,
+    MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, Mos, Track, label, mim, poly_resistor, rect,
     riser, stack, start, tap_column, tap_row, via1, via_stack, write,
 )
 
 ROW_GAP = 0.5        # last track below a row to its diffusion
 ZONE_START = 0.7     # a row's diffusion top to its first track
+GATE_START = 0.34    # the pair's diffusion top to its gate line, which lies over the gate contacts
 
-# The block is drawn upside down, inputs at y = 0, and turned over at the end, so that GP and GN
-# leave at the bottom edge towards the core and LOP and LON come in at the top. Each half is
-# the mirror image of the other about x = MIDDLE, with the P and N nets swapped.
+# We draw the block upside down, inputs at y = 0, and turn it over at the end, so that GP and GN
+# leave at the bottom edge towards the core and LOP and LON come in at the top. The right half
+# is the mirror image of the left about x = MIDDLE, with the P and N nets swapped.
 MIDDLE = 52.5
 
 # Line widths against the kit's density limit derated to 125 C, 0.79 mA/um on met1 and met2 and
-# 1.92 mA/um on met3 (design notes). The buffer draws up to 7.75 mA (ff_cold, lobuf bench), half
-# of it through each side's loads and drains. VDD and each side's drain line are sized for one
-# side's 3.9 mA, the VSS lines for one row's share with the rails joining them at both ends.
-SUPPLY = 5.0
+# 1.92 mA/um on met3 (design notes). The buffer draws up to 7.9 mA (ff_cold, lobuf bench), half
+# of it through each side's loads and drains and half through each tail row. VDD, each VSS line
+# and each drain line carry 3.9 mA, and are sized for it fed from one end.
+SUPPLY = 5.5
+RETURN = 5.5
 DRAIN = 5.0
-RETURN = 2.5
-TAIL = 2.0
-NARROW = 0.5
-GATE = 0.8
 RAIL = 2.7
+TAIL = 2.0
+GATE = 0.8
+NARROW = 0.5
 
-# Pair: two halves of 60 fingers (2 um, L 0.15), 1.5 um apart with a substrate tap between them.
-PAIR_FINGERS = 60
-PAIR_GAP = 1.5
-# Tail: 113 copies of the VBT diode's 2 um finger pair at L 0.5, as two rows of 57 and 56 copies
-# sharing their sources, each row centred under the pair.
-TAIL_COPIES = (57, 56)
+PAIR_FINGERS = 60    # each half, 2 um at L 0.15
+PAIR_GAP = 1.5       # between the halves, for a substrate tap
+TAIL_COPIES = (57, 56)   # 113 copies of the VBT diode's finger pair in two rows sharing their sources
+
+CIN, COUT = 22.0, 38.6
+TERM_L, TERM_W, TERM_SPACE = 2.24, 5.73, 1.3
+LOAD_L, LOAD_W = 2.38, 5.73
+BIAS_L, BIAS_W = 9.0, 0.35
 
 cell = start("rfdac_lobuf")
 
@@ -40,63 +43,52 @@ def mirrored(x):
     return 2 * MIDDLE - x
 
 
-def sides(left):
-    """The left-half x and its mirror image."""
-    return left, mirrored(left)
+def both(x0, x1):
+    """The span x0 to x1 on the left and its mirror image on the right."""
+    return (x0, x1), (mirrored(x1), mirrored(x0))
 
 
-# input band: terminations between the LO lanes and VSS, the input MIMs over them
-TERM_L, TERM_W, TERM_SPACE = 2.24, 5.73, 1.3
-term_y = 3.4                       # the terminations' RPM starts at y = 0
+# terminations, four a side between the LO lane and VSS
+term_y = 3.4
 lo_lane = Track(term_y - TERM_L / 2 - 2.045, 2.09)
 vss_in = Track(term_y + TERM_L / 2 - 0.045, 2.09)
 term_pitch = TERM_W + TERM_SPACE
-term_centre = MIDDLE - 15.0        # of the four on the left
+term_middle = MIDDLE - 15.0
 for index in range(4):
-    x = term_centre + (index - 1.5) * term_pitch
-    for side_x in sides(x):
-        for end in poly_resistor(side_x, term_y, TERM_W, TERM_L):
+    x = term_middle + (index - 1.5) * term_pitch
+    for centre in (x, mirrored(x)):
+        for end in poly_resistor(centre, term_y, TERM_W, TERM_L):
             via_stack(*end, 1, 2)
-lane_span = 4 * term_pitch - TERM_SPACE
-for left_x in (term_centre - lane_span / 2,):
-    rect(MET2, left_x, lo_lane.y0, left_x + lane_span, lo_lane.y1)
-    rect(MET2, mirrored(left_x + lane_span), lo_lane.y0, mirrored(left_x), lo_lane.y1)
+lane = 4 * term_pitch - TERM_SPACE
+for x0, x1 in both(term_middle - lane / 2, term_middle + lane / 2):
+    rect(MET2, x0, lo_lane.y0, x1, lo_lane.y1)
 vss_in.draw(0, 2 * MIDDLE)
 
-# input MIMs, 22 um (1 pF), top plate on the pair's gate and bottom plate on the pin
-CIN = 22.0
+# input MIMs: the bottom plate comes down to the LO lane, where the pin is
 cin_y = vss_in.y1 + 1.0
 cin_x = MIDDLE - 4.0 - CIN
-for x in (cin_x, mirrored(cin_x + CIN)):
-    mim(x, cin_y, CIN)
-# bottom plate down to the LO lane and the pin
-for x0 in (term_centre - 2.0,):
-    for a, b in ((x0, x0 + 4.0), (mirrored(x0 + 4.0), mirrored(x0))):
-        rect(MET3, a, lo_lane.y0, b, cin_y)
-        rect(MET2, a, lo_lane.y0, b, lo_lane.y1)
-        via_stack(a, lo_lane.y0, b, lo_lane.y1, 2, 3)
+for (x0, x1), (plate, _) in zip(both(term_middle - 2.0, term_middle + 2.0), both(cin_x, cin_x + CIN)):
+    mim(plate, cin_y, CIN)
+    rect(MET3, x0, lo_lane.y0, x1, cin_y)
+    via_stack(x0, lo_lane.y0, x1, lo_lane.y1, 2, 3)
 
-# gate bias resistors from VLI, 10 kohm, between the input MIMs
-BIAS_L, BIAS_W = 9.0, 0.35
-vli_res_y = cin_y + CIN - BIAS_L / 2 - 2.2
-vli_ends = []
-for x in sides(MIDDLE - 1.5):
-    vli_ends.append(poly_resistor(x, vli_res_y, BIAS_W, BIAS_L))
+# VLI resistors between the input MIMs
+vli_y = cin_y + CIN - BIAS_L / 2 - 2.2
+vli_ends = [poly_resistor(x, vli_y, BIAS_W, BIAS_L) for x in (MIDDLE - 1.5, MIDDLE + 1.5)]
 
-# tail band, bottom to top
+# tail rows, then the pair, bottom to top
 (vli, vdd, vss_a), y = stack(cin_y + CIN + 1.5, [NARROW, SUPPLY, RETURN])
 y_row2 = y + ROW_GAP
 (vbt2, tail2, vss_b), y = stack(y_row2 + 2 + ZONE_START, [NARROW, TAIL, RETURN])
 y_row1 = y + ROW_GAP
 (vbt1, tail), y = stack(y_row1 + 2 + ZONE_START, [NARROW, TAIL])
 y_pair = y + ROW_GAP
-(gates, drains), y = stack(y_pair + 2 + ZONE_START, [GATE, DRAIN], 0.5)
+(gates, drains), y = stack(y_pair + 2 + GATE_START, [GATE, DRAIN], 0.5)
 
 for track in (vdd, vss_a, vbt2, vss_b, vbt1):
     track.draw(0, 2 * MIDDLE)
 vli.draw(0, MIDDLE + 1.8)
 
-rows = []
 for copies, y_row, vss, gate_line, drain_line in ((TAIL_COPIES[1], y_row2, vss_a, vbt2, tail2),
                                                   (TAIL_COPIES[0], y_row1, vss_b, vbt1, tail)):
     length = 2 * copies * (0.5 + 0.29) + 0.29
@@ -106,32 +98,27 @@ for copies, y_row, vss, gate_line, drain_line in ((TAIL_COPIES[1], y_row2, vss_a
     row.gates(gate_line)
     drain_line.draw(row.left - 0.5, row.right + 0.5)
     tap_row(row.left, row.right, vss)
-    rows.append(row)
 
-# row 2's drains join the tail line through met3 links within the pair's span
+# the far row's tail line joins the pair's through met3 links within the pair's span
 for offset in (4.0, 12.0, 20.0):
-    for x in sides(MIDDLE - offset):
+    for x in (MIDDLE - offset, MIDDLE + offset):
         riser(x, [tail2, tail], [tail2, tail], half=0.4)
-riser(6.0, [vbt2, vbt1], [vbt2, vbt1])
+riser(6.6, [vbt2, vbt1], [vbt2, vbt1])
 
-# pair, mirrored halves: xm1 (inp, outn) on the left, xm2 (inn, outp) on the right
+# pair, xm1 (inp, outn) on the left and xm2 (inn, outp) on the right
 pair_length = PAIR_FINGERS * (0.15 + 0.29) + 0.29
-halves = []
 for x in (MIDDLE - PAIR_GAP / 2 - pair_length, MIDDLE + PAIR_GAP / 2):
     half = Mos(x, y_pair, 2, 0.15, PAIR_FINGERS)
     half.down(half.sources, tail, shared=True)
     half.up(half.drains, drains)
     half.gates(gates)
-    halves.append(half)
 
-gate_reach = MIDDLE - 29.5         # each half's gate line meets its riser beyond the pair's outer end
-drain_reach = 5.0                  # each half's drain line runs out to its loads
-for a, b in ((gate_reach - 0.7, MIDDLE - 0.7),):
-    rect(MET2, a, gates.y0, b, gates.y1)
-    rect(MET2, mirrored(b), gates.y0, mirrored(a), gates.y1)
-for a, b in ((drain_reach, MIDDLE - 0.7),):
-    rect(MET2, a, drains.y0, b, drains.y1)
-    rect(MET2, mirrored(b), drains.y0, mirrored(a), drains.y1)
+gate_riser = MIDDLE - 29.5         # beyond the pair's outer end, so the input line crosses no drain
+drain_end = 5.0                    # under the loads
+for x0, x1 in both(gate_riser - 0.7, MIDDLE - 0.7):
+    rect(MET2, x0, gates.y0, x1, gates.y1)
+for x0, x1 in both(drain_end, MIDDLE - 0.7):
+    rect(MET2, x0, drains.y0, x1, drains.y1)
 
 # substrate tap between the halves, strapped to VSS through the middle
 stub = Track(gates.y0, drains.y1 - gates.y0)
@@ -139,76 +126,62 @@ rect(MET2, MIDDLE - 0.4, stub.y0, MIDDLE + 0.4, stub.y1)
 tap_column(MIDDLE, y_pair - 0.2, drains.y1, [stub])
 riser(MIDDLE, [vss_b, stub], [vss_b, stub], half=0.4)
 
-# input lines on met4 from the MIM top plates to the gate lines
-for sign in (1, -1):
-    def at(x):
-        return x if sign > 0 else mirrored(x)
+# input lines on met4, from the MIM top plates over the tail rows to the gate lines
+for x0, x1 in both(gate_riser - 0.5, gate_riser + 0.5):
+    via_stack(x0, gates.y0, x1, gates.y1, 2, 4)
+    rect(MET4, x0, cin_y + CIN / 2, x1, gates.y1)
+for x0, x1 in both(gate_riser - 0.5, cin_x + 1.0):
+    rect(MET4, x0, cin_y + CIN / 2 - 1.0, x1, cin_y + CIN / 2 + 1.0)
 
-    a, b = sorted((at(gate_reach - 0.5), at(gate_reach + 0.5)))
-    via_stack(a, gates.y0, b, gates.y1, 2, 4)
-    rect(MET4, a, cin_y + CIN / 2, b, gates.y1)
-    a, b = sorted((at(gate_reach - 0.5), at(cin_x + 1.0)))
-    rect(MET4, a, cin_y + CIN / 2 - 1.0, b, cin_y + CIN / 2 + 1.0)
-
-# VLI resistors: lower ends to the top plates on met4, upper ends to the VLI line
-for (low, high), sign in zip(vli_ends, (1, -1)):
+# VLI resistors: lower ends up to the top plates, upper ends to the VLI line
+for (low, high), (x0, x1) in zip(vli_ends, both(cin_x + CIN - 0.5, MIDDLE - 1.5)):
     via_stack(low[0] - 0.2, low[1], low[2] + 0.2, low[3], 1, 4)
-    plate_edge = cin_x + CIN - 0.5 if sign > 0 else mirrored(cin_x + CIN - 0.5)
-    a, b = sorted((plate_edge, (low[0] + low[2]) / 2))
-    rect(MET4, a, low[1], b, low[3])
+    rect(MET4, x0, low[1], x1, low[3])
     rect(MET1, high[0], high[1], high[2], vli.y1)
     via1((high[0] + high[2]) / 2, vli.y0, vli.y1)
 
-# loads, 2 x 208 ohm a side, across the outer edges beside the output MIMs
-LOAD_L, LOAD_W = 2.38, 5.73
+# loads across the outer edges beside the output MIMs, two a side, drain end inwards
 load_x = 4.2
-load_y0 = drains.y1 + 1.0 + LOAD_W / 2
-for index in range(2):
-    y_load = load_y0 + index * (LOAD_W + 1.3)
-    for sign in (1, -1):
-        x = load_x if sign > 0 else mirrored(load_x)
-        left_end, right_end = poly_resistor(x, y_load, LOAD_W, LOAD_L, across=True)
-        outer, inner = (left_end, right_end) if sign > 0 else (right_end, left_end)
-        via_stack(*outer, 1, 3)
-        via_stack(*inner, 1, 2)
-top_load = load_y0 + LOAD_W + 1.3 + LOAD_W / 2
-for sign in (1, -1):
-    a, b = sorted(((load_x + 1.14, load_x + 3.32) if sign > 0 else (mirrored(load_x + 3.32), mirrored(load_x + 1.14))))
-    rect(MET2, a, drains.y0, b, top_load)
-    a, b = sorted((0.2, 2.9) if sign > 0 else (mirrored(2.9), mirrored(0.2)))
-    rect(MET3, a, vdd.y0, b, top_load)
-    via_stack(a, vdd.y0, b, vdd.y1, 2, 3)
+load_y = drains.y1 + 1.0 + LOAD_W / 2
+for y_load in (load_y, load_y + LOAD_W + 1.3):
+    for x in (load_x, mirrored(load_x)):
+        for end in poly_resistor(x, y_load, LOAD_W, LOAD_L, across=True):
+            via_stack(*end, 1, 3)
+load_top = load_y + 1.5 * LOAD_W + 1.3
+for x0, x1 in both(load_x + 1.14, load_x + 3.32):
+    rect(MET2, x0, drains.y0, x1, load_top)
+    rect(MET3, x0, drains.y0, x1, load_top)
+for x0, x1 in both(0.2, 0.2 + RAIL):
+    rect(MET3, x0, vdd.y0, x1, load_top)
+    via_stack(x0, vdd.y0, x1, vdd.y1, 2, 3)
 
-# VSS rails joining the VSS lines at both ends
-for x in sides(4.3):
-    riser(x, [vss_in, vss_b], [vss_in, vss_a, vss_b], half=1.0)
+# VSS rails joining the VSS lines at both ends, each wide enough for a tail row's current
+for x in (4.6, mirrored(4.6)):
+    riser(x, [vss_in, vss_b], [vss_in, vss_a, vss_b], half=1.2)
 
-# output MIMs, 38.6 um (3 pF): bottom plate on the drain, top plate on GP or GN
-COUT = 38.6
+# output MIMs. The bottom plate reaches down over the drain line and out to the loads, so the
+# met2 line and the plate share the drain current.
 cout_y = drains.y1 + 1.2
 cout_x = MIDDLE - 5.0 - COUT
-for x in (cout_x, mirrored(cout_x + COUT)):
-    mim(x, cout_y, COUT)
-    rect(MET3, x + 1.0, drains.y0, x + COUT - 1.0, cout_y)
-    via_stack(x + 1.0, drains.y0, x + COUT - 1.0, drains.y1, 2, 3)
+for (x0, x1), (plate, _) in zip(both(drain_end, cout_x + COUT - 1.0), both(cout_x, cout_x + COUT)):
+    mim(plate, cout_y, COUT)
+    rect(MET3, x0, drains.y0 + 1.0, x1, cout_y)
+    via_stack(x0, drains.y0 + 1.0, x1, drains.y1, 2, 3)
 
-# switch-gate bias resistors from VCM, 10 kohm, between the output MIMs
-vcm_res_y = cout_y + COUT - BIAS_L / 2 - 2.2
-top_edge = cout_y + COUT + 0.2 + 1.0
-vcm = Track(top_edge, NARROW)
+# VCM resistors between the output MIMs: lower ends to the top plates, upper ends to VCM
+vcm = Track(cout_y + COUT + 1.2, NARROW)
 vcm.draw(0, MIDDLE + 1.8)
-for x, sign in ((MIDDLE - 1.5, 1), (MIDDLE + 1.5, -1)):
-    low, high = poly_resistor(x, vcm_res_y, BIAS_W, BIAS_L)
+vcm_y = cout_y + COUT - BIAS_L / 2 - 2.2
+for x, (x0, x1) in zip((MIDDLE - 1.5, MIDDLE + 1.5), both(cout_x + COUT - 0.5, MIDDLE - 1.5)):
+    low, high = poly_resistor(x, vcm_y, BIAS_W, BIAS_L)
     via_stack(low[0] - 0.2, low[1], low[2] + 0.2, low[3], 1, 4)
-    plate_edge = cout_x + COUT - 0.5 if sign > 0 else mirrored(cout_x + COUT - 0.5)
-    a, b = sorted((plate_edge, x))
-    rect(MET4, a, low[1], b, low[3])
+    rect(MET4, x0, low[1], x1, low[3])
     rect(MET1, high[0], high[1], high[2], vcm.y1)
     via1(x, vcm.y0, vcm.y1)
 
-# GP and GN leave the top plates at the edge
+# GN and GP leave the top plates at the edge
 pin = MIDDLE - 8.0
-for x in sides(pin):
+for x in (pin, mirrored(pin)):
     rect(MET4, x - 1.0, cout_y + COUT - 2.0, x + 1.0, vcm.y1 + 0.5)
 
 # ports
@@ -217,13 +190,12 @@ for x in (0, 2 * MIDDLE):
     label(MET2_LABEL, "VSS", x, vss_b.middle)
 for name, track in (("VLI", vli), ("VBT", vbt2), ("VCM", vcm)):
     label(MET2_LABEL, name, 0, track.middle)
-label(MET3_LABEL, "LOP", term_centre, lo_lane.middle)
-label(MET3_LABEL, "LON", mirrored(term_centre), lo_lane.middle)
+label(MET3_LABEL, "LOP", term_middle, lo_lane.middle)
+label(MET3_LABEL, "LON", mirrored(term_middle), lo_lane.middle)
 label(MET4_LABEL, "GN", pin, vcm.y1)
 label(MET4_LABEL, "GP", mirrored(pin), vcm.y1)
 
 # turn the block over, inputs to the top
-
 top = cell.bounding_box()[1][1]
 for polygon in cell.polygons:
     polygon.mirror((0, top / 2), (1, top / 2))
