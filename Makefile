@@ -101,13 +101,13 @@ layout:
 
 # Magic's capacitance-only extraction of each drawn block with its parallel fingers merged, which
 # the benches simulate. The core's own sign-off extracts resistance too, so view=c is set for it.
-# The buffer's fingers are merged into copies, because its tail node carries the LO's second
-# harmonic, where one wide device misstates the body resistance (layout/merge_fingers.py).
+# Fingers are merged into copies of one finger, which read as the fingers do, because one wide
+# device puts every finger's junctions behind one body resistance and misreads the tail nodes at
+# the LO's second harmonic (layout/merge_fingers.py).
 EXTRACT_VARS_rfdac_core := -D view=c
-MERGE_VARS_rfdac_lobuf := --copies
 extract: layout
 	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml $(EXTRACT_VARS_$(block)) $(block) && \
-		$(PYTHON) layout/merge_fingers.py $(MERGE_VARS_$(block)) build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
+		$(PYTHON) layout/merge_fingers.py --copies build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
 
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
