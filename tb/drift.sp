@@ -12,7 +12,9 @@ vd0 d0s 0 {vdd}
 set num_threads=1
 set wr_vecnames
 save v(port) v(xdut.vmir) v(xdut.vcas)
-tran 6.25p 221n
+* Steps up to 9 ps, with the envelope read on a 6.25 ps grid. Against 6.25 ps steps this
+* moved the level errors by under 0.1% of a step and the timings by under 3 ps (design notes).
+tran 6.25p 221n 0 9p
 
 * bias lines 4 ns and 200 ns after the change
 meas tran vmir_early find v(xdut.vmir) at=24n > /dev/null

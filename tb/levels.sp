@@ -12,7 +12,9 @@ vd0 d0s 0 pwl(0n {vdd} 5n {vdd} 5.1n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0)
 .control
 set num_threads=1
 set wr_vecnames
-tran 6.25p 20.1n
+* Steps up to 9 ps, with the envelope read on a 6.25 ps grid. Against 6.25 ps steps this
+* moved the level errors by under 0.1% of a step and the timings by under 3 ps (design notes).
+tran 6.25p 20.1n 0 9p
 set run_high = $curplot
 linearize v(port)
 wrdata levels_high.dat v(port)
@@ -20,7 +22,7 @@ wrdata levels_high.dat v(port)
 * point in ngspice 45, so the low range reloads the circuit with its new parameter.
 alterparam range_level=0
 reset
-tran 6.25p 20.1n
+tran 6.25p 20.1n 0 9p
 set run_low = $curplot
 linearize v(port)
 wrdata levels_low.dat v(port)

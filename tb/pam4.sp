@@ -11,7 +11,9 @@ vd0 d0s 0 pwl(0n 0 16n 0 16.1n {vdd} 20n {vdd} 20.1n 0 32n 0 32.1n {vdd} 44n {vd
 .control
 set num_threads=1
 set wr_vecnames
-tran 6.25p 201n
+* Steps up to 9 ps, with the envelope read on a 6.25 ps grid. Against 6.25 ps steps this
+* moved the level errors by under 0.1% of a step and the timings by under 3 ps (design notes).
+tran 6.25p 201n 0 9p
 linearize v(port) v(vdd) i(vsupply)
 wrdata pam4.dat v(port) v(vdd) i(vsupply)
 .endc

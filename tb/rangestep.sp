@@ -11,7 +11,9 @@ vd0 d0s 0 {vdd}
 .control
 set num_threads=1
 set wr_vecnames
-tran 6.25p 70.1n
+* Steps up to 9 ps, with the envelope read on a 6.25 ps grid. Against 6.25 ps steps this
+* moved the level errors by under 0.1% of a step and the timings by under 3 ps (design notes).
+tran 6.25p 70.1n 0 9p
 linearize v(port)
 wrdata rangestep.dat v(port)
 .endc

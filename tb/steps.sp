@@ -13,8 +13,11 @@ vd0 d0s 0 pwl(0n 0 10n 0 10.1n {vdd} 15n {vdd} 15.1n 0 30n 0 30.1n {vdd} 40n {vd
 set num_threads=1
 set wr_vecnames
 
+* Steps up to 9 ps, with the envelope read on a 6.25 ps grid. Against 6.25 ps steps this
+* moved the level errors by under 0.1% of a step and the timings by under 3 ps (design notes).
+
 * cascode line excursion over the code changes
-tran 6.25p 70.1n
+tran 6.25p 70.1n 0 9p
 let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
 meas tran vcas_high max vcas_dev from=5n to=70n > /dev/null
 let vcas_high_mv = vcas_high*1e3
@@ -25,7 +28,7 @@ wrdata steps_high.dat v(port)
 * point in ngspice 45, so the low range reloads the circuit with its new parameter.
 alterparam range_level=0
 reset
-tran 6.25p 70.1n
+tran 6.25p 70.1n 0 9p
 let vcas_dev = abs(v(xdut.vcas) - v(xdut.vcas)[0])
 meas tran vcas_low max vcas_dev from=5n to=70n > /dev/null
 let vcas_low_mv = vcas_low*1e3
