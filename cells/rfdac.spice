@@ -1,6 +1,6 @@
 * RF-DAC top level
 .subckt rfdac vdd vss iref lop lon d1 d0 range en outp outn
-xbias vdd vss iref en vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd vss vss iref en vmir vcas vcm vli vbt enb endly rfdac_bias
 xlobuf vdd vss lop lon vli vbt vcm gp gn rfdac_lobuf
 
 * one driver per slice; the first slice of each unit stays on in the low range

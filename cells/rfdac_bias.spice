@@ -1,6 +1,6 @@
 * RF-DAC bias: reference diode, cascode bias, switch-gate common mode, buffer biases
 
-.subckt rfdac_bias vdd vss iref en vmir vcas vcm vli vbt enb endly
+.subckt rfdac_bias vdd vss vssm iref en vmir vcas vcm vli vbt enb endly
 
 * enable, inverted
 * ENB drives about 0.3 pF of switch and pull-down gates, so a few ns of edge.
@@ -21,15 +21,18 @@ xswp iref enb vmir vdd sky130_fd_pr__pfet_01v8_hvt w=20 l=0.15 nf=10 ad=5.8 as=5
 * in 100 ns (shutdown bench).
 xoffmir vmir enb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
+* The reference diode's source and the mirror line's decoupling return on vssm, which the top
+* ties to the core's mirror sources alone. Every other branch returns on vss, and every body
+* stays on vss, the substrate.
 * reference: low-voltage cascode diode, 4 fingers of the core's 11 for 100 uA against 275 uA
 xrc vmir vcas rmid vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=4 ad=1.16 as=1.16 pd=10.3 ps=10.3
-xrm rmid vmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
+xrm rmid vmir vssm vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
 * mirror line decoupling, about 20 pF of MOS gate on the reference node itself
 * The mirror line is tied straight to the diode, with no filter resistor. The stolen slices' mirror
 * drains step about 65 mV at a code change and kick the line through the mirrors' overlap, and a
 * series resistor against the line's 7 pF held the recovery near 20 ns (drift bench). The 20 pF
 * cuts the kick to about a fifth.
-xdref vss vmir vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=24 ad=2.9 as=2.9 pd=20.6 ps=20.6
+xdref vssm vmir vssm vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=24 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * copy of IREF into the PMOS mirror, uncascoded so that VCAS, which it feeds, can start
 xcm pd vmir vss vss sky130_fd_pr__nfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=34.3 ps=34.3
@@ -63,8 +66,8 @@ xbcm vcm vcm vcx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.74 as=1.74 pd=
 * by its typical value, so VCM stays within 1 mV of the divider without a switch at every corner.
 * Its fingers are 10 um wide, because the 5 um bin reads twice the resistance at the ff corners.
 xswcm vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xrca vcmtop vcx vss sky130_fd_pr__res_high_po w=1.41 l=17.03
-xrcc vcx vss vss sky130_fd_pr__res_high_po w=1.41 l=3.30
+xrca vcmtop vcx vss sky130_fd_pr__res_high_po_1p41 l=16.73
+xrcc vcx vss vss sky130_fd_pr__res_high_po_1p41 l=3.25
 * The replica's 100 uA leaves through a copy of the reference's mirror device, so that X stays near
 * a ratio of VDD.
 * Through the divider it added 68 mV, which moved 9 mV either way with the resistor corner. VCM then
@@ -86,7 +89,7 @@ xoffli vli enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * Vgs moves less with the current than at the former 25 uA/um (see the buffer's tail).
 * The switch's 100 ohm is taken off the poly, as at the divider, so the current is unchanged.
 xswbt vbttop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xrbt vbttop vbt vss sky130_fd_pr__res_high_po w=0.69 l=17.29
+xrbt vbttop vbt vss sky130_fd_pr__res_high_po_0p69 l=16.44
 xbbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -95,7 +98,7 @@ xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * slices would carry up to 1.6 times their current. The delay holds the steal gates high past that,
 * about 0.4 us at tt and 0.33 to 0.54 us over the corners, so the burst goes to VDD (wake bench).
 * The MOS capacitor is depleted below its threshold, which makes the start of the ramp fast.
-xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=230
+xrdly en dly vss sky130_fd_pr__res_high_po_0p35 l=201.95
 xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * reset of the delay on EN's fall
@@ -109,7 +112,7 @@ xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 p
 * hardly moved: after 2 ns the drivers are released 5 ns after EN rises at tt, and the core's
 * current overshoots by 0.02%.
 * In operation it leaks 3.5 nA from EN at ff_hot.
-xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
 * gate on the slow ramp: its dly devices are 2 um long, so the crowbar stays under 2 uA
 xdn1 ndly dly dmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

@@ -233,3 +233,92 @@ def ntap(x, y0, y1, track):
     cuts(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
     rect(MET1, x - 0.13, track.y0, x + 0.13, y1 + 0.06)
     via1(x, track.y0, track.y1)
+
+
+# poly resistors and deep n-well
+
+RES_HEAD = 2.08      # res_high_po head beyond the body: 2.0 um contact slot and 0.08 um of poly past it
+RES_SLOT = 0.19
+RES_GAP = 0.5        # legs of a meander, poly to poly
+
+
+def _res_head(x, y, width, direction):
+    """A res_high_po head from the body's end at y, away from the body (direction +1 up, -1 down)."""
+    far = y + direction * RES_HEAD
+    rect(POLY, x - width / 2, min(y, far), x + width / 2, max(y, far))
+    slots = [0.0] if width < 1.0 else [-0.355, 0.355]
+    for offset in slots:
+        rect(LICON, x + offset - RES_SLOT / 2, min(y, far - direction * 0.08), x + offset + RES_SLOT / 2, max(y, far - direction * 0.08))
+    inner = y - direction * 0.08
+    rect(LI, x - width / 2, min(inner, far), x + width / 2, max(inner, far))
+    metal = max(width - 0.1, 0.29)
+    rect(MET1, x - metal / 2, min(inner + direction * 0.025, far - direction * 0.03), x + metal / 2, max(inner + direction * 0.025, far - direction * 0.03))
+    cuts(MCON, 0.17, 0.19, x - width / 2 + 0.04, min(y, far - direction * 0.08), x + width / 2 - 0.04, max(y, far - direction * 0.08))
+    return snap(x), snap((y + far) / 2)
+
+
+def poly_resistor(x, y, width, length, legs=1, gap=RES_GAP):
+    """res_high_po from its first head at (x, y): legs upwards and downwards in turn, joined by bends
+    of the body's own width, each leg gap from the next to its right.
+
+    length is the l that Magic extracts: the legs' lengths, and gap - width more for each bend. The
+    body (POLY_RES) starts RES_HEAD above y. Returns the centres of the two heads' met1, first and
+    last."""
+    pitch = width + gap
+    leg = snap((length - (legs - 1) * (gap - width)) / legs)
+    bottom = y + RES_HEAD
+    top = bottom + leg
+    for index in range(legs):
+        centre = x + index * pitch
+        rect(POLY, centre - width / 2, bottom, centre + width / 2, top)
+        if index + 1 < legs:
+            at_top = index % 2 == 0
+            y0, y1 = (top - width, top) if at_top else (bottom, bottom + width)
+            rect(POLY, centre - width / 2, y0, centre + pitch + width / 2, y1)
+    rect(POLY_RES, x - width / 2, bottom, x + (legs - 1) * pitch + width / 2, top)
+    first = _res_head(x, bottom, width, -1)
+    last_x = x + (legs - 1) * pitch
+    last = _res_head(last_x, top, width, 1) if legs % 2 else _res_head(last_x, bottom, width, -1)
+
+    # implants over the whole body and heads
+    x0, x1 = x - width / 2, last_x + width / 2
+    y0 = bottom - RES_HEAD
+    y1 = top + RES_HEAD if legs % 2 else top
+    side = max(0.2, (1.27 - (x1 - x0)) / 2)
+    rect(RPM, x0 - side, y0 - 0.2, x1 + side, y1 + 0.2)
+    rect(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
+    rect(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
+    return first, last
+
+
+def deep_nwell(x0, y0, x1, y1, metal=("left", "right", "bottom", "top")):
+    """Deep n-well over the box, with its n-well ring (0.4 um outside the box, 1.03 um inside) and an
+    n-tap ring on li along the ring's middle, up to met1 on the sides named in metal. Devices inside
+    keep 1.4 um from the box's edge. Returns the ring's middle (x0, y0, x1, y1)."""
+    rect(DNWELL, x0, y0, x1, y1)
+    outer = (x0 - 0.4, y0 - 0.4, x1 + 0.4, y1 + 0.4)
+    inner = (x0 + 1.03, y0 + 1.03, x1 - 1.03, y1 - 1.03)
+    rect(NWELL, outer[0], outer[1], outer[2], inner[1])
+    rect(NWELL, outer[0], inner[3], outer[2], outer[3])
+    rect(NWELL, outer[0], outer[1], inner[0], outer[3])
+    rect(NWELL, inner[2], outer[1], outer[2], outer[3])
+
+    middle = 0.315   # the ring's middle, inside the box's edge
+    a0, b0, a1, b1 = x0 + middle, y0 + middle, x1 - middle, y1 - middle
+    for tap_layer, half in ((TAP, 0.21), (NSDM, 0.335), (LI, 0.085)):
+        rect(tap_layer, a0 - half, b0 - half, a1 + half, b0 + half)
+        rect(tap_layer, a0 - half, b1 - half, a1 + half, b1 + half)
+        rect(tap_layer, a0 - half, b0 - half, a0 + half, b1 + half)
+        rect(tap_layer, a1 - half, b0 - half, a1 + half, b1 + half)
+    sides = {
+        "bottom": ((a0 - 0.2, b0 - 0.2, a1 + 0.2, b0 + 0.2), (a0 + 0.4, b0 - 0.085, a1 - 0.4, b0 + 0.085)),
+        "top": ((a0 - 0.2, b1 - 0.2, a1 + 0.2, b1 + 0.2), (a0 + 0.4, b1 - 0.085, a1 - 0.4, b1 + 0.085)),
+        "left": ((a0 - 0.2, b0 - 0.2, a0 + 0.2, b1 + 0.2), (a0 - 0.085, b0 + 0.4, a0 + 0.085, b1 - 0.4)),
+        "right": ((a1 - 0.2, b0 - 0.2, a1 + 0.2, b1 + 0.2), (a1 - 0.085, b0 + 0.4, a1 + 0.085, b1 - 0.4)),
+    }
+    for side, (strip, row) in sides.items():
+        cuts(LICON, 0.17, 0.17, *row)
+        if side in metal:
+            rect(MET1, *strip)
+            cuts(MCON, 0.17, 0.19, *row)
+    return (a0, b0, a1, b1)

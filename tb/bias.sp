@@ -7,7 +7,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd 0 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 
 * the core at DC, its switch gates set about the common mode
 egp gp 0 vcm 0 1
@@ -35,7 +35,7 @@ xcore vdd 0 gpx gnx vmir vcas range vdd enb s0 s1 s2 s3 s4 s5 s6 s7 s8 s9 s10 s1
 vddl vddl 0 {vdd}
 irefl vddl irefl 100u
 rrefl vddl irefl 1meg
-xbiasl vddl 0 irefl vddl vmirl vcasl vcml vlil vbtl enbl endlyl rfdac_bias
+xbiasl vddl 0 0 irefl vddl vmirl vcasl vcml vlil vbtl enbl endlyl rfdac_bias
 vlop lops 0 dc 0 sin(0 0.6325 2.45e9)
 rlop lops lop 50
 vlon lons 0 dc 0 sin(0 -0.6325 2.45e9)

@@ -5,7 +5,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd 0 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 
 egp gp 0 vcm 0 1
 egn gn 0 vcm 0 1

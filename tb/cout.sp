@@ -6,7 +6,7 @@
 .subckt core_at_code vdd steal outp outn
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd 0 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 egp gp 0 vcm 0 1
 egn gn 0 vcm 0 1
 xcore vdd 0 gp gn vmir vcas vdd vdd enb steal steal steal steal steal steal steal steal steal steal steal steal outp outn rfdac_core

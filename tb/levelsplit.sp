@@ -5,7 +5,7 @@
 
 * The IP without its buffer, its switch gates taken from outside
 .subckt dac_gates vdd vss iref gp gn d1 d0 range outp outn vcm vli vbt
-xbias vdd vss iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd vss vss iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 xdrv0 vdd vss d0 vdd vdd s0 rfdac_drv
 xdrv1 vdd vss d0 range vdd s1 rfdac_drv
 xdrv2 vdd vss d0 range vdd s2 rfdac_drv
@@ -34,7 +34,7 @@ irefr vdd irefr 100u
 rrefr vdd irefr 1meg
 rlopr lops lopr 50
 rlonr lons lonr 50
-xbiasr vdd 0 irefr vdd vmirr vcasr vcmr vlir vbtr enbr endlyr rfdac_bias
+xbiasr vdd 0 0 irefr vdd vmirr vcasr vcmr vlir vbtr enbr endlyr rfdac_bias
 xlobufr vdd 0 lopr lonr vlir vbtr vcmr lgp lgn rfdac_lobuf
 xcorer vdd 0 lgp lgn vmirr vcasr vdd vdd enbr 0 0 0 0 0 0 0 0 0 0 0 0 vdd vdd rfdac_core
 efgp fgp 0 lgp 0 1

@@ -41,7 +41,7 @@ vddc vddc 0 {vdd}
 vddb vddb 0 {vdd}
 iref vddb iref 100u
 rref vddb iref 1meg
-xbias vddb 0 iref vddb vmir vcas vcm vlib vbt enb endly rfdac_bias
+xbias vddb 0 0 iref vddb vmir vcas vcm vlib vbt enb endly rfdac_bias
 vdvli vli vlib 0
 
 * LO, 0 dBm available from 50 ohm on each side, ground referenced

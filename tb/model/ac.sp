@@ -5,7 +5,7 @@
 .subckt core_at vdd data range gpac gnac outp outn
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd 0 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 egp gpdrive gpac vcm 0 1
 egn gndrive gnac vcm 0 1
 vgps gp gpdrive 0

@@ -4,7 +4,7 @@
 vsupply vdd 0 {vdd}
 iref vdd iref 100u
 rref vdd iref 1meg
-xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd 0 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 
 * switch gates apart by vgate about the common mode
 vgate gate 0 0

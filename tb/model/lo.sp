@@ -16,7 +16,7 @@ rlop lops lop 50
 vlon lons 0 sin(0 -0.6325 2.45e9)
 rlon lons lon 50
 
-xbias vdd 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
+xbias vdd 0 0 iref vdd vmir vcas vcm vli vbt enb endly rfdac_bias
 xlobuf vdd 0 lop lon vli vbt vcm gp gn rfdac_lobuf
 * steal gates follow VDD times the gain: 0 for code 11, 1 for code 00
 esteal steal 0 vdd 0 0
