@@ -95,7 +95,7 @@ build/crossings/%.out:
 	@signoff sim crossings/rfdac.toml $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	@mv $@.part $@
 # the drawn blocks, each from its own script layout/BLOCK.py into build/gds/BLOCK.gds
-BLOCKS := rfdac_core
+BLOCKS := rfdac_core rfdac_bias
 layout:
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
@@ -109,6 +109,7 @@ extract: layout
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_bias.gds -rd png=doc/layout_rfdac_bias.png -rd width=1200 -rd height=560
 
 clean:
 	rm -rf build
