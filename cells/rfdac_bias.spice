@@ -66,8 +66,8 @@ xbcm vcm vcm vcx vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=3 ad=1.74 as=1.74 pd=
 * by its typical value, so VCM stays within 1 mV of the divider without a switch at every corner.
 * Its fingers are 10 um wide, because the 5 um bin reads twice the resistance at the ff corners.
 xswcm vcmtop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xrca vcmtop vcx vss sky130_fd_pr__res_high_po_1p41 l=16.73
-xrcc vcx vss vss sky130_fd_pr__res_high_po_1p41 l=3.25
+xrca vcmtop vcx vss sky130_fd_pr__res_high_po w=1.41 l=17.03
+xrcc vcx vss vss sky130_fd_pr__res_high_po w=1.41 l=3.30
 * The replica's 100 uA leaves through a copy of the reference's mirror device, so that X stays near
 * a ratio of VDD.
 * Through the divider it added 68 mV, which moved 9 mV either way with the resistor corner. VCM then
@@ -89,7 +89,7 @@ xoffli vli enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * Vgs moves less with the current than at the former 25 uA/um (see the buffer's tail).
 * The switch's 100 ohm is taken off the poly, as at the divider, so the current is unchanged.
 xswbt vbttop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=82.3 ps=82.3
-xrbt vbttop vbt vss sky130_fd_pr__res_high_po_0p69 l=16.44
+xrbt vbttop vbt vss sky130_fd_pr__res_high_po w=0.69 l=17.29
 xbbt vbt vbt vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=4 ad=2.32 as=2.32 pd=18.32 ps=18.32
 xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -98,7 +98,7 @@ xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * slices would carry up to 1.6 times their current. The delay holds the steal gates high past that,
 * about 0.4 us at tt and 0.33 to 0.54 us over the corners, so the burst goes to VDD (wake bench).
 * The MOS capacitor is depleted below its threshold, which makes the start of the ramp fast.
-xrdly en dly vss sky130_fd_pr__res_high_po_0p35 l=201.95
+xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=230
 xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
 * reset of the delay on EN's fall

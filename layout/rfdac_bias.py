@@ -186,13 +186,13 @@ rect(MET5, *strap)
 for row in range(7):
     cuts(VIA4, 0.8, 0.8, strap[0] + 0.31, strap[1] + 0.31 + row * 3.2, strap[2] - 0.31, strap[1] + 1.11 + row * 3.2)
 
-# Band R: the poly resistors, and the reference switch (lvt NMOS in deep n-well beside the hvt
-# PMOS). Lengths are Magic's l, fitted on the fixed-width models at tt (see the schematic).
+# Band R: the poly resistors at the schematic's w and l, and the reference switch (lvt NMOS in
+# deep n-well beside the hvt PMOS)
 XA = 88.8
-en_dly, dly_head = poly_resistor(XA, 2.0, 0.35, 201.95, legs=20)
-vcmtop_head, vcx_head = poly_resistor(107.1, 2.0, 1.41, 16.73, legs=2)
-vbttop_head, vbt_head = poly_resistor(111.3, 2.0, 0.69, 16.44, legs=2)
-vcx_head2, vss_head = poly_resistor(114.8, 9.3, 1.41, 3.25)
+en_dly, dly_head = poly_resistor(XA, 2.0, 0.35, 230, legs=22, gap=0.4)
+vcmtop_head, vcx_head = poly_resistor(107.1, 2.0, 1.41, 17.03, legs=2)
+vbttop_head, vbt_head = poly_resistor(111.3, 2.0, 0.69, 17.29, legs=2)
+vcx_head2, vss_head = poly_resistor(114.8, 9.3, 1.41, 3.30)
 
 vmir_r = Track(3.0, LINE)
 iref = Track(7.3, LINE)
@@ -348,7 +348,7 @@ p3.draw(CHANNEL["vcm"] - 0.3, 107.5)                           # vcm
 p4.draw(CHANNEL["vli"] - 0.25, 112.5)                           # vli
 p4.draw(115.0, 129.3)                                          # ndly
 p5.draw(88.5, 90.3)                                            # en
-p5.draw(104.7, 126.5)                                          # dly
+p5.draw(104.2, 126.5)                                          # dly
 p5.draw(127.0, XR - 0.3)                                       # endly
 p6.draw(115.5, XR)                                             # enb
 p7.draw(106.8, 118.0)                                          # vcmtop
