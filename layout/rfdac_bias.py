@@ -40,7 +40,7 @@ def lift(x, y):
 
 def to_strap(x, track):
     """Via2 and via3 arrays from a met2 line up to the met4 return strap."""
-    rect(MET3, x - 0.5, track.y0, x + 0.5, track.y1)
+    riser("vssm", x, [track], [], half=0.5)
     via2(x, track, half=0.4)
     cuts(VIA3, 0.2, 0.2, x - 0.3, track.y0 + 0.1, x + 0.3, track.y1 - 0.1)
 
@@ -132,7 +132,7 @@ def small(x, y, w, l, fingers, source, drain, gate, implant=NSDM, end_gates=Fals
 # mirror row and lines sit at the core's heights so that the top joins VMIR, VCAS and the mirror
 # return to the core's with straight straps.
 CAP_X = 1.5
-CHANNEL = {"vmir": 85.3, "vcm": 86.0, "vli": 86.7, "vss": 87.4, "vdd": 88.1}
+CHANNEL = {"vmir": 85.3, "vcm": 86.0, "vli": 86.7, "vss": 87.75}
 XR = 132.7
 
 # capacitor column, bottom to top: the mirror line's decoupling on its own ground (two rows),
@@ -142,7 +142,7 @@ g_c1 = Track(18.8, GATE)
 t_c2 = Track(19.7, 1.0)
 g_c2 = Track(38.2, GATE)
 t_c3 = Track(39.1, SUPPLY)
-g_vcm = Track(52.1, GATE)
+g_vcm = Track(51.8, GATE)     # at the VCM and VLI lines of the PMOS band, which they overlap
 g_vli = Track(52.9, GATE)
 g_dly = Track(58.1, GATE)
 TOP = 59.6
@@ -167,7 +167,7 @@ for x, gate, end in ((CAP_X + 55.0, g_vcm, CHANNEL["vcm"] + 0.25), (CAP_X + 68.0
     cap.down(cap.sources + cap.drains, t_c3)
     cap.gates(gate)
     gate.draw(x, end)
-t_c3.draw(0.0, CHANNEL["vss"] + 0.25)
+t_c3.draw(0.0, CHANNEL["vss"] + 0.6)
 
 # Substrate taps up both sides of the capacitors, into VSS, and along every row's edges, so that no
 # diffusion lies more than 15 um from a tap. Those under the VSSM lines stay on li, which their
@@ -250,19 +250,19 @@ small(118.3, 18.7, 1, 0.15, 1, src, vcas, enb_m)               # xoffcas
 small(119.7, 18.7, 2, 0.15, 1, src, vmir, enb_m)               # xoffmir
 rect(NSDM, 116.45, 18.55, 120.58, 20.85)
 
-Track(src.y0, 1.0).draw(CHANNEL["vss"] - 0.3, 102.8)           # VSS under the copies
+Track(src.y0, 1.0).draw(CHANNEL["vss"] - 0.6, 102.8)           # VSS under the copies
 Track(src.y0, 1.0).draw(103.2, 112.0)                          # VSSM under the diode
-Track(src.y0, 1.0).draw(112.5, 121.4)                          # VSS under the pull-downs
+Track(src.y0, 1.0).draw(112.5, 121.8)                          # VSS under the pull-downs
 tap_row(89.0, 102.5, src)
 tap_row(116.4, 121.0, src)
-for x in (106.0, 110.2):
+for x in (105.8, 110.25):
     to_strap(x, src)
 vmir.draw(CHANNEL["vmir"] - 0.3, XR)
 drains.draw(89.0, 95.0)                                        # pd
 drains.draw(95.5, 100.5)                                       # vcx
 drains.draw(104.0, 115.2)                                      # rmid
 enb_m.draw(117.6, XR)
-level3.draw(96.0, 115.1)                                       # vcx
+level3.draw(96.0, 115.6)                                       # vcx
 vcas.draw(101.5, XR)
 
 # xrcc's top head into VSS
@@ -270,11 +270,11 @@ rect(MET1, vss_head[0] - 0.3, vss_head[1], vss_head[0] + 0.3, src.y1)
 via1(vss_head[0], src.y0, src.y1)
 
 # Band N: the bias lines' diodes and pull-downs, then the delay's reset and gate
-vss_n = Track(28.85, 1.0)
-n_levels = [Track(33.35 + index * 1.1, LINE) for index in range(6)]
+vss_n = Track(28.85, SUPPLY)
+n_levels = [Track(33.85 + index * 1.1, LINE) for index in range(6)]
 enb_n, n2, n3, n4, n5, n6 = n_levels
-Y_N = 30.35
-vss_n.draw(CHANNEL["vss"] - 0.3, XR)
+Y_N = 30.85
+vss_n.draw(CHANNEL["vss"] - 0.6, XR)
 tap_row(CHANNEL["vss"] + 0.6, XR - 0.5, vss_n)
 
 bcm = Mos(89.8, Y_N, 2, 0.15, 3, end_gates=True)               # xbcm, its source on VCX
@@ -308,12 +308,12 @@ n6.draw(88.5, 109.5)                                           # en
 n6.draw(114.5, XR)                                             # endly
 
 # Band P: VDD, the PMOS copies of IREF in one n-well with the switches and the delay's gate
-vdd = Track(40.0, SUPPLY)
-vdd.draw(CHANNEL["vdd"] - 0.25, XR)
-vdd_left = Track(44.5, SUPPLY)
-vdd_left.draw(0.0, CHANNEL["vdd"] + 0.3)
-Y_P = 42.0
-p_levels = [Track(48.0 + index * 1.1, LINE) for index in range(8)]
+# VDD runs the block's whole width, over the capacitors' strips, so that either pin feeds it.
+vdd = Track(40.9, SUPPLY)
+vdd.draw(0.0, XR)
+Y_P = 43.6
+p_levels = [Track(Y_P + 6.0 + index * 1.1, LINE) for index in range(8)]
+assert (g_vcm.y0, g_vli.y0) == (p_levels[2].y0, p_levels[3].y0)
 p1, p2, p3, p4, p5, p6, p7, p8 = p_levels
 
 offpd = small(89.6, Y_P, 1, 0.15, 1, vdd, p1, p5, implant=PSDM)  # xoffpd
@@ -338,7 +338,7 @@ small(125.4, Y_P, 0.42, 2, 1, vdd, p4, p5, implant=PSDM)        # xdp1
 dep = small(128.8, Y_P, 2, 0.15, 1, vdd, p5, p4, implant=PSDM)  # xdep
 hvt(dep)
 rect(PSDM, 122.25, Y_P - 0.15, dep.right + 0.15, Y_P + 2.15)
-rect(NWELL, 88.6, Y_P - 0.4, 130.0, 52.4)
+rect(NWELL, 88.6, Y_P - 0.4, 130.0, Y_P + 10.4)
 for x in (89.0, 115.6, 121.8):
     ntap(x, Y_P, Y_P + 5, vdd)
 
@@ -351,36 +351,35 @@ p5.draw(88.5, 90.3)                                            # en
 p5.draw(104.2, 126.5)                                          # dly
 p5.draw(127.0, XR - 0.3)                                       # endly
 p6.draw(115.5, XR)                                             # enb
-p7.draw(106.8, 118.0)                                          # vcmtop
+p7.draw(106.4, 118.0)                                          # vcmtop
 p7.draw(121.8, 124.5)                                          # en
 p8.draw(111.0, 121.0)                                          # vbttop
 
 # risers
 top = Track(TOP - 0.5, 0.5)
 riser("vmir", CHANNEL["vmir"], [g_c1, g_c2], [g_c1, vmir, g_c2])
-riser("vcm", CHANNEL["vcm"], [n2, top], [n2, p3, g_vcm])
-riser("vli", CHANNEL["vli"], [n3, top], [n3, p4, g_vli])
-riser("vss", CHANNEL["vss"], [src, t_c3], [src, vss_n, t_c3])
-riser("vdd", CHANNEL["vdd"], [vdd, vdd_left], [vdd, vdd_left])
+riser("vcm", CHANNEL["vcm"], [n2, top], [n2, p3])
+riser("vli", CHANNEL["vli"], [n3, top], [n3, p4])
+riser("vss", CHANNEL["vss"], [src, t_c3], [src, vss_n, t_c3], half=0.5)
 en_start = lift(*en_dly)
-riser("en", en_dly[0], [en_start, p5], [en_start, en_line, n6, p5])
+riser("en", en_dly[0], [en_start, p5], [en_line, n6, p5])
 riser("pd", 93.0, [drains, p1], [drains, p1])
 riser("vcx", 100.2, [drains, n5], [drains, level3, n5])
 riser("vcas", 102.6, [vcas, p2], [vcas, p2])
 dly_start = lift(*dly_head)
-riser("dly", dly_head[0], [dly_start, g_dly], [dly_start, n2, p5, g_dly])
+riser("dly", dly_head[0], [dly_start, g_dly], [n2, p5, g_dly])
 vcmtop_start = lift(*vcmtop_head)
-riser("vcmtop", vcmtop_head[0], [vcmtop_start, p7], [vcmtop_start, p7])
+riser("vcmtop", vcmtop_head[0], [vcmtop_start, p7], [p7], half=0.4)
 vcx_start = lift(*vcx_head)
-riser("vcx", vcx_head[0], [vcx_start, level3], [vcx_start, level3])
+riser("vcx", vcx_head[0], [vcx_start, level3], [level3], half=0.4)
 vbttop_start = lift(*vbttop_head)
-riser("vbttop", vbttop_head[0], [vbttop_start, p8], [vbttop_start, p8])
+riser("vbttop", vbttop_head[0], [vbttop_start, p8], [p8])
 vbt_start = lift(*vbt_head)
-riser("vbt", vbt_head[0], [vbt_start, top], [vbt_start, n4])
+riser("vbt", vbt_head[0], [vbt_start, top], [n4])
 vcx2_start = lift(*vcx_head2)
-riser("vcx", vcx_head2[0], [vcx2_start, level3], [vcx2_start, level3])
+riser("vcx", vcx_head2[0], [vcx2_start, level3], [level3], half=0.4)
 riser("ndly", 115.3, [n3, p4], [n3, p4])
-riser("vss", 121.1, [src, vss_n], [src, vss_n])
+riser("vss", 121.1, [src, vss_n], [src, vss_n], half=0.4)
 riser("en", 122.0, [en_line, p7], [en_line, p7])
 ring_start = Track(ring[1] - 0.2, 0.4)
 riser("vdd", 123.5, [ring_start, vdd], [vdd])
@@ -396,7 +395,7 @@ riser("enb", 132.0, [enb_r, p6], [enb_r, enb_m, enb_n, p6])
 for name, track in (("vmir", vmir), ("vcas", vcas), ("enb", enb_m), ("vdd", vdd), ("vss", vss_n)):
     label(MET2_LABEL, name, XR - 0.3, track.middle)
 label(MET5_LABEL, "vssm", XR - 0.5, 11.35)
-for name, track in (("iref", iref), ("en", en_line), ("vdd", vdd_left), ("vss", t_c3)):
+for name, track in (("iref", iref), ("en", en_line), ("vdd", vdd), ("vss", t_c3)):
     label(MET2_LABEL, name, 0.3, track.middle)
 for name, x in (("vcm", CHANNEL["vcm"]), ("vli", CHANNEL["vli"]), ("vbt", vbt_head[0]), ("endly", 130.3)):
     label(MET3_LABEL, name, x, TOP - 0.25)
