@@ -98,11 +98,13 @@ class Matched:
             rect(MCON, c - 0.085, self.strap + 0.1, c + 0.085, self.strap + 0.27)
             self.gate_contacts.append(c)
 
-    def down(self, indices, track):
+    def down(self, indices, track, shared=False):
+        """Strips down into a track; a shared one is met from both sides, so stop at its middle."""
+        end = track.middle + 0.07 if shared else track.y0
         for index in indices:
             c = self.contacts[index]
-            rect(MET1, c - 0.13, track.y0, c + 0.13, self.top + 0.06)
-            via1(c, track.y0, track.y1)
+            rect(MET1, c - 0.13, end, c + 0.13, self.top + 0.06)
+            via1(c, end, track.y1)
 
     def up(self, indices, track):
         for index in indices:
@@ -216,8 +218,10 @@ en_line.draw(0.0, 123.4)
 enb_r.draw(125.5, 132.3)
 
 # Band M: the mirror rows at the core's mirror height, the reference's cascode and the line
-# pull-downs. Tracks: sources below; VMIR, the drains, two spare levels and VCAS above.
-src = Track(16.9, 1.0)
+# pull-downs. Tracks: sources below; VMIR, the drains, two spare levels and VCAS above. The
+# source line and its strips are the core's mirror return's, so that the diode's fingers see the
+# same contact drop as the slices' mirror segments at the same 25 uA a finger.
+src = Track(16.2, 2.0)
 levels = [Track(23.25 + index * 1.1, LINE) for index in range(4)] + [Track(27.75, LINE)]
 vmir, drains, level3, level4, vcas = levels
 
@@ -225,7 +229,7 @@ vmir, drains, level3, level4, vcas = levels
 copies = Matched(89.2, 18.7, 4, 1, ["vss"] + ["vmir"] * 8 + ["vss"])
 copies.tie(0)
 copies.tie(10)
-copies.down([0, 1, 3, 5, 7, 9, 10], src)
+copies.down([0, 1, 3, 5, 7, 9, 10], src, shared=True)
 copies.up([2, 4], drains)
 copies.up([6, 8], drains)
 copies.contact([3, 5, 7])
@@ -235,7 +239,7 @@ copies.gates(vmir)
 diode = Matched(103.6, 18.7, 4, 1, ["vssm"] + ["vmir"] * 4 + ["vssm"])
 diode.tie(0)
 diode.tie(6)
-diode.down([0, 1, 3, 5, 6], src)
+diode.down([0, 1, 3, 5, 6], src, shared=True)
 diode.up([2, 4], drains)
 diode.contact([3])
 diode.gates(vmir)
@@ -250,9 +254,9 @@ small(118.3, 18.7, 1, 0.15, 1, src, vcas, enb_m)               # xoffcas
 small(119.7, 18.7, 2, 0.15, 1, src, vmir, enb_m)               # xoffmir
 rect(NSDM, 116.45, 18.55, 120.58, 20.85)
 
-Track(src.y0, 1.0).draw(CHANNEL["vss"] - 0.6, 102.8)           # VSS under the copies
-Track(src.y0, 1.0).draw(103.2, 112.0)                          # VSSM under the diode
-Track(src.y0, 1.0).draw(112.5, 121.8)                          # VSS under the pull-downs
+Track(src.y0, 2.0).draw(CHANNEL["vss"] - 0.6, 102.8)           # VSS under the copies
+Track(src.y0, 2.0).draw(103.2, 112.0)                          # VSSM under the diode
+Track(src.y0, 2.0).draw(112.5, 121.8)                          # VSS under the pull-downs
 tap_row(89.0, 102.5, src)
 tap_row(116.4, 121.0, src)
 for x in (105.8, 110.25):
