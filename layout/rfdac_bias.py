@@ -291,25 +291,29 @@ small(96.0, Y_N, 1, 0.15, 1, vss_n, n3, enb_n)                 # xoffli
 small(97.5, Y_N, 2, 0.5, 4, vss_n, n4, n4)                     # xbbt
 small(101.8, Y_N, 1, 0.15, 1, vss_n, n4, enb_n)                # xoffbt
 small(103.6, Y_N, 2, 0.15, 4, vss_n, n2, enb_n)                # xrst
-small(106.6, Y_N, 2, 0.15, 1, vss_n, enb_n, n6)                # xenbn
-small(108.0, Y_N, 1, 0.15, 1, vss_n, n5, n6)                   # xdn2
-dn1 = Mos(110.3, Y_N, 0.42, 2, 1, end_gates=True)             # xdn1, its source on DMID
+rect(NSDM, 89.65, Y_N - 0.15, 105.8, Y_N + 2.15)
+
+# The delay's gate sits under its PMOS half, so that NDLY, which its 2 um devices drive with a
+# few uA, stays short and away from DLY (see the design notes).
+small(121.6, Y_N, 2, 0.15, 1, vss_n, enb_n, n3)                # xenbn
+small(123.3, Y_N, 1, 0.15, 1, vss_n, n5, n3)                   # xdn2
+dn1 = Mos(125.4, Y_N, 0.42, 2, 1, end_gates=True)             # xdn1, its source on DMID
 dn1.up(dn1.sources, n5)
-dn1.up(dn1.drains, n3)
+dn1.up(dn1.drains, n6)
 dn1.gates(n2)
-small(114.5, Y_N, 1, 0.15, 1, vss_n, n6, n3)                   # xden
-rect(NSDM, 89.65, Y_N - 0.15, 115.38, Y_N + 2.15)
+small(129.6, Y_N, 1, 0.15, 1, vss_n, n4, n6)                   # xden
+rect(NSDM, 121.45, Y_N - 0.15, 130.48, Y_N + 2.15)
 
 enb_n.draw(92.5, XR)
 n2.draw(CHANNEL["vcm"] - 0.3, 93.9)                            # vcm
-n2.draw(103.0, 114.0)                                          # dly
+n2.draw(103.0, 128.9)                                          # dly
 n3.draw(CHANNEL["vli"] - 0.3, 96.9)                            # vli
-n3.draw(109.5, 115.6)                                          # ndly
+n3.draw(121.4, 123.7)                                          # en
 n4.draw(97.0, 113.0)                                           # vbt
+n4.draw(129.8, XR)                                             # endly
 n5.draw(88.9, 100.5)                                           # vcx
-n5.draw(108.0, 111.0)                                          # dmid
-n6.draw(88.5, 109.5)                                           # en
-n6.draw(114.5, XR)                                             # endly
+n5.draw(123.6, 125.8)                                          # dmid
+n6.draw(126.2, 130.0)                                          # ndly
 
 # Band P: VDD, the PMOS copies of IREF in one n-well with the switches and the delay's gate
 # VDD runs the block's whole width, over the capacitors' strips, so that either pin feeds it.
@@ -337,9 +341,9 @@ switch_cm = small(116.2, Y_P, 10, 0.15, 4, vdd, p7, p6, implant=PSDM)   # xswcm
 switch_bt = small(119.2, Y_P, 10, 0.15, 4, vdd, p8, p6, implant=PSDM)   # xswbt
 rect(HVTP, switch_cm.left - 0.18, Y_P - 0.18, switch_bt.right + 0.18, switch_bt.top + 0.18)
 small(122.4, Y_P, 2, 0.15, 2, vdd, p6, p7, implant=PSDM)        # xenbp
-small(124.0, Y_P, 1, 0.15, 1, vdd, p4, p7, implant=PSDM)        # xdp2
-small(125.4, Y_P, 0.42, 2, 1, vdd, p4, p5, implant=PSDM)        # xdp1
-dep = small(128.8, Y_P, 2, 0.15, 1, vdd, p5, p4, implant=PSDM)  # xdep
+small(124.0, Y_P, 1, 0.15, 1, vdd, p2, p7, implant=PSDM)        # xdp2
+small(125.4, Y_P, 0.42, 2, 1, vdd, p2, p5, implant=PSDM)        # xdp1
+dep = small(128.8, Y_P, 2, 0.15, 1, vdd, p5, p2, implant=PSDM)  # xdep
 hvt(dep)
 rect(PSDM, 122.25, Y_P - 0.15, dep.right + 0.15, Y_P + 2.15)
 rect(NWELL, 88.6, Y_P - 0.4, 130.0, Y_P + 10.4)
@@ -350,7 +354,7 @@ p1.draw(89.3, 111.3)                                           # pd
 p2.draw(98.5, 102.9)                                           # vcas
 p3.draw(CHANNEL["vcm"] - 0.3, 107.5)                           # vcm
 p4.draw(CHANNEL["vli"] - 0.25, 112.5)                           # vli
-p4.draw(115.0, 129.3)                                          # ndly
+p2.draw(123.9, 129.3)                                          # ndly
 p5.draw(88.5, 90.3)                                            # en
 p5.draw(104.2, 126.5)                                          # dly
 p5.draw(127.0, XR - 0.3)                                       # endly
@@ -366,7 +370,7 @@ riser("vcm", CHANNEL["vcm"], [n2, top], [n2, p3])
 riser("vli", CHANNEL["vli"], [n3, top], [n3, p4])
 riser("vss", CHANNEL["vss"], [src, t_c3], [src, vss_n, t_c3], half=0.5)
 en_start = lift(*en_dly)
-riser("en", en_dly[0], [en_start, p5], [en_line, n6, p5])
+riser("en", en_dly[0], [en_start, p5], [en_line, p5])
 riser("pd", 93.0, [drains, p1], [drains, p1])
 riser("vcx", 100.2, [drains, n5], [drains, level3, n5])
 riser("vcas", 102.6, [vcas, p2], [vcas, p2])
@@ -382,15 +386,15 @@ vbt_start = lift(*vbt_head)
 riser("vbt", vbt_head[0], [vbt_start, top], [n4])
 vcx2_start = lift(*vcx_head2)
 riser("vcx", vcx_head2[0], [vcx2_start, level3], [level3], half=0.4)
-riser("ndly", 115.3, [n3, p4], [n3, p4])
+riser("ndly", 126.6, [n6, p2], [n6, p2])
 riser("vss", 121.1, [src, vss_n], [src, vss_n], half=0.4)
-riser("en", 122.0, [en_line, p7], [en_line, p7])
+riser("en", 122.0, [en_line, p7], [en_line, n3, p7])
 ring_start = Track(ring[1] - 0.2, 0.4)
 riser("vdd", 123.5, [ring_start, vdd], [vdd])
 cuts(VIA1, 0.15, 0.17, 123.5 - 0.25, ring[1] - 0.12, 123.5 + 0.25, ring[1] + 0.12)
 rect(MET2, 123.5 - 0.35, ring[1] - 0.2, 123.5 + 0.35, ring[1] + 0.2)
 cuts(VIA2, 0.2, 0.2, 123.5 - 0.2, ring[1] - 0.2, 123.5 + 0.2, ring[1] + 0.2)
-riser("endly", 130.3, [n6, top], [n6, p5])
+riser("endly", 130.3, [n4, top], [n4, p5])
 riser("vmir", 131.3, [vmir_r, vmir], [vmir_r, vmir])
 riser("enb", 132.0, [enb_r, p6], [enb_r, enb_m, enb_n, p6])
 
