@@ -112,7 +112,7 @@ xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 p
 * hardly moved: after 2 ns the drivers are released 5 ns after EN rises at tt, and the core's
 * current overshoots by 0.02%.
 * In operation it leaks 3.5 nA from EN at ff_hot.
-xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
+xrst dly enb vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * gate on the slow ramp: its dly devices are 2 um long, so the crowbar stays under 2 uA
 xdn1 ndly dly dmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42

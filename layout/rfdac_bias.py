@@ -252,13 +252,15 @@ enb_m = Track(drains.y0, LINE)
 small(116.6, 18.7, 1, 0.5, 1, src, vcas, vcas)                 # xbcas
 small(118.3, 18.7, 1, 0.15, 1, src, vcas, enb_m)               # xoffcas
 small(119.7, 18.7, 2, 0.15, 1, src, vmir, enb_m)               # xoffmir
-rect(NSDM, 116.45, 18.55, 120.58, 20.85)
+# The delay's reset has the schematic's 4 um fingers, as narrower ones reset it more slowly.
+small(121.8, 18.7, 4, 0.15, 2, src, level4, enb_m)             # xrst
+rect(NSDM, 116.45, 18.55, 123.12, 22.85)
 
 Track(src.y0, 2.0).draw(CHANNEL["vss"] - 0.6, 102.8)           # VSS under the copies
 Track(src.y0, 2.0).draw(103.2, 112.0)                          # VSSM under the diode
-Track(src.y0, 2.0).draw(112.5, 121.8)                          # VSS under the pull-downs
+Track(src.y0, 2.0).draw(112.5, 123.3)                          # VSS under the pull-downs
 tap_row(89.0, 102.5, src)
-tap_row(116.4, 121.0, src)
+tap_row(116.4, 122.8, src)
 for x in (105.8, 110.25):
     to_strap(x, src)
 vmir.draw(CHANNEL["vmir"] - 0.3, XR)
@@ -267,6 +269,7 @@ drains.draw(95.5, 100.5)                                       # vcx
 drains.draw(104.0, 115.2)                                      # rmid
 enb_m.draw(117.6, XR)
 level3.draw(96.0, 115.6)                                       # vcx
+level4.draw(122.0, 125.9)                                      # dly
 vcas.draw(101.5, XR)
 
 # xrcc's top head into VSS
@@ -290,8 +293,7 @@ small(94.5, Y_N, 0.6, 0.15, 1, vss_n, n3, n3)                  # xbli
 small(96.0, Y_N, 1, 0.15, 1, vss_n, n3, enb_n)                 # xoffli
 small(97.5, Y_N, 2, 0.5, 4, vss_n, n4, n4)                     # xbbt
 small(101.8, Y_N, 1, 0.15, 1, vss_n, n4, enb_n)                # xoffbt
-small(103.6, Y_N, 2, 0.15, 4, vss_n, n2, enb_n)                # xrst
-rect(NSDM, 89.65, Y_N - 0.15, 105.8, Y_N + 2.15)
+rect(NSDM, 89.65, Y_N - 0.15, 102.68, Y_N + 2.15)
 
 # The delay's gate sits under its PMOS half, so that NDLY, which its 2 um devices drive with a
 # few uA, stays short and away from DLY (see the design notes).
@@ -306,7 +308,7 @@ rect(NSDM, 121.45, Y_N - 0.15, 130.48, Y_N + 2.15)
 
 enb_n.draw(92.5, XR)
 n2.draw(CHANNEL["vcm"] - 0.3, 93.9)                            # vcm
-n2.draw(103.0, 128.9)                                          # dly
+n2.draw(104.2, 128.9)                                          # dly
 n3.draw(CHANNEL["vli"] - 0.3, 96.9)                            # vli
 n3.draw(121.4, 123.7)                                          # en
 n4.draw(97.0, 113.0)                                           # vbt
@@ -387,6 +389,7 @@ riser("vbt", vbt_head[0], [vbt_start, top], [n4])
 vcx2_start = lift(*vcx_head2)
 riser("vcx", vcx_head2[0], [vcx2_start, level3], [level3], half=0.4)
 riser("ndly", 126.6, [n6, p2], [n6, p2])
+riser("dly", 125.6, [level4, n2], [level4, n2])
 riser("vss", 121.1, [src, vss_n], [src, vss_n], half=0.4)
 riser("en", 122.0, [en_line, p7], [en_line, n3, p7])
 ring_start = Track(ring[1] - 0.2, 0.4)
