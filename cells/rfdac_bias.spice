@@ -3,7 +3,8 @@
 .subckt rfdac_bias vdd vss vssm iref en vmir vcas vcm vli vbt enb endly
 
 * enable, inverted
-* ENB drives about 0.3 pF of switch and pull-down gates, so a few ns of edge.
+* ENB drives about 0.3 pF of switch and pull-down gates and 44 fF of its own wiring as drawn, so a
+* few ns of edge.
 xenbn enb en vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xenbp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=2 ad=1.16 as=1.16 pd=9.16 ps=9.16
 
@@ -96,7 +97,9 @@ xoffbt vbt enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 p
 * drivers' enable: EN delayed on its rise by poly into MOS gate, and at once on its fall
 * Until VCAS turns on the reference's cascode, the mirror line overshoots by about 100 mV and the
 * slices would carry up to 1.6 times their current. The delay holds the steal gates high past that,
-* about 0.4 us at tt and 0.33 to 0.54 us over the corners, so the burst goes to VDD (wake bench).
+* 445 ns at tt and 355 to 584 ns over the corners as drawn, so the burst goes to VDD (wake_short
+* bench, held power-down). The schematic gave 413 ns and 331 to 541 ns; the drawn wiring on NDLY,
+* which the 2 um gate drives with a few uA, DLY and ENDLY adds the rest (design notes).
 * The MOS capacitor is depleted below its threshold, which makes the start of the ramp fast.
 xrdly en dly vss sky130_fd_pr__res_high_po w=0.35 l=230
 xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 pd=20.6 ps=20.6
@@ -105,9 +108,10 @@ xcdly vss dly vss vss sky130_fd_pr__nfet_01v8 w=10 l=10 nf=1 m=8 ad=2.9 as=2.9 p
 * It must empty the node within 5 ns, faster than the bias lines fall, because any charge left
 * shortens the delay: the drivers are released when the node passes 0.70 V (tt). A 0.42 um reset
 * left 1.22 V after 20 ns of power-down at tt, the drivers were released 1 ns after EN rose, and
-* the core's current overshot by 24% (13% at ss_cold). 8 um leaves at most 17 mV 5 ns after EN
-* falls (ss_hot), and the drivers are released 412.6 ns after a 20 ns power-down at tt against
-* 412.5 ns after a held one, within 0.2 ns of each other at every corner (wake_short bench).
+* the core's current overshot by 24% (13% at ss_cold). 8 um in 4 um fingers leaves at most 53 mV
+* 5 ns after EN falls as drawn (ss_hot; 17 mV without the drawn EN, ENB and DLY wiring, 105 mV in
+* 2 um fingers), and the drivers are released 445.3 ns after a 20 ns power-down at tt against
+* 445.2 ns after a held one, within 0.4 ns of each other at every corner (wake_short bench).
 * A power-down under 5 ns leaves part of the delay (88% after 4 ns at ss_hot), but the bias has
 * hardly moved: after 2 ns the drivers are released 5 ns after EN rises at tt, and the core's
 * current overshoots by 0.02%.
