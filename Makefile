@@ -95,7 +95,7 @@ build/crossings/%.out:
 	@signoff sim crossings/rfdac.toml $(notdir $*) --corner $(notdir $(@D)) --samples 0 -j 1 --out build/crossings/$* > $@.part 2>&1; echo "exit = $$?" >> $@.part
 	@mv $@.part $@
 # the drawn blocks, each from its own script layout/BLOCK.py into build/gds/BLOCK.gds
-BLOCKS := rfdac_core rfdac_drv rfdac_lobuf
+BLOCKS := rfdac_core rfdac_drv rfdac_lobuf rfdac_bias
 layout:
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
@@ -114,6 +114,7 @@ layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_drv.gds -rd png=doc/layout_rfdac_drv.png -rd width=630 -rd height=615
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_lobuf.gds -rd png=doc/layout_rfdac_lobuf.png -rd width=600 -rd height=640
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_bias.gds -rd png=doc/layout_rfdac_bias.png -rd width=1200 -rd height=560
 
 clean:
 	rm -rf build
