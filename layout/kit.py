@@ -5,6 +5,7 @@ the sizes and spaces from its Magic technology file and KLayout deck. A script c
 with its cell's name, draws with the functions below, and calls write() at its end.
 """
 
+import collections
 import math
 import pathlib
 
@@ -42,13 +43,25 @@ MET2_LABEL = (69, 5)
 MET3_LABEL = (70, 5)
 MET4_LABEL = (71, 5)
 MET5_LABEL = (72, 5)
+METALS = (MET1, MET2, MET3, MET4, MET5)
+VIAS = ((VIA1, 0.15, 0.17, 0.1), (VIA2, 0.2, 0.2, 0.1), (VIA3, 0.2, 0.2, 0.1), (VIA4, 0.8, 0.8, 0.19))
 
 # rules
 GRID = 0.005
 SD = 0.29            # contacted source or drain between two gates
 STRAP_GAP = 0.3      # diffusion to the gate strap above it
 STRAP = 0.37         # poly gate strap
+VT_MARGIN = 0.18     # lvtn and hvtp beyond the diffusion
 TRACK_GAP = 0.3      # met2 to met2
+ROW_GAP = 0.5        # last track or rail below a row to its diffusion
+ZONE_START = 0.7     # a row's diffusion top to its first track, clear of the gate strap
+
+# res_high_po, as the kit's own generator draws it
+RES_HEAD = 2.08      # poly beyond the body at each end, under its contact slots
+RES_SLOT = 0.19      # contact slots 0.19 x 2.0 um
+RES_SLOT_LENGTH = 2.0
+RES_SLOT_PITCH = 0.71
+RES_GAP = 0.5        # legs of a meander, poly to poly
 
 _cell = None
 
@@ -81,7 +94,7 @@ def rect(layer, x0, y0, x1, y1):
 
 
 def cuts(layer, size, space, x0, y0, x1, y1):
-    """As many cuts as fit in the box, centred in it."""
+    """As many cuts as fit in the box, centred in it; returns the box round the cuts."""
     counts, starts = [], []
     for low, length in ((x0, x1 - x0), (y0, y1 - y0)):
         count = max(1, math.floor((length + space) / (size + space) + 1e-6))
@@ -91,11 +104,14 @@ def cuts(layer, size, space, x0, y0, x1, y1):
         for row in range(counts[1]):
             x, y = starts[0] + column * (size + space), starts[1] + row * (size + space)
             rect(layer, x, y, x + size, y + size)
+    return tuple(starts) + tuple(start + count * size + (count - 1) * space for start, count in zip(starts, counts))
 
 
 def label(layer, text, x, y):
     _cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=layer[0], texttype=layer[1]))
 
+
+# met2 tracks and the vias and risers between metals
 
 class Track:
     """A horizontal met2 line."""
@@ -132,6 +148,52 @@ def riser(x, tracks, joined, half=0.2):
         via2(x, track, half)
 
 
+def via_stack(x0, y0, x1, y1, low, high):
+    """The box on every metal from low to high (1 to 5), with as many cuts between each pair as fit."""
+    for level in range(low, high + 1):
+        rect(METALS[level - 1], x0, y0, x1, y1)
+    for level in range(low, high):
+        layer, size, space, inset = VIAS[level - 1]
+        cuts(layer, size, space, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
+
+
+def top_strap(x0, y0, x1, y1):
+    """Met4 and met5 over the box, joined by rows of via4 3.2 um apart."""
+    rect(MET4, x0, y0, x1, y1)
+    rect(MET5, x0, y0, x1, y1)
+    for row in range(math.floor((y1 - y0 - 0.62) / 3.2) + 1):
+        cuts(VIA4, 0.8, 0.8, x0 + 0.31, y0 + 0.31 + row * 3.2, x1 - 0.31, y0 + 1.11 + row * 3.2)
+
+
+def to_strap(x, track):
+    """Via2 and via3 arrays from a met2 line up to a met4 strap over it."""
+    riser(x, [track], [], half=0.5)
+    via2(x, track, half=0.4)
+    cuts(VIA3, 0.2, 0.2, x - 0.3, track.y0 + 0.1, x + 0.3, track.y1 - 0.1)
+
+
+# transistors
+
+def contact_column(x, y0, y1):
+    """Licon, li and mcon up a 0.17 um column over diffusion or tap from y0 to y1."""
+    cuts(LICON, 0.17, 0.17, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
+    rect(LI, x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
+    cuts(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
+
+
+def gate_contact(x, strap, mcon=True):
+    """A poly contact on the gate strap from strap up, with its li pad and mcon."""
+    rect(LICON, x - 0.085, strap + 0.1, x + 0.085, strap + 0.27)
+    rect(LI, x - 0.175, strap + 0.1, x + 0.175, strap + 0.27)
+    if mcon:
+        rect(MCON, x - 0.085, strap + 0.1, x + 0.085, strap + 0.27)
+
+
+def row_length(l, fingers):
+    """The diffusion's length of a row of fingers of gate length l."""
+    return fingers * (l + SD) + SD
+
+
 class Mos:
     """A row of fingers from x, diffusion from y to y + w, with the gate strap above.
 
@@ -139,14 +201,15 @@ class Mos:
     drain strips and gate contacts run up. Gate contacts sit at the source positions, or
     with end_gates beyond both ends of the row, clear of the drain strips."""
 
-    def __init__(self, x, y, w, l, fingers, implant=NSDM, lvt=False, end_gates=False):
+    def __init__(self, x, y, w, l, fingers, implant=NSDM, lvt=False, hvt=False, end_gates=False):
         pitch = l + SD
         self.left, self.right = x, x + fingers * pitch + SD
         self.bottom, self.top = y, y + w
         rect(DIFF, x, y, self.right, self.top)
         rect(implant, x - 0.15, y - 0.15, self.right + 0.15, self.top + 0.15)
-        if lvt:
-            rect(LVTN, x - 0.18, y - 0.18, self.right + 0.18, self.top + 0.18)
+        for layer, wanted in ((LVTN, lvt), (HVTP, hvt)):
+            if wanted:
+                rect(layer, x - VT_MARGIN, y - VT_MARGIN, self.right + VT_MARGIN, self.top + VT_MARGIN)
 
         # gates and their strap
         strap = self.top + STRAP_GAP
@@ -160,17 +223,13 @@ class Mos:
         # source and drain contacts up to li and mcon
         contacts = [snap(x + SD / 2 + index * pitch) for index in range(fingers + 1)]
         for c in contacts:
-            cuts(LICON, 0.17, 0.17, c - 0.085, y + 0.06, c + 0.085, self.top - 0.06)
-            rect(LI, c - 0.085, y - 0.02, c + 0.085, self.top + 0.02)
-            cuts(MCON, 0.17, 0.19, c - 0.085, y, c + 0.085, self.top)
+            contact_column(c, y, self.top)
         self.sources, self.drains = contacts[0::2], contacts[1::2]
 
         # gate contacts over the strap
         self.gate_contacts = [x - 0.5, self.right + 0.5] if end_gates else self.sources
         for c in self.gate_contacts:
-            rect(LICON, c - 0.085, strap + 0.1, c + 0.085, strap + 0.27)
-            rect(LI, c - 0.175, strap + 0.1, c + 0.175, strap + 0.27)
-            rect(MCON, c - 0.085, strap + 0.1, c + 0.085, strap + 0.27)
+            gate_contact(c, strap)
         self.gate = strap + 0.04
 
     def down(self, xs, track, reach=None, shared=False):
@@ -192,11 +251,14 @@ class Mos:
             via1(x, track.y0, track.y1)
 
 
-def tap_row(x0, x1, track):
-    """Substrate tap under a VSS track, joined to it by the source strips that cross it."""
+# taps and wells
+
+def tap_row(x0, x1, track, implant=PSDM):
+    """A tap under a supply track, joined to it by the source strips that cross it: substrate
+    (PSDM) under VSS, or n-well (NSDM) under VDD."""
     middle = track.middle
     rect(TAP, x0, middle - 0.21, x1, middle + 0.21)
-    rect(PSDM, x0 - 0.15, middle - 0.36, x1 + 0.15, middle + 0.36)
+    rect(implant, x0 - 0.15, middle - 0.36, x1 + 0.15, middle + 0.36)
     cuts(LICON, 0.17, 0.17, x0 + 0.1, middle - 0.085, x1 - 0.1, middle + 0.085)
     rect(LI, x0, middle - 0.085, x1, middle + 0.085)
     cuts(MCON, 0.17, 0.19, x0 + 0.06, middle - 0.085, x1 - 0.06, middle + 0.085)
@@ -228,172 +290,9 @@ def ntap(x, y0, y1, track):
     """An n-well tap column from y0 to y1 (0.42 um wide), its met1 strip down into a met2 track."""
     rect(TAP, x - 0.21, y0, x + 0.21, y1)
     rect(NSDM, x - 0.35, y0 - 0.15, x + 0.35, y1 + 0.15)
-    cuts(LICON, 0.17, 0.17, x - 0.085, y0 + 0.06, x + 0.085, y1 - 0.06)
-    rect(LI, x - 0.085, y0 - 0.02, x + 0.085, y1 + 0.02)
-    cuts(MCON, 0.17, 0.19, x - 0.085, y0, x + 0.085, y1)
+    contact_column(x, y0, y1)
     rect(MET1, x - 0.13, track.y0, x + 0.13, y1 + 0.06)
     via1(x, track.y0, track.y1)
-
-
-# poly resistor and n-well tap row
-
-def res_high_po(x, y, length, width=2.85):
-    """A res_high_po lying along x from x, its body length um between the contact slots.
-
-    The heads are covered with li only, so that met1 may cross them; the caller puts mcon
-    where a wire joins a head. Returns the two heads' li boxes (x0, y0, x1, y1), left first.
-    Layers and sizes are those of the kit's own generator: 0.19 x 2.0 um slots at a 0.71 um
-    pitch across the width, poly 0.08 um past the slots, NPC, PSDM and RPM around the poly."""
-    head = 2.08
-    x1 = x + length + 2 * head
-    rect(POLY, x, y, x1, y + width)
-    rect(POLY_RES, x + head, y, x + head + length, y + width)
-    rect(NPC, x - 0.095, y - 0.095, x1 + 0.095, y + width + 0.095)
-    rect(PSDM, x - 0.11, y - 0.11, x1 + 0.11, y + width + 0.11)
-    rect(RPM, x - 0.2, y - 0.2, x1 + 0.2, y + width + 0.2)
-    slots = max(1, math.floor((width - 0.53 + 0.52) / 0.71 + 1e-6))
-    first = y + (width - (slots - 1) * 0.71 - 0.19) / 2
-    heads = []
-    for start in (x + 0.08, x1 - head):
-        for index in range(slots):
-            rect(LICON, start, first + index * 0.71, start + 2.0, first + index * 0.71 + 0.19)
-        box = (start - 0.08, y, start + 2.08, y + width)
-        rect(LI, *box)
-        heads.append(box)
-    return heads
-
-
-def ntap_row(x0, x1, track):
-    """N-well tap under a VDD track, joined to it by the source strips that cross it."""
-    middle = track.middle
-    rect(TAP, x0, middle - 0.21, x1, middle + 0.21)
-    rect(NSDM, x0 - 0.15, middle - 0.36, x1 + 0.15, middle + 0.36)
-    cuts(LICON, 0.17, 0.17, x0 + 0.1, middle - 0.085, x1 - 0.1, middle + 0.085)
-    rect(LI, x0, middle - 0.085, x1, middle + 0.085)
-    cuts(MCON, 0.17, 0.19, x0 + 0.06, middle - 0.085, x1 - 0.06, middle + 0.085)
-    rect(MET1, x0, middle - 0.2, x1, middle + 0.2)
-
-
-# poly resistors, MIM capacitors and via stacks, first drawn for the LO buffer
-
-RES_HEAD = 2.08      # poly beyond a res_high_po body at each end, under its contact slots
-RES_SLOT = 0.19      # the kit's resistor contact, 0.19 x 2.0 um
-RES_SLOT_PITCH = 0.71
-METALS = (MET1, MET2, MET3, MET4, MET5)
-VIAS = ((VIA1, 0.15, 0.17, 0.1), (VIA2, 0.2, 0.2, 0.1), (VIA3, 0.2, 0.2, 0.1), (VIA4, 0.8, 0.8, 0.19))
-
-
-def poly_resistor(x, y, w, l, across=False):
-    """A res_high_po centred on (x, y), its body l long along y (along x if across) and w wide.
-
-    Returns the met1 boxes of its two ends, (x0, y0, x1, y1) each, the lower (or left) one first.
-    The body is the resistor marker between the contact heads, as the kit's extraction reads it."""
-
-    def box(layer, u0, v0, u1, v1):
-        if across:
-            rect(layer, x + u0, y + v0, x + u1, y + v1)
-        else:
-            rect(layer, x + v0, y + u0, x + v1, y + u1)
-        return (x + u0, y + v0, x + u1, y + v1) if across else (x + v0, y + u0, x + v1, y + u1)
-
-    half, end = w / 2, l / 2 + RES_HEAD
-    box(POLY, -end, -half, end, half)
-    box(POLY_RES, -l / 2, -half, l / 2, half)
-    box(PSDM, -end - 0.11, -half - 0.11, end + 0.11, half + 0.11)
-    box(NPC, -end - 0.095, -half - 0.095, end + 0.095, half + 0.095)
-    box(RPM, -end - 0.2, -max(half + 0.2, 0.635), end + 0.2, max(half + 0.2, 0.635))
-
-    slots = max(1, math.floor((w - 0.16 + RES_SLOT_PITCH - RES_SLOT) / RES_SLOT_PITCH + 1e-6))
-    first = -(slots * RES_SLOT + (slots - 1) * (RES_SLOT_PITCH - RES_SLOT)) / 2
-    mcon_columns = max(1, math.floor((w - 0.12 + 0.19) / 0.36 + 1e-6))
-    mcon_first = -(mcon_columns * 0.17 + (mcon_columns - 1) * 0.19) / 2
-    ends = []
-    for sign in (-1, 1):
-        inner, outer = sign * l / 2, sign * (l / 2 + 2.0)
-        u0, u1 = min(inner, outer), max(inner, outer)
-        for slot in range(slots):
-            v = snap(first + slot * RES_SLOT_PITCH)
-            box(LICON, u0, v, u1, v + RES_SLOT)
-        into_body = inner - sign * 0.08
-        box(LI, min(sign * end, into_body), -half, max(sign * end, into_body), half)
-        for row in range(6):
-            u = snap(u0 + 0.015 + row * 0.36)
-            for column in range(mcon_columns):
-                v = snap(mcon_first + column * 0.36)
-                box(MCON, u, v, u + 0.17, v + 0.17)
-        ends.append(box(MET1, u0 - 0.045, mcon_first - 0.06, u1 + 0.045, -mcon_first + 0.06))
-    return ends
-
-
-def mim(x, y, side):
-    """A cap_mim_m3_1 whose top plate (capm) is side um square from (x, y): a metal 3 bottom plate
-    0.2 um round it, via3 over the whole plate and metal 4 over that."""
-    rect(CAPM, x, y, x + side, y + side)
-    rect(MET3, x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
-    cuts(VIA3, 0.2, 0.2, x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3)
-    rect(MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)
-
-
-def via_stack(x0, y0, x1, y1, low, high):
-    """The box on every metal from low to high (1 to 5), with as many cuts between each pair as fit."""
-    for level in range(low, high + 1):
-        rect(METALS[level - 1], x0, y0, x1, y1)
-    for level in range(low, high):
-        layer, size, space, inset = VIAS[level - 1]
-        cuts(layer, size, space, x0 + inset, y0 + inset, x1 - inset, y1 - inset)
-
-# poly resistors and deep n-well
-
-RES_GAP = 0.5        # legs of a meander, poly to poly
-
-
-def _res_head(x, y, width, direction):
-    """A res_high_po head from the body's end at y, away from the body (direction +1 up, -1 down)."""
-    far = y + direction * RES_HEAD
-    rect(POLY, x - width / 2, min(y, far), x + width / 2, max(y, far))
-    slots = [0.0] if width < 1.0 else [-0.355, 0.355]
-    for offset in slots:
-        rect(LICON, x + offset - RES_SLOT / 2, min(y, far - direction * 0.08), x + offset + RES_SLOT / 2, max(y, far - direction * 0.08))
-    inner = y - direction * 0.08
-    rect(LI, x - width / 2, min(inner, far), x + width / 2, max(inner, far))
-    metal = max(width - 0.1, 0.29)
-    rect(MET1, x - metal / 2, min(inner + direction * 0.025, far - direction * 0.03), x + metal / 2, max(inner + direction * 0.025, far - direction * 0.03))
-    cuts(MCON, 0.17, 0.19, x - width / 2 + 0.04, min(y, far - direction * 0.08), x + width / 2 - 0.04, max(y, far - direction * 0.08))
-    return snap(x), snap((y + far) / 2)
-
-
-def meander_resistor(x, y, width, length, legs=1, gap=RES_GAP):
-    """res_high_po from its first head at (x, y): legs upwards and downwards in turn, joined by bends
-    of the body's own width, each leg gap from the next to its right.
-
-    length is the l that Magic extracts: the legs' lengths, and gap - width more for each bend. The
-    body (POLY_RES) starts RES_HEAD above y. Returns the centres of the two heads' met1, first and
-    last."""
-    pitch = width + gap
-    leg = snap((length - (legs - 1) * (gap - width)) / legs)
-    bottom = y + RES_HEAD
-    top = bottom + leg
-    for index in range(legs):
-        centre = x + index * pitch
-        rect(POLY, centre - width / 2, bottom, centre + width / 2, top)
-        if index + 1 < legs:
-            at_top = index % 2 == 0
-            y0, y1 = (top - width, top) if at_top else (bottom, bottom + width)
-            rect(POLY, centre - width / 2, y0, centre + pitch + width / 2, y1)
-    rect(POLY_RES, x - width / 2, bottom, x + (legs - 1) * pitch + width / 2, top)
-    first = _res_head(x, bottom, width, -1)
-    last_x = x + (legs - 1) * pitch
-    last = _res_head(last_x, top, width, 1) if legs % 2 else _res_head(last_x, bottom, width, -1)
-
-    # implants over the whole body and heads
-    x0, x1 = x - width / 2, last_x + width / 2
-    y0 = bottom - RES_HEAD
-    y1 = top + RES_HEAD if legs % 2 else top
-    side = max(0.2, (1.27 - (x1 - x0)) / 2)
-    rect(RPM, x0 - side, y0 - 0.2, x1 + side, y1 + 0.2)
-    rect(PSDM, x0 - 0.11, y0 - 0.11, x1 + 0.11, y1 + 0.11)
-    rect(NPC, x0 - 0.095, y0 - 0.095, x1 + 0.095, y1 + 0.095)
-    return first, last
 
 
 def deep_nwell(x0, y0, x1, y1, metal=("left", "right", "bottom", "top")):
@@ -427,3 +326,99 @@ def deep_nwell(x0, y0, x1, y1, metal=("left", "right", "bottom", "top")):
             rect(MET1, *strip)
             cuts(MCON, 0.17, 0.19, *row)
     return (a0, b0, a1, b1)
+
+
+# poly resistors and MIM capacitors
+
+Head = collections.namedtuple("Head", "li metal middle")
+
+
+def res_high_po(x, y, w, l, along="y", legs=1, gap=RES_GAP, metal=None, split=False):
+    """A res_high_po w wide, from the outer end of its first head at (x, y), on the body's middle line.
+
+    The body runs along x or y, and l is the length that Magic extracts. With more than one leg it
+    meanders: the legs run out and back in turn, each gap beyond the last (to the right of it along
+    y, above it along x), joined by bends of the body's width, so l is the legs' lengths and
+    gap - w more for each bend. The marker covers the body between the heads' contact slots.
+
+    Each head is covered with li. With metal it gets mcon and met1 too, the met1 either 0.06 um
+    round the mcon ("cuts") or over the head 0.05 um inside its sides and at least 0.29 um wide
+    ("head"); without, met1 may cross it and the caller puts mcon where a wire joins it. With split
+    the heads' poly is drawn apart from the legs'.
+
+    Returns the first and the last head, each with its li and met1 boxes (x0, y0, x1, y1; met1 None
+    without metal) and its middle (x, y)."""
+    if along not in ("x", "y") or metal not in (None, "cuts", "head") or legs < 1:
+        raise ValueError(f"res_high_po: along={along!r}, metal={metal!r}, legs={legs!r}")
+
+    def place(u0, v0, u1, v1):
+        """Along the body (u) and across it (v) to the cell's x and y."""
+        x0, y0, x1, y1 = (u0, v0, u1, v1) if along == "x" else (v0, u0, v1, u1)
+        return (x + min(x0, x1), y + min(y0, y1), x + max(x0, x1), y + max(y0, y1))
+
+    def box(layer, u0, v0, u1, v1):
+        corners = place(u0, v0, u1, v1)
+        rect(layer, *corners)
+        return corners
+
+    half = w / 2
+    pitch = w + gap
+    leg = snap((l - (legs - 1) * (gap - w)) / legs)
+    bottom, top = RES_HEAD, RES_HEAD + leg
+    last = (legs - 1) * pitch
+    heads = [(0.0, bottom, -1), (last, top, 1) if legs % 2 else (last, bottom, -1)]
+
+    # legs, bends and the marker
+    for index in range(legs):
+        v = index * pitch
+        u0, u1 = bottom, top
+        if not split:
+            u0 = 0.0 if index == 0 or (index == legs - 1 and legs % 2 == 0) else bottom
+            u1 = top + RES_HEAD if index == legs - 1 and legs % 2 else top
+        box(POLY, u0, v - half, u1, v + half)
+        if index + 1 < legs:
+            b0, b1 = (top - w, top) if index % 2 == 0 else (bottom, bottom + w)
+            box(POLY, b0, v - half, b1, v + pitch + half)
+    box(POLY_RES, bottom, -half, top, last + half)
+
+    # implants over the body and heads
+    far_end = top + RES_HEAD if legs % 2 else top
+    side = max(0.2, (1.27 - last - w) / 2)
+    box(RPM, -0.2, -half - side, far_end + 0.2, last + half + side)
+    box(PSDM, -0.11, -half - 0.11, far_end + 0.11, last + half + 0.11)
+    box(NPC, -0.095, -half - 0.095, far_end + 0.095, last + half + 0.095)
+
+    # heads
+    slots = max(1, math.floor((w - 0.16 + RES_SLOT_PITCH - RES_SLOT) / RES_SLOT_PITCH + 1e-6))
+    first = -((slots - 1) * RES_SLOT_PITCH + RES_SLOT) / 2
+    drawn = []
+    for v, edge, direction in heads:
+        end = edge + direction * RES_HEAD
+        slot_end = edge + direction * RES_SLOT_LENGTH
+        if split:
+            box(POLY, edge, v - half, end, v + half)
+        for slot in range(slots):
+            across = v + first + slot * RES_SLOT_PITCH
+            box(LICON, edge, across, slot_end, across + RES_SLOT)
+        li = box(LI, edge - direction * 0.08, v - half, end, v + half)
+        met1 = None
+        if metal:
+            around = cuts(MCON, 0.17, 0.19, *place(edge, v - half + 0.06, slot_end, v + half - 0.06))
+            if metal == "cuts":
+                met1 = (around[0] - 0.06, around[1] - 0.06, around[2] + 0.06, around[3] + 0.06)
+                rect(MET1, *met1)
+            if metal == "head":
+                width = max(w - 0.1, 0.29)
+                met1 = box(MET1, edge - direction * 0.055, v - width / 2, end - direction * 0.03, v + width / 2)
+        middle = place(edge + direction * RES_HEAD / 2, v, edge + direction * RES_HEAD / 2, v)
+        drawn.append(Head(li, met1, (snap(middle[0]), snap(middle[1]))))
+    return drawn
+
+
+def mim(x, y, side):
+    """A cap_mim_m3_1 whose top plate (capm) is side um square from (x, y): a metal 3 bottom plate
+    0.2 um round it, via3 over the whole plate and metal 4 over that."""
+    rect(CAPM, x, y, x + side, y + side)
+    rect(MET3, x - 0.2, y - 0.2, x + side + 0.2, y + side + 0.2)
+    cuts(VIA3, 0.2, 0.2, x + 0.3, y + 0.3, x + side - 0.3, y + side - 0.3)
+    rect(MET4, x + 0.195, y + 0.195, x + side - 0.195, y + side - 0.195)

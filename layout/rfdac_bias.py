@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Layout of rfdac_bias (cells/rfdac_bias.spice), written to build/gds/rfdac_bias.gds."""
 
+import kit
 from kit import (
-    HVTP, LI, LICON, MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET5, MET5_LABEL, NPC, NSDM,
-    NWELL, POLY, PSDM, SD, STRAP, STRAP_GAP, VIA1, VIA2, VIA3, VIA4, DIFF, Mos, Track, cuts, deep_nwell, label,
-    ntap, meander_resistor, rect, snap, start, tap_bar, tap_column, tap_row, via1, via2, write,
+    DIFF, HVTP, LI, MET1, MET2, MET2_LABEL, MET3_LABEL, MET5_LABEL, NPC, NSDM, NWELL, POLY, PSDM, RES_GAP, SD,
+    STRAP, STRAP_GAP, VIA1, VIA2, Mos, Track, contact_column, cuts, deep_nwell, gate_contact, label, ntap, rect,
+    res_high_po, snap, start, tap_bar, tap_column, tap_row, top_strap, via1, write,
 )
 
 # Line widths. Every line that carries DC current is 0.8 um or more, which gives each strip two
@@ -18,16 +19,19 @@ start("rfdac_bias")
 risers = []
 
 
-def riser(net, x, tracks, joined, half=0.2):
-    """A met3 line up through tracks, with vias into the joined ones; no two nets' risers may touch."""
+def claim(net, x, tracks, half):
+    """Stops the script where a met3 riser of one net would come within 0.3 um of another's."""
     y0, y1 = min(t.y0 for t in tracks), max(t.y1 for t in tracks)
     for other, (ox, oy0, oy1, ohalf) in risers:
         if other != net and oy0 < y1 + 0.3 and y0 < oy1 + 0.3 and abs(ox - x) < half + ohalf + 0.3 - 1e-6:
             raise SystemExit(f"riser {net} at x={x} meets riser {other} at x={ox}")
     risers.append((net, (x, y0, y1, half)))
-    rect(MET3, x - half, y0, x + half, y1)
-    for track in joined:
-        via2(x, track, half)
+
+
+def riser(net, x, tracks, joined, half=0.2):
+    """kit.riser, clear of the other nets' risers."""
+    claim(net, x, tracks, half)
+    kit.riser(x, tracks, joined, half)
 
 
 def lift(x, y):
@@ -39,23 +43,25 @@ def lift(x, y):
 
 
 def to_strap(x, track):
-    """Via2 and via3 arrays from a met2 line up to the met4 return strap."""
-    riser("vssm", x, [track], [], half=0.5)
-    via2(x, track, half=0.4)
-    cuts(VIA3, 0.2, 0.2, x - 0.3, track.y0 + 0.1, x + 0.3, track.y1 - 0.1)
+    """kit.to_strap, clear of the other nets' risers."""
+    claim("vssm", x, [track], 0.5)
+    kit.to_strap(x, track)
 
 
-def hvt(device):
-    rect(HVTP, device.left - 0.18, device.bottom - 0.18, device.right + 0.18, device.top + 0.18)
+def meander(x, y, width, length, legs=1, gap=RES_GAP):
+    """A res_high_po along y from its first head's end at (x, y), its heads' poly apart from the
+    legs' and met1 over each head; returns the middles of its two heads."""
+    heads = res_high_po(x, y, width, length, legs=legs, gap=gap, metal="head", split=True)
+    return [head.middle for head in heads]
 
 
-class Matched:
+class Matched(Mos):
     """One diffusion of fingers whose gates may differ, for a matched row with dummies.
 
     gates names each finger's gate. Runs of equal names share a strap, and a run's gate contacts
     sit over the contacts given to contact(). A dummy at an end has its gate tied on li to its
     outer contact, so that all its terminals are one net. Sources and drains are routed by the
-    caller with down() and up(), as in kit.Mos."""
+    caller with down() and up(), as in kit.Mos, but by the contacts' indices."""
 
     def __init__(self, x, y, w, l, gates, implant=NSDM):
         pitch = l + SD
@@ -78,49 +84,30 @@ class Matched:
                 first = finger
         self.contacts = [snap(x + SD / 2 + index * pitch) for index in range(count + 1)]
         for c in self.contacts:
-            cuts(LICON, 0.17, 0.17, c - 0.085, y + 0.06, c + 0.085, self.top - 0.06)
-            rect(LI, c - 0.085, y - 0.02, c + 0.085, self.top + 0.02)
-            cuts(MCON, 0.17, 0.19, c - 0.085, y, c + 0.085, self.top)
+            contact_column(c, y, self.top)
         self.gate = self.strap + 0.04
         self.gate_contacts = []
 
     def tie(self, index):
         c = self.contacts[index]
         rect(LI, c - 0.085, self.top, c + 0.085, self.strap + 0.27)
-        rect(LI, c - 0.175, self.strap + 0.1, c + 0.175, self.strap + 0.27)
-        rect(LICON, c - 0.085, self.strap + 0.1, c + 0.085, self.strap + 0.27)
+        gate_contact(c, self.strap, mcon=False)
 
     def contact(self, indices):
         for index in indices:
-            c = self.contacts[index]
-            rect(LICON, c - 0.085, self.strap + 0.1, c + 0.085, self.strap + 0.27)
-            rect(LI, c - 0.175, self.strap + 0.1, c + 0.175, self.strap + 0.27)
-            rect(MCON, c - 0.085, self.strap + 0.1, c + 0.085, self.strap + 0.27)
-            self.gate_contacts.append(c)
+            gate_contact(self.contacts[index], self.strap)
+            self.gate_contacts.append(self.contacts[index])
 
     def down(self, indices, track, shared=False):
-        """Strips down into a track; a shared one is met from both sides, so stop at its middle."""
-        end = track.middle + 0.07 if shared else track.y0
-        for index in indices:
-            c = self.contacts[index]
-            rect(MET1, c - 0.13, end, c + 0.13, self.top + 0.06)
-            via1(c, end, track.y1)
+        super().down([self.contacts[index] for index in indices], track, shared=shared)
 
     def up(self, indices, track):
-        for index in indices:
-            c = self.contacts[index]
-            rect(MET1, c - 0.13, self.bottom - 0.06, c + 0.13, track.y1)
-            via1(c, track.y0, track.y1)
-
-    def gates(self, track):
-        for c in self.gate_contacts:
-            rect(MET1, c - 0.13, self.gate, c + 0.13, track.y1)
-            via1(c, track.y0, track.y1)
+        super().up([self.contacts[index] for index in indices], track)
 
 
-def small(x, y, w, l, fingers, source, drain, gate, implant=NSDM, end_gates=False):
+def small(x, y, w, l, fingers, source, drain, gate, implant=NSDM, hvt=False, end_gates=False):
     """A Mos with its sources, drains and gates each into one track (None leaves them to the caller)."""
-    device = Mos(x, y, w, l, fingers, implant=implant, end_gates=end_gates)
+    device = Mos(x, y, w, l, fingers, implant=implant, hvt=hvt, end_gates=end_gates)
     if source is not None:
         (device.down if source.y1 <= y else device.up)(device.sources, source)
     if drain is not None:
@@ -182,19 +169,15 @@ tap_row(1.2, 84.2, t_c3)
 
 # Mirror return strap, met4 and met5 over the reference diode and its decoupling, which the top
 # ties to the core's strap at the right edge. It carries the diode's 100 uA only.
-strap = (0.5, 0.0, XR, 22.7)
-rect(MET4, *strap)
-rect(MET5, *strap)
-for row in range(7):
-    cuts(VIA4, 0.8, 0.8, strap[0] + 0.31, strap[1] + 0.31 + row * 3.2, strap[2] - 0.31, strap[1] + 1.11 + row * 3.2)
+top_strap(0.5, 0.0, XR, 22.7)
 
 # Band R: the poly resistors at the schematic's w and l, and the reference switch (lvt NMOS in
 # deep n-well beside the hvt PMOS)
 XA = 88.8
-en_dly, dly_head = meander_resistor(XA, 2.0, 0.35, 230, legs=22, gap=0.4)
-vcmtop_head, vcx_head = meander_resistor(107.1, 2.0, 1.41, 17.03, legs=2)
-vbttop_head, vbt_head = meander_resistor(111.3, 2.0, 0.69, 17.29, legs=2)
-vcx_head2, vss_head = meander_resistor(114.8, 9.3, 1.41, 3.30)
+en_dly, dly_head = meander(XA, 2.0, 0.35, 230, legs=22, gap=0.4)
+vcmtop_head, vcx_head = meander(107.1, 2.0, 1.41, 17.03, legs=2)
+vbttop_head, vbt_head = meander(111.3, 2.0, 0.69, 17.29, legs=2)
+vcx_head2, vss_head = meander(114.8, 9.3, 1.41, 3.30)
 
 vmir_r = Track(3.0, LINE)
 iref = Track(7.3, LINE)
@@ -206,11 +189,10 @@ switch_n.down(switch_n.sources, vmir_r)
 switch_n.up(switch_n.drains, iref)
 switch_n.gates(en_line)
 tap_row(118.0, 123.1, vmir_r)
-switch_p = Mos(126.2, 4.3, 2, 0.15, 10, implant=PSDM)
+switch_p = Mos(126.2, 4.3, 2, 0.15, 10, implant=PSDM, hvt=True)
 switch_p.down(switch_p.sources, vmir_r)
 switch_p.up(switch_p.drains, iref)
 switch_p.gates(enb_r)
-hvt(switch_p)
 rect(NWELL, 124.3, 1.1, switch_p.right + 0.2, 8.1)
 vmir_r.draw(117.3, 131.6)
 iref.draw(0.0, switch_p.right + 0.2)
@@ -326,8 +308,7 @@ p_levels = [Track(Y_P + 6.0 + index * 1.1, LINE) for index in range(8)]
 assert (g_vcm.y0, g_vli.y0) == (p_levels[2].y0, p_levels[3].y0)
 p1, p2, p3, p4, p5, p6, p7, p8 = p_levels
 
-offpd = small(89.6, Y_P, 1, 0.15, 1, vdd, p1, p5, implant=PSDM)  # xoffpd
-hvt(offpd)
+small(89.6, Y_P, 1, 0.15, 1, vdd, p1, p5, implant=PSDM, hvt=True)  # xoffpd
 
 # copies of IREF: dummy, xpd (4), xpcas (4), xpcm (4), xpli (4), dummy, on VDD
 mirror = Matched(91.5, Y_P, 5, 1, ["vdd"] + ["pd"] * 16 + ["vdd"], implant=PSDM)
@@ -345,8 +326,7 @@ rect(HVTP, switch_cm.left - 0.18, Y_P - 0.18, switch_bt.right + 0.18, switch_bt.
 small(122.4, Y_P, 2, 0.15, 2, vdd, p6, p7, implant=PSDM)        # xenbp
 small(124.0, Y_P, 1, 0.15, 1, vdd, p2, p7, implant=PSDM)        # xdp2
 small(125.4, Y_P, 0.42, 2, 1, vdd, p2, p5, implant=PSDM)        # xdp1
-dep = small(128.8, Y_P, 2, 0.15, 1, vdd, p5, p2, implant=PSDM)  # xdep
-hvt(dep)
+dep = small(128.8, Y_P, 2, 0.15, 1, vdd, p5, p2, implant=PSDM, hvt=True)  # xdep
 rect(PSDM, 122.25, Y_P - 0.15, dep.right + 0.15, Y_P + 2.15)
 rect(NWELL, 88.6, Y_P - 0.4, 130.0, Y_P + 10.4)
 for x in (89.0, 115.6, 121.8):

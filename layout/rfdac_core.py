@@ -1,15 +1,10 @@
 #!/usr/bin/env python3
 """Layout of rfdac_core (cells/rfdac_core.spice), written to build/gds/rfdac_core.gds."""
 
-import math
-
 from kit import (
-    HVTP, MET2_LABEL, MET3, MET3_LABEL, MET4, MET5, MET5_LABEL, NWELL, PSDM, VIA3, VIA4, Mos, cuts, label,
-    STRAP, STRAP_GAP, ntap, rect, riser, stack, start, tap_bar, tap_column, tap_row, via2, write,
+    MET2_LABEL, MET3, MET3_LABEL, MET5_LABEL, NWELL, PSDM, ROW_GAP, STRAP, STRAP_GAP, ZONE_START, Mos, label,
+    ntap, rect, riser, stack, start, tap_bar, tap_column, tap_row, to_strap, top_strap, via2, write,
 )
-
-ROW_GAP = 0.5        # last track below a row to its diffusion
-ZONE_START = 0.7     # a row's diffusion top to its first track
 
 # Slices left to right (positions 0 to 11). Each unit's first moment about the centre is zero,
 # and the second moments (squared distances in columns) are 45 for U0 and 98 for U1 and U2
@@ -39,14 +34,6 @@ PITCH = BODY + 3.0   # the 3 um gap holds a substrate tap, the tail link and bia
 RISER_OFFSET = 1.1   # VSS risers left and bias risers right of a gap's centre, clear of the tail link
 
 start("rfdac_core")
-
-
-def to_strap(x, track):
-    """Via2 and via3 arrays from a met2 line up to the met4 return strap."""
-    rect(MET3, x - 0.5, track.y0, x + 0.5, track.y1)
-    via2(x, track, half=0.4)
-    cuts(VIA3, 0.2, 0.2, x - 0.3, track.y0 + 0.1, x + 0.3, track.y1 - 0.1)
-
 
 # Floor plan, bottom to top: range-switch tracks and VSS, decoupling row and range switch,
 # mirror return, mirror row, cascode row, steal row, LO row, then the switch-gate and output tracks.
@@ -80,11 +67,7 @@ for track in (gp, gn, outp, outn):
 # Mirror return: met4 and met5 over the decoupling and mirror rows, 0.2 ohm from end to end,
 # pinned at both ends. Extraction holds the port at its first label alone, so the strap is
 # sized to keep the drop within budget from one end.
-strap = (left - 0.5, vss_low.y0, right + 0.5, y_mirror + 4)
-rect(MET4, *strap)
-rect(MET5, *strap)
-for row in range(math.floor((strap[3] - strap[1] - 0.62) / 3.2) + 1):
-    cuts(VIA4, 0.8, 0.8, strap[0] + 0.31, strap[1] + 0.31 + row * 3.2, strap[2] - 0.31, strap[1] + 1.11 + row * 3.2)
+top_strap(left - 0.5, vss_low.y0, right + 0.5, y_mirror + 4)
 
 # substrate taps, VSS only: a row under the mirror return, a column in every gap
 tap_row(left + 0.3, right - 0.3, vss)
@@ -195,11 +178,10 @@ gate_p = Mos(x + 7.0, y_decap, 2, 0.15, 2, implant=PSDM)
 gate_p.down(gate_p.sources, rvcas)
 gate_p.up(gate_p.drains, vcasr_low)
 gate_p.gates(rangeb)
-inv_p = Mos(x + 9.2, y_decap, 2, 0.15, 6, implant=PSDM)
+inv_p = Mos(x + 9.2, y_decap, 2, 0.15, 6, implant=PSDM, hvt=True)
 inv_p.down(inv_p.sources, rvdd)
 inv_p.up(inv_p.drains, rangeb)
 inv_p.gates(range_line)
-rect(HVTP, inv_p.left - 0.18, inv_p.bottom - 0.18, inv_p.right + 0.18, inv_p.top + 0.18)
 
 # rangeb bleeds, gated by EN and ENB from both ends
 bleed_p = Mos(x + 13.8, y_decap, 2, 4, 1, implant=PSDM, end_gates=True)

@@ -2,18 +2,16 @@
 """Layout of rfdac_drv (cells/rfdac_drv.spice), written to build/gds/rfdac_drv.gds."""
 
 from kit import (
-    HVTP, MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, NSDM, NWELL, PSDM, VIA1, VIA2, Mos, Track,
-    cuts, label, ntap_row, rect, res_high_po, start, tap_row, via2, write,
+    HVTP, MCON, MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, NSDM, NWELL, PSDM, ROW_GAP, TRACK_GAP, VIA1, VIA2,
+    ZONE_START, Mos, Track, cuts, label, rect, res_high_po, row_length, start, tap_row, via2, write,
 )
 
 WIDTH = 17.5         # the core's column pitch, so that twelve cells abut over the slices
 CENTRE = WIDTH / 2   # S meets the core's steal line here
 RAIL = 1.5           # VSS and VDD: twelve drivers draw up to 1.11 mA (drv bench at ff_hot), 0.79 mA/um
-ROW_GAP = 0.5        # rail to the diffusion of its row
 NMOS_HEIGHT = 2.0    # tallest NMOS finger (output stage)
 PMOS_HEIGHT = 4.0    # tallest PMOS finger (output and third stages)
 TRACK = 0.4
-TRACK_GAP = 0.3
 RESISTOR_WIDTH = 2.85  # xre, w and l as in the schematic
 RESISTOR_LENGTH = 5.2
 TAP_OFFSET = 0.9     # resistor poly to the VSS rail's middle, for the tap's spacings to the resistor
@@ -26,9 +24,9 @@ cell = start("rfdac_drv")
 resistor_y = 0.2
 vss = Track(resistor_y + RESISTOR_WIDTH + TAP_OFFSET - RAIL / 2, RAIL)
 channel_low = vss.y1 + ROW_GAP + NMOS_HEIGHT
-rows = [Track(channel_low + 0.7 + index * (TRACK + TRACK_GAP), TRACK) for index in range(4)]
+rows = [Track(channel_low + ZONE_START + index * (TRACK + TRACK_GAP), TRACK) for index in range(4)]
 nand_n1, sb_dn, up_d_range, en_row = rows
-channel_high = en_row.y1 + 0.7
+channel_high = en_row.y1 + ZONE_START
 
 # The PMOS half is drawn as an NMOS half and then mirrored about the channel's middle, so its
 # sources run up to VDD and its drains and gates down into the channel. flipped() gives a
@@ -46,7 +44,7 @@ def row_device(x, finger, fingers, implant, end_gates=False):
 
 
 def length(fingers):
-    return fingers * 0.44 + 0.29
+    return row_length(0.15, fingers)
 
 
 # Columns: the NAND's three pairs, the taper and the output stage. The output stage has its gate
@@ -62,7 +60,7 @@ output = third_dn + length(2) + 1.2
 
 # Edge resistor below VSS: its so head under the output stage, where two drain strips come down
 # to it, and its S head under the cell's centre, where S leaves on met3 for the bottom edge.
-_, so_head = res_high_po(CENTRE - 1.55, resistor_y, RESISTOR_LENGTH, RESISTOR_WIDTH)
+_, so_head = res_high_po(CENTRE - 1.55, resistor_y + RESISTOR_WIDTH / 2, RESISTOR_WIDTH, RESISTOR_LENGTH, along="x")
 
 # NMOS row
 xnd3 = row_device(nand_en, 1.68, 1, NSDM)
@@ -107,7 +105,7 @@ output_stage(xn4, vss, sb_dn)
 # Substrate tap under VSS, open where the output's drains pass down to the resistor. The taps'
 # implants run to the cell's edges so that they merge with the next cell's.
 vss.draw(0, WIDTH)
-so_strips = [x for x in xn4.drains if so_head[0] + 0.1 <= x <= so_head[2] - 0.1]
+so_strips = [x for x in xn4.drains if so_head.li[0] + 0.1 <= x <= so_head.li[2] - 0.1]
 tap_row(0.2, so_strips[0] - 0.4, vss)
 tap_row(so_strips[-1] + 0.4, WIDTH - 0.2, vss)
 rect(PSDM, 0, vss.middle - 0.36, WIDTH, vss.middle + 0.36)
@@ -139,7 +137,7 @@ output_stage(xp4, vdd, flipped(up_d_range))
 
 # n-well over the whole width, so that abutted cells share it, with its tap under VDD
 vdd.draw(0, WIDTH)
-ntap_row(0.2, WIDTH - 0.2, vdd)
+tap_row(0.2, WIDTH - 0.2, vdd, implant=NSDM)
 rect(NSDM, 0, vdd.middle - 0.36, WIDTH, vdd.middle + 0.36)
 rect(NWELL, 0, vdd.y0, WIDTH, channel_low + 0.18)
 

@@ -2,12 +2,10 @@
 """Layout of rfdac_lobuf (cells/rfdac_lobuf.spice), written to build/gds/rfdac_lobuf.gds."""
 
 from kit import (
-    MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, Mos, Track, label, mim, poly_resistor, rect,
-    riser, stack, start, tap_column, tap_row, via1, via_stack, write,
+    MET1, MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, RES_HEAD, ROW_GAP, ZONE_START, Mos, Track, label,
+    mim, rect, res_high_po, riser, row_length, stack, start, tap_column, tap_row, via1, via_stack, write,
 )
 
-ROW_GAP = 0.5        # last track below a row to its diffusion
-ZONE_START = 0.7     # a row's diffusion top to its first track
 GATE_START = 0.34    # the pair's diffusion top to its gate line, which lies over the gate contacts
 
 # We draw the block upside down, inputs at y = 0, and turn it over at the end, so that GP and GN
@@ -46,6 +44,17 @@ def mirrored(x):
 def both(x0, x1):
     """The span x0 to x1 on the left and its mirror image on the right."""
     return (x0, x1), (mirrored(x1), mirrored(x0))
+
+
+def poly_resistor(x, y, w, l, across=False):
+    """A res_high_po centred on (x, y), its body along y (along x if across); returns the met1 boxes
+    of its two ends, the lower (or left) one first."""
+    start = l / 2 + RES_HEAD
+    if across:
+        heads = res_high_po(x - start, y, w, l, along="x", metal="cuts")
+    else:
+        heads = res_high_po(x, y - start, w, l, metal="cuts")
+    return [head.metal for head in heads]
 
 
 # terminations, four a side between the LO lane and VSS
@@ -91,7 +100,7 @@ vli.draw(0, MIDDLE + 1.8)
 
 for copies, y_row, vss, gate_line, drain_line in ((TAIL_COPIES[1], y_row2, vss_a, vbt2, tail2),
                                                   (TAIL_COPIES[0], y_row1, vss_b, vbt1, tail)):
-    length = 2 * copies * (0.5 + 0.29) + 0.29
+    length = row_length(0.5, 2 * copies)
     row = Mos(MIDDLE - length / 2, y_row, 2, 0.5, 2 * copies)
     row.down(row.sources, vss)
     row.up(row.drains, drain_line, shared=drain_line is tail)
@@ -106,7 +115,7 @@ for offset in (4.0, 12.0, 20.0):
 riser(6.6, [vbt2, vbt1], [vbt2, vbt1])
 
 # pair, xm1 (inp, outn) on the left and xm2 (inn, outp) on the right
-pair_length = PAIR_FINGERS * (0.15 + 0.29) + 0.29
+pair_length = row_length(0.15, PAIR_FINGERS)
 for x in (MIDDLE - PAIR_GAP / 2 - pair_length, MIDDLE + PAIR_GAP / 2):
     half = Mos(x, y_pair, 2, 0.15, PAIR_FINGERS)
     half.down(half.sources, tail, shared=True)
