@@ -11,7 +11,9 @@ With --copies the fingers become m copies of one finger instead. The kit's nfet 
 their body resistance (rbodymod = 1) once for each instance, whatever its width, so one wide
 device puts all its junction capacitance behind one finger's body resistance. That changes
 nothing at DC, but at 4.9 GHz a 226-finger device read about twice the fingers' drain
-conductance, where m copies each keep their own.
+conductance, where m copies each keep their own. The copies share one mismatch draw, which the
+kit scales by the area l w mult, so mult is set to the count as well and the group mismatches as
+one device of the fingers' whole area.
 """
 
 import re
@@ -91,7 +93,7 @@ def written(entry, groups, copies=False):
     if copies:
         count = group["nf"]
         return (
-            f"{group['name']} {drain} {gate} {source} {body} {model} w={finger:.6g} l={length:.6g} nf=1 m={count} "
+            f"{group['name']} {drain} {gate} {source} {body} {model} w={finger:.6g} l={length:.6g} nf=1 m={count} mult={count} "
             f"ad={group['ad'] / count:.6g} as={group['as'] / count:.6g} pd={group['pd'] / count:.6g} "
             f"ps={group['ps'] / count:.6g}"
         )

@@ -39,7 +39,7 @@ def test_copies_keep_one_finger_each():
     merged = transistors(merge(CORE.splitlines(), copies=True))
     assert len(merged) == 4
     values = dict(token.split("=") for token in merged[0][6:])
-    assert values == {"w": "2", "l": "0.15", "nf": "1", "m": "2", "ad": "0.29", "as": "0.58", "pd": "2.29", "ps": "4.58"}
+    assert values == {"w": "2", "l": "0.15", "nf": "1", "m": "2", "mult": "2", "ad": "0.29", "as": "0.58", "pd": "2.29", "ps": "4.58"}
     assert "m=1" in merged[1] and "w=2" in merged[1]
 
 

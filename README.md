@@ -75,9 +75,21 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 
 Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
 
-The core is drawn by `layout/rfdac_core.py` (`make layout`), 248.2 x 57.8 um. The twelve slices stand in one row in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7. Every unit has its centroid at the array's centre, and U0 and the two halves of the MSB have nearly equal second moments, so linear and bowl-shaped gradients both cancel. A full dummy slice column, with every terminal on VSS, stands at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row, and each LO row sits in a ring of substrate tap. A tap runs up every gap between columns, strapped on met1 and contacted to every VSS line it crosses. The decoupling capacitors and the range switch sit under the array. The mirrors return their 3.3 mA through a VSS line strapped on met4 and met5 over the lower half of the core (0.2 ohm from end to end in the rc extraction of `signoff/rfdac_core.toml`, design notes, and left out of the picture), with VSS labelled at both ends. VDD is a 4.5 um met2 line, also labelled at both ends, and every via that carries a slice's current has at least two cuts (current densities in the design notes). The switch-gate and output lines run along the top of the slices as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and DC rows on the core's resistance-and-capacitance extraction, and every bench of `signoff/rfdac.toml` simulates its capacitance-only extraction with the parallel fingers merged (`make extract`).
+Each block is drawn by its own gdstk script, which draws with the kit's layers, rules and shared steps in `layout/kit.py` (`make layout`), and each has its own configuration of kind analog with DRC, LVS and one row on the block alone. Every bench of `signoff/rfdac.toml` simulates the four blocks' capacitance-only extractions, with their parallel fingers merged into copies of one finger (`make extract`). The top level is not drawn yet, so the straps between the blocks are in no extraction. The buffer and bias benches load GP and GN with the straps' fixed 30 fF each and the driver bench each steal gate with a 10 fF estimate of its strap, while the whole-circuit benches join the blocks with no strap load.
+
+The core is drawn by `layout/rfdac_core.py`, 248.2 x 57.8 um. The twelve slices stand in one row in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7. Every unit has its centroid at the array's centre, and U0 and the two halves of the MSB have nearly equal second moments, so linear and bowl-shaped gradients both cancel. A full dummy slice column, with every terminal on VSS, stands at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row, and each LO row sits in a ring of substrate tap. A tap runs up every gap between columns, strapped on met1 and contacted to every VSS line it crosses. The decoupling capacitors and the range switch sit under the array. The mirrors return their 3.3 mA through a VSS line strapped on met4 and met5 over the lower half of the core (0.2 ohm from end to end in the rc extraction of `signoff/rfdac_core.toml`, design notes, and left out of the picture), with VSS labelled at both ends. VDD is a 4.5 um met2 line, also labelled at both ends, and every via that carries a slice's current has at least two cuts (current densities in the design notes). The switch-gate and output lines run along the top of the slices as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and DC rows on the core's resistance-and-capacitance extraction.
 
 ![Layout of rfdac_core (make layout-png)](doc/layout.png)
+
+The LO buffer (`layout/rfdac_lobuf.py`, 105.0 x 112.1 um) is drawn as two mirrored halves about its centre line: the terminations and the 1 pF input MIMs at the top by LOP and LON, the 120 um pair with a substrate tap between its halves, two rows of 57 and 56 tail copies centred under it, and the 3 pF output MIMs over GP and GN at the bottom edge, their bottom plates on the drains. GP and GN leave the bottom edge on met4 as a mirrored pair, to reach the core's gate-line pair at the array's centre from above. Its VSS is its own return. `signoff/rfdac_lobuf.toml` holds its DRC, LVS and the LO swing at tt, ss_cold and ff_hot.
+
+The slice driver (`layout/rfdac_drv.py`, 17.5 x 17.1 um) is one cell as wide as a slice column, so that twelve abut in a row over the core's columns. S leaves the bottom edge at the cell's centre on met3, above its steal gate's line; VDD, VSS and EN run across the cell's whole width, and D and RANGE reach the top edge on met3, where the top picks D0 or D1 and RANGE or VDD. The edge resistor sits below VSS with its head under S. `signoff/rfdac_drv.toml` holds its DRC, LVS and both edges at tt, ss_cold and ff_hot, and the fault `drv_output_via_dropped` (S left open) fails its LVS.
+
+The bias block (`layout/rfdac_bias.py`, 132.7 x 59.6 um) sits at the core's left end. Its MOS capacitors fill its left part. The reference diode and its two copies stand in one row at the core's mirror height between dummy fingers, contacted as the core's mirror segments are, and the diode's source and its 20 pF of decoupling return on the reference ground VSSM, a met4 and met5 strap over the block's lower 22.7 um that taps no substrate. VMIR, VCAS and VSSM leave the right edge at the core's own heights, so that the top joins VSSM to the core's mirror return as the Kelvin branch and every other return of the IP goes to the VSS pins apart from it. The PMOS copies share one n-well with their dummies and the hvt switches, and the lvt reference switch sits in its own p-well in a deep n-well ringed by n-well on VDD. `signoff/rfdac_bias.toml` holds its DRC, LVS and the cascode line at tt.
+
+| LO buffer | Driver | Bias |
+|---|---|---|
+| ![Layout of rfdac_lobuf (make layout-png)](doc/layout_rfdac_lobuf.png) | ![Layout of rfdac_drv (make layout-png)](doc/layout_rfdac_drv.png) | ![Layout of rfdac_bias (make layout-png)](doc/layout_rfdac_bias.png) |
 
 ## Tools and commands
 
@@ -87,7 +99,7 @@ Compile the Verilog-A model for ngspice (build/model/rfdac.osdi):
 
     make model
 
-Draw the core and extract it, with its parallel fingers merged for the benches:
+Draw the four blocks and extract them, with their parallel fingers merged for the benches:
 
     make extract
 
@@ -134,6 +146,6 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 | sizing/, tables/ | the table generator, its lookup and the generated tables |
 | signoff/ | the configuration, the locked limits (copied, never edited) and the pending list |
 | crossings/ | the crossings configuration and the script that tables its runs |
-| layout/ | the script that draws the core, the one that pictures it, and the finger merge of its extraction |
+| layout/ | the kit's layers, rules and shared drawing steps, the script that draws each block, the picture script and the finger merge of the extractions |
 | tests/ | Python tests, and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and plots |

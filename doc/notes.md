@@ -367,3 +367,39 @@ The first whole run of these repairs (`.ci/run` on a fresh clone of f34c35b) pas
 ### Supply power at the fast corners
 
 The whole IP now takes 24.85 mW at ff_cold and 24.26 mW at ff_hot in the PAM-4 run (.ci/run on ff12d81), against 23.88 and 22.49 mW before these repairs, and 18.64 mW at tt against 17.98 mW. The specification's 24 mW applies at tt. The buffer's tail at half density draws 7.75 mA at ff_cold in the buffer bench, and the larger drivers take about 0.3 mA more at 250 Mbaud. A design that must hold 24 mW at the fast corners too would trim the buffer's tail resistor at high supply, which the swing at 1.98 V (0.297 V at ff_cold) has room for.
+
+## The LO buffer, the drivers and the bias drawn
+
+Each of the three blocks is drawn by its own script (`layout/rfdac_lobuf.py`, `layout/rfdac_drv.py`, `layout/rfdac_bias.py`), which draws with the kit's layers, rules and shared steps in `layout/kit.py`, and each has its own configuration with DRC, LVS and one row. Unless a note says otherwise, its figures are from `signoff sim signoff/rfdac.toml BENCH --samples 0` (or `crossings/rfdac.toml` at a crossing) on the block's branch, 2026-12-21, with that block extracted and the others as they then stood.
+
+### One drawing module for the four blocks
+
+The three blocks were drawn side by side, and each added its own res_high_po step to `layout/kit.py`, with the resistor's head and contact constants defined more than once. They are now one step (`res_high_po`, straight or meandered, along x or y), and the steps that the core's and the bias's scripts both drew (the met4 and met5 return strap, the via stack up to it, the n-well and substrate tap rows, the hvt implant) moved into the module too. Every block's GDS kept exactly its geometry through both moves (polygons and labels compared as sets with gdstk). The first move, of the layers out of the core's script, broke the core's dropped-via fault: its patch draws with MET1, which the script no longer imported, so the patched build stopped with a NameError and the fault was a crash where it must fail LVS (`.ci/run` on 1649bb8). The patch now imports MET1 itself.
+
+### Fingers merged into one wide device
+
+`make extract` merged the parallel fingers of the core into one device of many fingers (nf). The buffer's 226 tail fingers merged that way read 0.2633 V of swing at tt against 0.2615 V for Magic's own netlist. The kit's nfet and pfet have one body-resistance network per instance, so the merged device puts every finger's junctions behind one finger's body resistance, which at 4.9 GHz showed 1.93 mS of drain conductance against 0.88 mS for the separate fingers. The same holds in the core: on the levels bench at tt, code 00 in the low range read 61.16 dB below code 11 with the core merged into nf, and 65.56 dB with it merged into copies and unmerged alike, where every figure agreed to four digits or better. `make extract` now merges every block's fingers into m copies of one finger (`merge_fingers.py --copies`), which runs as fast as the nf merge. The copies share one mismatch draw, and the kit scales a device's mismatch by its l w mult, so copies of one finger at mult 1 mismatched as a single finger: the first whole run with them (`.ci/run` on 1649bb8) read the 3 sigma level errors under mismatch at up to 3.86% of a step in the low range, against 1.40% before. The merged copies now carry mult equal to their count as well, and the levels bench's 30 samples at tt read at most 1.35% (`signoff sim signoff/rfdac.toml levels --corner tt --samples 30` on the commit that added it).
+
+### Resistors on the width-specific models
+
+Magic extracts a res_high_po of one of the kit's standard widths (0.35, 0.69, 1.41, 2.85, 5.73 um) as the width-specific model (`res_high_po_5p73` and so on). In the combined model set that the benches simulate, both names give the same resistance at -40, 27 and 125 C (one ngspice deck at tt: 207.57 ohm for the buffer's 5.73 x 2.38 um load leg, 9.918 kohm for the 0.35 x 9 um bias resistor, 735.5 ohm for the driver's edge resistor), while the kit's libs.ref models read 1 to 14% above the general one. A first fit of the bias resistors' lengths on libs.ref therefore read VBT 5 mV high on the bias bench, and the resistors went back to the schematic's lengths. The buffer's schematic names the width-specific models and the bias's the general one, which LVS matches alike.
+
+### Driver edges with the drawn driver
+
+The driver's first cut put the edge resistor under a five-track channel and ran gate strips between the output stage's drain strips. The output node carried 17.7 fF of wiring, 3.8 and 2.8 fF of it to the two output gates, and S 4.1 fF, of which 1.6 fF came from tracks over the resistor's head. The edges read 120.8 and 120.5 ps at tt against 110.3 and 109.0 ps on the schematic, where the slowest corner had 9.1 ps to spare. The output stage now has its gate contacts at both ends of its rows and its drains joined by met1 bars, the resistor sits below VSS with its S head under the cell's centre, and the channel has four 0.4 um tracks, which gave 114.2 and 113.6 ps at tt.
+
+The drawn wiring slows the slow corners by 3 to 7 ps more than the fast ones, so the edges then read 92.0 to 146.6 ps over the fourteen conditions, 3.4 ps from the row at ff_hot_lv_rchigh. The edge resistor is now 5.2 um long (735 ohm at tt, 612 to 883 ohm at the extremes) and the edges read 89.0 to 141.7 ps at the five corners and nine crossings. The NAND's output carries 4.45 fF of wire against about 2 fF of gate, which pulled the rise and fall delays apart (-22.6 to +49.5 ps), and the first inverter's NMOS at 0.75 um brings that to -38.0 to +33.6 ps. No single size brings it back within the schematic's 19 ps, because the spread comes from the wiring. The rails were first sized for the schematic's current, but twelve drawn drivers draw 1.11 mA at ff_hot, so they are 1.5 um. Twelve abutted cells failed the implant spacing where the tap implants stopped 0.05 um short of the cell's edge, and the implants now run to the edges. D's input capacitance is 5.83 fF a driver against 2.24 fF on the schematic, so the eight drivers on D1 carry 23 fF more than the four on D0, which the top's D lines must allow for in their skew budget.
+
+### LO buffer
+
+The first drawing coupled each gate to the opposite drain with 14.8 fF. The gate lines now lie over the gate contacts and the MIM plate starts 1 um above them, which brings it to 12.2 fF. Two lines exceeded the derated current density when fed from one end, the 2.5 um VSS lines and the 2.2 um met2 strap into the loads, which carries 3.9 mA, so the VSS lines are 5.5 um wide and met3 runs beside the load strap. The input MIMs have their bottom plate (about 10 fF to substrate) on the pin, where it sits across 25 ohm, because on the gate it would cost about 1% of the swing against the 1 pF. The extraction carries 40 fF from each drain to VSS where the schematic estimated 50 fF, and 6.1 fF on GP and 6.2 fF on GN beside the strap's 30 fF.
+
+The kit's corner threshold shift scales with the instance's width, so the drawn tail fingers (2 um) moved against the schematic's VBT diode (8 um in one instance), 2.7% low at fs_cold_lv and 1.5% high at ff_cold. The drawn bias block's diode extracts as 2 um fingers too.
+
+### Bias
+
+The first cut had substrate taps only at the ends of 82 um rows of MOS capacitors, and Magic's full rules failed LU.2 (n-diffusion within 15 um of a p-tap). Tap bars on li now run along every row's edge, which the reference ground's strips cross without a contact, with a tap row under VSS. The kit's `Mos` draws one gate strap a row, so the dummies get their own strap with the gate tied to their outer contact. LVS keeps a dummy that joins a contact of the reference ground to one of VSS, so the reference diode and its copies stand in one row of two diffusions. The reference diode's fingers have the core's source line and strips at 25 uA a finger.
+
+The first drawing released the drivers 453.9 ns after EN rose at tt, against 412.6 ns on the schematic, and 21% later at ss_cold. Taking the extracted capacitors off one net at a time showed 35 ns on NDLY, 12 ns on DLY and 7 ns on ENDLY. NDLY is driven by the 0.42/2 um gate with a few uA and ran beside DLY, so the gate moved under its PMOS half, which took NDLY from 13 to 8.5 fF and its coupling to DLY from 2.8 to 1.47 fF. The release is now 445 ns at tt and 355 to 584 ns over the corners (wake_short bench), still within 0.3 ns of the release after a held power-down. ENDLY costs about 0.8 ns of delay a femtofarad, so the top's strap to the twelve drivers lengthens it further. The delay's reset drawn in four 2 um fingers left 105 mV on the node 5 ns after EN fell at ss_hot, against 17 mV on the schematic. In the schematic's 4 um fingers it leaves 53 mV (17.6 mV without the drawn EN, ENB and DLY wiring), far below the gate's threshold.
+
+In the first cut a 0.4 um met3 riser carried the block's whole VSS current to its left pin. VDD now spans the block's width and the VSS riser is 1 um wide. The implants of small neighbouring devices were 0.38 um apart, and they are now bridged. The two faults on the bias block, `delay_reset_weak` and `divider_switch_at_foot`, patched only the schematic, which no bench simulates once the bias is drawn. They now patch the layout script as well and rebuild the extraction (`build = "make extract"`).
