@@ -16,36 +16,38 @@ D1 -----> 8 drv -------|--> U1, U2 steal gates                  |
 RANGE --> every drv    +----------------------------------------+
 ```
 
-Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. EN low powers the IP down for a duty-cycled radio: the reference pin is switched open, every bias line is pulled to its off rail, every path from VDD is opened, and the drivers hold every steal gate high, so the IP draws only leakage while the LO runs and the data toggle. On wake-up the drivers wait about 0.4 us (412.7 ns at tt in the wake bench of .ci/run on ff12d81), until the bias lines have settled, so the mirror line's overshoot goes to VDD and not to the outputs. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
+Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. EN low powers the IP down for a duty-cycled radio: the reference pin is switched open, every bias line is pulled to its off rail, every path from VDD is opened, and the drivers hold every steal gate high, so the IP draws only leakage while the LO runs and the data toggle. On wake-up the drivers wait about 0.45 us (446.3 ns at tt in the wake bench of .ci/run on 1649bb8), until the bias lines have settled, so the mirror line's overshoot goes to VDD and not to the outputs. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its minimum, typical and maximum over the specification's five corners, the power-down mode, the model and how to use it, the notes on designing the balun, and what is not met. Its figures come from one whole run, `.ci/run` on a fresh clone of ff12d81 of 2026-12-21 (`make ci`, which runs `signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`). The table says which view each figure comes from. In `signoff/rfdac.toml` the drawn core is simulated as Magic extracts it (capacitance only, its parallel fingers merged by `make extract`) and the bias block, the LO buffer and the drivers as schematics. `signoff/rfdac_core.toml` simulates the core alone on its resistance-and-capacitance extraction. The run ends SIGNOFF PASS on `signoff/rfdac.toml` and SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row is listed below. The main figures:
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its minimum, typical and maximum over the specification's five corners, the power-down mode, the model and how to use it, the notes on designing the balun, and what is not met. Its figures come from one whole run, `.ci/run` on a fresh clone of 1649bb8 of 2026-12-21 (`make ci`, which runs `signoff run` on `signoff/rfdac.toml` and on each drawn block's own configuration), except the mismatch rows, which are from the levels bench's 30 samples on 800da88 (design notes). The table says which view each figure comes from. In `signoff/rfdac.toml` all four blocks are simulated as Magic extracts them (capacitance only, their parallel fingers merged by `make extract`), joined with no strap load, because the top level is not drawn yet. `signoff/rfdac_core.toml` simulates the core alone on its resistance-and-capacitance extraction with the bias block as a schematic. In that run `signoff/rfdac.toml` and the configurations of the buffer, the drivers and the bias ended SIGNOFF PASS, and `signoff/rfdac_core.toml` SIGNOFF FAIL on its dropped-via fault, which crashed its layout script and was mended in c43f667 (design notes); its one open row is listed below. The main figures:
 
 | Figure | Limit | tt | Worst (corner) | View |
 |---|---|---|---|---|
-| Code 11 power, high range, into the 50 ohm port | at least -10 dBm | -3.19 dBm | -4.07 dBm (ss_hot) | core extracted (c) |
-| Range step | 10.5 to 13.5 dB | 12.05 dB | 11.92 dB (ss_hot) | core extracted (c) |
-| Code 00 below code 11, high / low range | at least 30 dB (aim 40) | 64.0 / 61.0 dB | 50.0 dB (ss_hot, high) | core extracted (c) |
-| Level error, largest of codes 00, 01, 10 in both ranges | within 10% of a step (aim 5%) | 0.27% | 1.71% (code 01, high, ss_hot) | core extracted (c) |
-| Level error under mismatch, mean and 3 sigma of 30 samples, high range | within 10% of a step (aim 5%) | 0.55% (code 10) |  | core extracted (c) |
-| Level error under mismatch, mean and 3 sigma of 30 samples, low range | within 10% of a step (aim 5%) | -1.40% (code 10) |  | core extracted (c) |
-| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.73 ns | 0.73 ns (tt) | core extracted (c) |
-| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) | core extracted (c) |
-| Supply power, high range | at most 24 mW | 18.64 mW | 24.85 mW (ff_cold, no limit there) | core extracted (c) |
-| Supply current with EN low, LO running, data toggling | at most 1 uA | 0.055 uA | 0.42 uA (ff_hot) | core extracted (c) |
-| Wake-up to within 1% of code 11 after EN rises | at most 1 us | 414 ns | 546 ns (ss_hot) | core extracted (c) |
-| Wake-up after a 20 ns power-down, core current within 1% (LO off) | at most 1 us, at most 10% over | 418 ns, 0.0001% over | 567 ns (ss_hot), 0.002% over (ff) | core extracted (c) |
+| Code 11 power, high range, into the 50 ohm port | at least -10 dBm | -3.19 dBm | -4.08 dBm (ss_hot) | all blocks extracted (c) |
+| Range step | 10.5 to 13.5 dB | 12.05 dB | 11.91 dB (ss_hot) | all blocks extracted (c) |
+| Code 00 below code 11, high / low range | at least 30 dB (aim 40) | 64.7 / 65.6 dB | 49.7 dB (ss_hot, high) | all blocks extracted (c) |
+| Level error, largest of codes 00, 01, 10 in both ranges | within 10% of a step (aim 5%) | 0.25% | 1.62% (code 01, high, ss_hot) | all blocks extracted (c) |
+| Level error under mismatch, mean and 3 sigma of 30 samples, high range | within 10% of a step (aim 5%) | 0.83% (code 01) |  | all blocks extracted (c), on 800da88 |
+| Level error under mismatch, mean and 3 sigma of 30 samples, low range | within 10% of a step (aim 5%) | -1.35% (code 10) |  | all blocks extracted (c), on 800da88 |
+| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.73 ns | 0.75 ns (ss_hot) | all blocks extracted (c) |
+| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) | all blocks extracted (c) |
+| Supply power, high range | at most 24 mW | 18.72 mW | 25.00 mW (ff_cold, no limit there) | all blocks extracted (c) |
+| Supply current with EN low, LO running, data toggling | at most 1 uA | 0.065 uA | 0.34 uA (ff_hot) | all blocks extracted (c) |
+| Wake-up to within 1% of code 11 after EN rises | at most 1 us | 448 ns | 588 ns (ss_hot) | all blocks extracted (c) |
+| Wake-up after a 20 ns power-down, core current within 1% (LO off) | at most 1 us, at most 10% over | 450 ns, 0.0001% over | 612 ns (ss_hot), 0.003% over (ff_cold) | all blocks extracted (c) |
+| LO swing at the switch gates, each side | at least 0.2 V (project) | 0.262 V | 0.224 V (ss_cold) | buffer extracted (c), buffer bench |
+| Steal-gate edges, 10-90% | 80 to 150 ps (project) | 110.5 / 109.4 ps | 141.6 ps (ss_hot, rising) | drivers extracted (c), driver bench |
 | MSB over LSB current at DC, high / low range | 2.000 within 0.5% (aim 0.2%) | 2.0001 / 2.0003 | 2.0004 (ss_cold, low) | core alone, rc extraction |
-| LSB current at DC, high range | within 1% of 1085 uA | 1069.1 uA (-1.5%, missed) |  | core alone, rc extraction |
-| Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.04 dB | 0.28 dB (ss_hot) | model and core extracted (c) |
-| Eye on the model over an ideal DAC's, PRBS-9 at 250 Mbaud | at least 0.5 (stretch) | 0.9985 |  | model |
+| LSB current at DC, high range | within 1% of 1085 uA | 1069.1 uA (-1.5%, missed) |  | core alone, rc extraction, bias as schematic |
+| Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.05 dB | 0.28 dB (ss_hot) | model and all blocks extracted (c) |
+| Eye on the model over an ideal DAC's, PRBS-9 at 250 Mbaud | at least 0.5 (stretch) | 0.9905 |  | model |
 
-Every row of the specification is built and met. The pending list (`signoff/pending`) holds two rows of our own that three recorded attempts showed out of reach. The first is the LSB current on the core's resistance-and-capacitance extraction, 1.5% below the schematic's where the row allows 1%. The unit ratios, which set the levels, hold 2.000 within 0.02%, and what is left of the shift is the slices' own source contacts, which a drawn reference diode shares once the bias block is drawn (design notes). The second is a stretch row on the largest drain-gate voltage of a core device, 2.001 V at ff_cold against the supply's top of 1.98 V, because the kit on this machine states no voltage rating for its 1.8 V devices (datasheet, device voltages).
+Every row of the specification is built and met. The pending list (`signoff/pending`) holds two rows of our own that three recorded attempts showed out of reach. The first is the LSB current on the core's resistance-and-capacitance extraction, 1.5% below the schematic's where the row allows 1%. The unit ratios, which set the levels, hold 2.000 within 0.02%, and what is left of the shift is the slices' own source contacts, which the drawn reference diode now shares, while the core's configuration still runs the bias as a schematic until the row moves to the assembled IP (design notes). The second is a stretch row on the largest drain-gate voltage of a core device, 2.004 V at ff_cold against the supply's top of 1.98 V, because the kit on this machine states no voltage rating for its 1.8 V devices (datasheet, device voltages).
 
-![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, extracted core (.ci/run on ff12d81, make plots)](doc/levels.png)
+![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, extracted core (.ci/run on 1649bb8, make plots)](doc/levels.png)
 
-![PAM-4 at 250 Mbaud at tt, high range, extracted core (.ci/run on ff12d81, make plots)](doc/pam4.png)
+![PAM-4 at 250 Mbaud at tt, high range, extracted core (.ci/run on 1649bb8, make plots)](doc/pam4.png)
 
 ## Ports
 
@@ -57,8 +59,8 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 | IREF | input | 100 uA sunk by the IP from an external reference. In power-down the pin is open and rises to its source's compliance. |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
-| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.05 ns of a change either way at every corner (rangestep bench, .ci/run on ff12d81, extracted core) |
-| EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait 331 to 541 ns after EN rises before they release the slices, after a held power-down and after one as short as 5 ns alike (wake and wake_short benches, .ci/run on ff12d81, core extracted, other blocks as schematics). |
+| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.17 ns of a change either way at every corner (rangestep bench, .ci/run on 1649bb8, every block extracted) |
+| EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait 355 to 585 ns after EN rises before they release the slices, after a held power-down and after one as short as 5 ns alike (wake and wake_short benches, .ci/run on 1649bb8, every block extracted). |
 | OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap. The drawn core's own capacitance across OUTP-OUTN is 169 fF at code 11 and at code 00 (cout bench, tt, extracted, `make ctune` of 2026-12-21), which the balun's tuning must absorb. The balun's primary must hold the outputs' common mode at 2f0 as a centre-tapped winding does (the benches couple its halves at k = 0.8), because a common mode left free there reaches the switch gates and costs about 2% of a step of level error (design notes). |
 
 ## Blocks
@@ -93,7 +95,7 @@ The bias block (`layout/rfdac_bias.py`, 132.7 x 59.6 um) sits at the core's left
 
 ## Tools and commands
 
-The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. The project also needs ngspice 45, OpenVAF (for the model), Magic, netgen and KLayout (for the drawn core), and Python 3.11 with numpy, pytest and gdstk (matplotlib for `make plots` only).
+The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. The project also needs ngspice 45, OpenVAF (for the model), Magic, netgen and KLayout (for the drawn blocks), and Python 3.11 with numpy, pytest and gdstk (matplotlib for `make plots` only).
 
 Compile the Verilog-A model for ngspice (build/model/rfdac.osdi):
 
@@ -132,7 +134,7 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 
     make shortpd-lengths
 
-`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the core and compiles the model before signing off. `make signoff` runs the two configurations side by side and prints each one's log when both are done. `.ci/run` on a fresh clone of ff12d81 with an empty HOME took 29 minutes 21 seconds on 8 cores, with 180 minutes of CPU (user and system time), and on a fresh clone of ed1f29b, which adds only the documents from that run, 27 minutes 40 seconds with 173 minutes of CPU. Both ended SIGNOFF PASS on `signoff/rfdac.toml` and SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row (the LSB current on the resistance-and-capacitance extraction) stands in the pending list.
+`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the four blocks and compiles the model before signing off. `make signoff` runs the five configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of 1649bb8 with an empty HOME took 28 minutes 41 seconds on 8 cores, with 161 minutes of CPU (user and system time). The whole-circuit RF benches step at most 9 ps and the wake bench ends 260 ns after its slowest release, which made room for the three extracted blocks within the time of the run before them (design notes).
 
 ## Layout of the repository
 

@@ -29,7 +29,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN` (cells/rf
 | Port | Direction | Description |
 |---|---|---|
 | VDD, VSS | supply | 1.62 to 1.98 V |
-| IREF | input | 100 uA sunk by the IP from an external reference, about 0.82 V at the pin at tt (v_ref of the model bench's DC block run, .ci/run on ff12d81, core extracted). The pin reaches the reference diode through a switch, which opens while EN is low, so the pin then rises to the reference's compliance. |
+| IREF | input | 100 uA sunk by the IP from an external reference, about 0.82 V at the pin at tt (v_ref of the model bench's DC block run, .ci/run on 1649bb8, every block extracted). The pin reaches the reference diode through a switch, which opens while EN is low, so the pin then rises to the reference's compliance. |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from 50 ohm on each side, ground referenced. Each pin is terminated by 50 ohm to VSS inside and AC coupled, so no DC level is needed. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS. A high bit steers its current to the output. |
 | RANGE | input | high for the high range, low for the low range (12 dB down) |
@@ -49,128 +49,132 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN` (cells/rf
 
 ## Electrical characteristics
 
-The figures are from one whole run, `.ci/run` on a fresh clone of ff12d81, 2026-12-21, which runs `signoff run` on `signoff/rfdac.toml` and `signoff/rfdac_core.toml`. It simulates the drawn core as Magic extracts it (capacitance only) and the other blocks as schematics, at the five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.98 V, fast passives). Minimum and maximum are over those five corners, and the corner is named beside each. Every figure is from the whole circuit on transistors with the core extracted, except three. The LO swing is from the buffer bench, the schematic buffer into schematic copies of the LO pairs with the extracted gate-line capacitance and the top level's fixed 30 fF of strap on each line. The model row compares the model with the extracted transistors, and the eye is from the model.
+The figures are from one whole run, `.ci/run` on a fresh clone of 1649bb8, 2026-12-21, which runs `signoff run` on `signoff/rfdac.toml` and on each drawn block's own configuration. It simulates the four drawn blocks as Magic extracts them (capacitance only), joined with no strap load because the top level is not drawn yet, at the five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.98 V, fast passives). Minimum and maximum are over those five corners, and the corner is named beside each. Every figure is from the whole circuit on transistors with every block extracted, except three. The LO swing is from the buffer bench, the extracted buffer into copies of the LO pairs with the core's extracted gate-line capacitance and the top level's fixed 30 fF of strap on each line. The model row compares the model with the extracted transistors, and the eye is from the model.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Code 11 output power | high range, 50 ohm port | -4.07 dBm (ss_hot) | -3.19 dBm | -2.99 dBm (ff_cold) | at least -10 dBm | levels |
-| Range step | code 11, high over low range | 11.92 dB (ss_hot) | 12.05 dB | 12.10 dB (ff_cold) | 10.5 to 13.5 dB | levels |
-| Code 00 below code 11 | high range | 50.0 dB (ss_hot) | 64.0 dB | 75.8 dB (ff_cold) | at least 30 dB (aim 40) | levels |
-| Code 00 below code 11 | low range | 50.1 dB (ss_hot) | 61.0 dB | 64.4 dB (ff_cold) | at least 30 dB (aim 40) | levels |
-| Level error, code 00 | high range, % of a step | 0.05 (ff_cold) | 0.19 | 0.95 (ss_hot) | at most 10% (aim 5%) | levels |
-| Level error, code 01 | high range, % of a step | -0.22 (ff_cold) | 0.17 | 1.71 (ss_hot) | within 10% (aim 5%) | levels |
-| Level error, code 10 | high range, % of a step | -0.21 (ff_cold) | 0.16 | 1.62 (ss_hot) | within 10% (aim 5%) | levels |
-| Level error, code 00 | low range, % of a step | 0.18 (ff_cold) | 0.27 | 0.94 (ss_hot) | at most 10% (aim 5%) | levels |
-| Level error, code 01 | low range, % of a step | -0.34 (ss_cold) | -0.24 | -0.01 (ss_hot) | within 10% (aim 5%) | levels |
-| Level error, code 10 | low range, % of a step | -0.41 (ss_cold) | -0.26 | -0.12 (ff_hot) | within 10% (aim 5%) | levels |
-| Worst 10-90% transition | twelve code changes, both ranges | 0.67 ns (ff_hot) | 0.73 ns | 0.73 ns (tt) | at most 1.2 ns (aim 0.9) | steps |
+| Code 11 output power | high range, 50 ohm port | -4.08 dBm (ss_hot) | -3.19 dBm | -2.97 dBm (ff_cold) | at least -10 dBm | levels |
+| Range step | code 11, high over low range | 11.91 dB (ss_hot) | 12.05 dB | 12.10 dB (ff_cold) | 10.5 to 13.5 dB | levels |
+| Code 00 below code 11 | high range | 49.7 dB (ss_hot) | 64.7 dB | 86.2 dB (ff_cold) | at least 30 dB (aim 40) | levels |
+| Code 00 below code 11 | low range | 50.1 dB (ss_hot) | 65.6 dB | 100.3 dB (ff_cold) | at least 30 dB (aim 40) | levels |
+| Level error, code 00 | high range, % of a step | 0.01 (ff_cold) | 0.17 | 0.98 (ss_hot) | at most 10% (aim 5%) | levels |
+| Level error, code 01 | high range, % of a step | -0.19 (ff_cold) | 0.18 | 1.62 (ss_hot) | within 10% (aim 5%) | levels |
+| Level error, code 10 | high range, % of a step | -0.20 (ff_cold) | 0.13 | 1.42 (ss_hot) | within 10% (aim 5%) | levels |
+| Level error, code 00 | low range, % of a step | 0.00 (ff_cold) | 0.16 | 0.94 (ss_hot) | at most 10% (aim 5%) | levels |
+| Level error, code 01 | low range, % of a step | -0.29 (ss_cold) | -0.14 | 0.02 (ss_hot) | within 10% (aim 5%) | levels |
+| Level error, code 10 | low range, % of a step | -0.49 (ss_cold) | -0.25 | -0.10 (ff_hot) | within 10% (aim 5%) | levels |
+| Worst 10-90% transition | twelve code changes, both ranges | 0.73 ns (tt) | 0.73 ns | 0.75 ns (ss_hot) | at most 1.2 ns (aim 0.9) | steps |
 | PAM-4 symbol errors | 48 symbols, 250 Mbaud, high range | 0 (every corner) | 0 | 0 (every corner) | 0 | pam4 |
-| Supply power | PAM-4 run, high range | 13.85 mW (ss_hot) | 18.64 mW | 24.85 mW (ff_cold) | at most 24 mW at tt | pam4 |
-| Level drift after a code change | 4 to 200 ns after, % of a step | 0.37 (ff_cold) | 0.48 | 0.87 (ss_hot) | at most 1% | drift |
-| Code 11 settling after RANGE goes high | 10% band | 0.51 ns (ff_hot) | 0.62 ns | 1.05 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
-| Code 11 settling after RANGE goes low | 10% band | 0.65 ns (ff_cold) | 0.65 ns | 0.75 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
-| LO swing at the switch gates | peak, each side, 0 dBm LO | 0.223 V (ss_cold) | 0.262 V | 0.297 V (ff_cold) | at least 0.2 V (project) | lobuf |
-| Model against transistors | largest of codes 01, 10, 11 in both ranges | 0.04 dB (tt) | 0.04 dB | 0.28 dB (ss_hot) | at most 1 dB (aim 0.5) | model |
-| Largest drain-source voltage, core | both ranges | 1.620 V (ss_hot) | 1.800 V | 1.979 V (ff_cold) | at most 1.98 V (stretch) | levels |
-| Largest drain-gate voltage, core | both ranges | 1.632 V (ss_hot) | 1.819 V | 2.001 V (ff_cold) | at most 1.98 V (stretch) | levels |
+| Supply power | PAM-4 run, high range | 13.92 mW (ss_hot) | 18.72 mW | 25.00 mW (ff_cold) | at most 24 mW at tt | pam4 |
+| Level drift after a code change | 4 to 200 ns after, % of a step | 0.36 (ff_cold) | 0.48 | 0.86 (ss_hot) | at most 1% | drift |
+| Code 11 settling after RANGE goes high | 10% band | 0.59 ns (ff_hot) | 0.62 ns | 1.17 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
+| Code 11 settling after RANGE goes low | 10% band | 0.65 ns (ff_cold) | 0.77 ns | 0.80 ns (ss_hot) | at most 5 ns (stretch) | rangestep |
+| LO swing at the switch gates | peak, each side, 0 dBm LO | 0.224 V (ss_cold) | 0.262 V | 0.296 V (ff_cold) | at least 0.2 V (project) | lobuf |
+| Model against transistors | largest of codes 01, 10, 11 in both ranges | 0.04 dB (ff_cold) | 0.05 dB | 0.28 dB (ss_hot) | at most 1 dB (aim 0.5) | model |
+| Largest drain-source voltage, core | both ranges | 1.619 V (ss_hot) | 1.800 V | 1.979 V (ff_cold) | at most 1.98 V (stretch) | levels |
+| Largest drain-gate voltage, core | both ranges | 1.640 V (ss_hot) | 1.822 V | 2.004 V (ff_cold) | at most 1.98 V (stretch) | levels |
 
-The eye ratio, from the model at tt, is 0.9985 (stretch, at least 0.5), from the same run.
+The eye ratio, from the model at tt, is 0.9905 (stretch, at least 0.5), from the same run.
 
-Mismatch was run at tt with 30 samples of the kit's mismatch models (fixed seeds, same run). The low range spreads about twice as much as the high range, because only one slice of each unit conducts there:
+Mismatch was run at tt with 30 samples of the kit's mismatch models (fixed seeds), on 800da88 with `signoff sim signoff/rfdac.toml levels --corner tt --samples 30`, because the run above merged the extracted fingers into copies that mismatched as one finger each (design notes). The low range spreads about twice as much as the high range, because only one slice of each unit conducts there:
 
 | Code | High range, mean - 3 sigma to mean + 3 sigma | Low range, mean - 3 sigma to mean + 3 sigma |
 |---|---|---|
-| 00 | 0.15 to 0.23% of a step | 0.23 to 0.30% of a step |
-| 01 | -0.16 to 0.54% of a step | -1.27 to 0.92% of a step |
-| 10 | -0.24 to 0.55% of a step | -1.40 to 0.77% of a step |
+| 00 | 0.13 to 0.22% of a step | 0.11 to 0.20% of a step |
+| 01 | -0.37 to 0.83% of a step | -1.06 to 0.94% of a step |
+| 10 | -0.52 to 0.74% of a step | -1.35 to 0.69% of a step |
 
 The limit is 10% of a step and the aim 5%.
 
 ## Block budgets
 
-The block benches hold the plan's budgets in the same run and at the same corners. They are the project's own rows, not the specification's. The bias, core and startup benches simulate the core extracted. The driver bench runs the schematic drivers into a stand-in of the steal device and the LO pair, with the drawn steal line's 13.1 fF and 10 fF for the top level's strap, the bias bench loads its buffer with the same 30 fF strap as the buffer bench, and the steps bench is the whole circuit with the core extracted.
+The block benches hold the plan's budgets in the same run and at the same corners. They are the project's own rows, not the specification's. Every block is simulated extracted. The driver bench runs the drawn drivers into a stand-in of the steal device and the LO pair, with the drawn steal line's 13.1 fF and 10 fF for the top level's strap, the bias bench loads its buffer with the same 30 fF strap as the buffer bench, and the steps bench is the whole circuit.
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit | Bench |
 |---|---|---|---|---|---|---|
-| Tail headroom at the LO crossing | code 11 | 0.313 V (ss_cold) | 0.372 V | 0.423 V (ff_hot) | at least 0.3 V | bias |
-| Steal window | above each corner's own LO crest | 0.164 V (ss_cold) | 0.321 V | 0.514 V (ff_hot) | at least 0.15 V | bias |
-| Steal-gate rising edge | 10-90% | 89.1 ps (ff_cold) | 110.3 ps | 140.9 ps (ss_hot) | 80 to 150 ps | drv |
-| Steal-gate falling edge | 10-90% | 89.6 ps (ff_cold) | 109.0 ps | 136.9 ps (ss_hot) | 80 to 150 ps | drv |
-| Cascode line excursion | twelve code changes, high range | 2.6 mV (ss_cold) | 3.9 mV | 5.7 mV (ff_hot) | at most 10 mV | steps |
+| Tail headroom at the LO crossing | code 11 | 0.312 V (ss_cold) | 0.372 V | 0.424 V (ff_hot) | at least 0.3 V | bias |
+| Steal window | above each corner's own LO crest | 0.157 V (ss_cold) | 0.322 V | 0.522 V (ff_hot) | at least 0.15 V | bias |
+| Steal-gate rising edge | 10-90% | 89.0 ps (ff_cold) | 110.5 ps | 141.6 ps (ss_hot) | 80 to 150 ps | drv |
+| Steal-gate falling edge | 10-90% | 91.0 ps (ff_cold) | 109.4 ps | 139.2 ps (ss_hot) | 80 to 150 ps | drv |
+| Cascode line excursion | twelve code changes, high range | 2.5 mV (ss_cold) | 3.8 mV | 5.8 mV (ff_hot) | at most 10 mV | steps |
 | MSB over LSB current | DC, high range, capacitance-only view | 2.000 (ss_hot) | 2.000 | 2.000 (tt) | 1.99 to 2.01 | core |
 | MSB over LSB current | DC, low range, capacitance-only view | 2.000 (ss_hot) | 2.000 | 2.000 (tt) | 1.99 to 2.01 | core |
 | MSB over LSB current | DC, high range, core alone, rc extraction | 2.0001 (tt, ss_cold, ff_hot) | 2.0001 | 2.0001 | 1.99 to 2.01 (aim 0.2%) | core (rfdac_core.toml) |
 | MSB over LSB current | DC, low range, core alone, rc extraction | 2.0003 (tt) | 2.0003 | 2.0004 (ss_cold) | 1.99 to 2.01 (aim 0.2%) | core (rfdac_core.toml) |
 | LSB current | DC, high range, core alone, rc extraction |  | 1069.1 uA |  | within 1% of 1085 uA at tt, missed | core (rfdac_core.toml) |
-| Core current after a supply ramp | reference with the supply, % of the working state | 99.978 (ss_cold) | 100.009 | 100.009 (tt) | 99 to 101% | startup |
-| Core current after a supply ramp | reference 1 us late, % of the working state | 99.992 (ss_cold) | 100.004 | 100.011 (ss_hot) | 99 to 101% | startup |
-| Core current 1 us after EN rises | EN 1 us after the supply and the reference, % of the working state | 99.965 (ss_cold) | 100.012 | 100.012 (tt) | 99 to 101% | startup |
+| Core current after a supply ramp | reference with the supply, % of the working state | 99.960 (ss_cold) | 100.004 | 100.008 (ss_hot) | 99 to 101% | startup |
+| Core current after a supply ramp | reference 1 us late, % of the working state | 99.992 (ss_cold) | 100.002 | 100.009 (ss_hot) | 99 to 101% | startup |
+| Core current 1 us after EN rises | EN 1 us after the supply and the reference, % of the working state | 99.929 (ss_cold) | 100.002 | 100.007 (ss_hot) | 99 to 101% | startup |
 
-The LSB current on the core's own resistance-and-capacitance extraction is 1.5% below the 1085 uA of the schematic that the row is centred on, where the row allows 1%. Most of the shift is the slices' own source contacts, which the reference diode in the bias block shares once it is drawn, and the unit ratios, which set the levels, are untouched. The row stands in the pending list after three recorded attempts (design notes).
+The LSB current on the core's own resistance-and-capacitance extraction is 1.5% below the 1085 uA of the schematic that the row is centred on, where the row allows 1%. Most of the shift is the slices' own source contacts, which the drawn bias block's reference diode now shares (its fingers are contacted as the mirror segments are), but the core's configuration still runs the bias block as a schematic, and the row moves to the whole IP's extraction once the top is assembled. The unit ratios, which set the levels, are untouched. The row stands in the pending list after three recorded attempts (design notes).
 
 ## Power
 
-The supply power in the high range, over the PAM-4 run, is 18.64 mW at tt, the balun's feed and the reference included, against 24 mW. Over the corners it follows the supply and the poly:
+The supply power in the high range, over the PAM-4 run, is 18.72 mW at tt, the balun's feed and the reference included, against 24 mW. Over the corners it follows the supply and the poly:
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Supply power, PAM-4 run (mW) | 18.64 | 13.92 | 13.85 | 24.85 | 24.26 |
+| Supply power, PAM-4 run (mW) | 18.72 | 14.00 | 13.92 | 25.00 | 24.43 |
 
-The specification's 24 mW holds at tt. At the fast corners, 1.98 V with low-resistance poly, the IP takes 24.26 to 24.85 mW, where no limit applies. The bias block and the LO buffer take 6.62 mA at tt (the model bench's LO block run at tt, same run), and the core 3.3 mA at full scale, from the balun's feed or through the steal devices. The drivers draw current only on data edges, 453 uA at tt for eight drivers toggling every 4 ns into their steal gates (driver bench).
+The specification's 24 mW holds at tt. At the fast corners, 1.98 V with low-resistance poly, the IP takes 24.43 to 25.00 mW, where no limit applies. The bias block and the LO buffer take 6.63 mA at tt (the model bench's LO block run at tt, same run), and the core 3.3 mA at full scale, from the balun's feed or through the steal devices. The drivers draw current only on data edges, 517 uA at tt for eight drivers toggling every 4 ns into their steal gates (driver bench).
 
 ## Power-down
 
 EN low powers the IP down while the LO may keep running, the data may toggle and the reference may stay on. The IREF pin is switched open and the internal mirror line is pulled to VSS, so the IP sinks none of the reference, and the pin rises to the reference's compliance. The cascode line, the switch-gate common mode and the buffer's biases are pulled to VSS, the PMOS copies of the reference have their gate line pulled to VDD, and the two resistor paths from VDD (the common-mode divider and the buffer's tail resistor) are opened by switches at their top. The drivers take EN through a delay, and at once when it falls, so every steal gate sits high and toggling data draws nothing. The core's range bleeds are gated by EN too.
 
-When EN rises, the reference charges the mirror line before the cascode line has turned the reference's own cascode on, so the line overshoots by 95 to 127 mV over the corners (wake bench). The drivers therefore see EN through a delay of about 0.4 us (poly into MOS gate), and the overshoot goes to VDD through the steal devices and never reaches the outputs. The delay is reset within 5 ns of EN falling, so every power-down of 5 ns or more ends with the whole delay. The power-down benches feed IREF from a PMOS-mirror reference on a supply of its own, with the LO running from its 50 ohm sources and both data bits toggling, and take every current from a transient. The figures below are from .ci/run on ff12d81, with the core extracted (capacitance only) and the other blocks as schematics.
+When EN rises, the reference charges the mirror line before the cascode line has turned the reference's own cascode on, so the line overshoots by 94 to 130 mV over the corners (wake bench). The drivers therefore see EN through a delay of about 0.45 us (poly into MOS gate), and the overshoot goes to VDD through the steal devices and never reaches the outputs. The delay is reset within 5 ns of EN falling, so every power-down of 5 ns or more ends with the whole delay. The power-down benches feed IREF from a PMOS-mirror reference on a supply of its own, with the LO running from its 50 ohm sources and both data bits toggling, and take every current from a transient. The figures below are from .ci/run on 1649bb8, with every block extracted (capacitance only).
 
 | Parameter | Condition | tt | ss_cold | ss_hot | ff_cold | ff_hot | Limit | Bench |
 |---|---|---|---|---|---|---|---|---|
-| Supply current, EN low | VDD pin and the balun's feed, larger of the two ranges | 0.055 uA | 0.046 uA | 0.32 uA | 0.034 uA | 0.42 uA | at most 1 uA | pd |
-| IREF current, EN low | into the pin, larger of the two ranges | 0.2 nA | 2 pA | 3 nA | 0.05 nA | 0.17 uA | at most 1 uA | pd |
-| Drivers' enable after EN rises | 50%, after a held power-down | 412.7 ns | 406.3 ns | 540.7 ns | 330.7 ns | 450.4 ns |  | wake |
-| Wake-up | code 11 within 1% of its settled envelope, after EN rises from a held power-down | 414 ns | 409 ns | 546 ns | 332 ns | 452 ns | at most 1 us | wake |
+| Supply current, EN low | VDD pin and the balun's feed, larger of the two ranges | 0.065 uA | 0.055 uA | 0.26 uA | 0.042 uA | 0.34 uA | at most 1 uA | pd |
+| IREF current, EN low | into the pin, larger of the two ranges | 0.2 nA | 16 pA | 3 nA | 0.08 nA | 0.19 uA | at most 1 uA | pd |
+| Drivers' enable after EN rises | 50%, after a held power-down | 446.3 ns | 478.3 ns | 585.1 ns | 355.2 ns | 473.7 ns |  | wake |
+| Wake-up | code 11 within 1% of its settled envelope, after EN rises from a held power-down | 448 ns | 481 ns | 588 ns | 357 ns | 475 ns | at most 1 us | wake |
 | Wake-up overshoot | envelope over settled code 11, after a held power-down | 0.03% | 0.03% | 0.02% | 0.05% | 0.02% | at most 10% | wake |
-| Drivers' enable after a 20 ns power-down | 50%, LO off | 412.5 ns | 406.2 ns | 540.5 ns | 330.7 ns | 450.4 ns |  | wake_short |
-| Wake-up after a 20 ns power-down | core's summed current within 1% of its settled value, LO off | 418 ns | 410 ns | 567 ns | 333 ns | 463 ns | at most 1 us | wake_short |
-| Wake-up overshoot after a 20 ns power-down | core's summed current over its settled value, LO off | 0.0001% | 0.0004% | 0.0001% | 0.002% | 0.002% | at most 10% | wake_short |
-| Shut-down | code 11 over the port's envelope from 100 ns after EN falls | 101.7 dB | 98.8 dB | 97.9 dB | 105.4 dB | 104.9 dB | at least 60 dB | shutdown |
+| Drivers' enable after a 20 ns power-down | 50%, LO off | 446.2 ns | 478.1 ns | 585.1 ns | 355.3 ns | 473.9 ns |  | wake_short |
+| Wake-up after a 20 ns power-down | core's summed current within 1% of its settled value, LO off | 450 ns | 482 ns | 612 ns | 357 ns | 487 ns | at most 1 us | wake_short |
+| Wake-up overshoot after a 20 ns power-down | core's summed current over its settled value, LO off | 0.0001% | 0.001% | 0.0001% | 0.003% | 0.002% | at most 10% | wake_short |
+| Shut-down | code 11 over the port's envelope from 100 ns after EN falls | 125.2 dB | 123.8 dB | 122.7 dB | 127.2 dB | 126.4 dB | at least 60 dB | shutdown |
 
-After a 20 ns power-down at tt with the LO resolved, the port envelope is within 1% of code 11 414.2 ns after EN rises and overshoots by 0.03% (wake_short_lo bench, same run). The short power-down's release comes within 0.2 ns of the held one's at every corner. Power-downs shorter than 5 ns leave part of the delay, but the bias has hardly moved by then (design notes). The port is 60 dB below code 11 within 2.5 to 3.0 ns after EN falls, because the drivers release the steal gates at once. At ff_hot the idle current is leakage of the off devices, and the reference's current is the pin's leakage through the open switch.
+After a 20 ns power-down at tt with the LO resolved, the port envelope is within 1% of code 11 448.1 ns after EN rises and overshoots by 0.02% (wake_short_lo bench, same run). The short power-down's release comes within 0.3 ns of the held one's at every corner. Power-downs shorter than 5 ns leave part of the delay, but the bias has hardly moved by then (design notes). The port is 60 dB below code 11 within 3.0 to 3.7 ns after EN falls, because the drivers release the steal gates at once. At ff_hot the idle current is leakage of the off devices, and the reference's current is the pin's leakage through the open switch.
 
 ## Range change
 
-RANGE may change while data is sent. Code 11 settles within 10% of its step 1.05 ns after RANGE goes high and 0.75 ns after it goes low, at the worst corner (ss_cold, rangestep bench, same run).
+RANGE may change while data is sent. Code 11 settles within 10% of its step 1.17 ns after RANGE goes high (ss_cold) and 0.80 ns after it goes low (ss_hot), at the worst corner (rangestep bench, same run).
 
 ## Plots
 
-![Envelope at the 50 ohm port for codes 11, 10, 01 and 00 in each range, at the five corners (levels bench, .ci/run on ff12d81)](levels.png)
+![Envelope at the 50 ohm port for codes 11, 10, 01 and 00 in each range, at the five corners (levels bench, .ci/run on 1649bb8)](levels.png)
 
-![PAM-4 at 250 Mbaud at tt, high range: port voltage and its envelope, with the symbols sent (pam4 bench, .ci/run on ff12d81)](pam4.png)
+![PAM-4 at 250 Mbaud at tt, high range: port voltage and its envelope, with the symbols sent (pam4 bench, .ci/run on 1649bb8)](pam4.png)
 
-![The slowest of the twelve code changes at the corner where it is slowest, with the 10% bands about the old and new levels (steps bench, .ci/run on ff12d81)](transition.png)
+![The slowest of the twelve code changes at the corner where it is slowest, with the 10% bands about the old and new levels (steps bench, .ci/run on 1649bb8)](transition.png)
 
-![Square-law detector output over each of the 511 PRBS-9 symbols at tt, on the model and on the ideal DAC (eye bench, .ci/run on ff12d81)](eye.png)
+![Square-law detector output over each of the 511 PRBS-9 symbols at tt, on the model and on the ideal DAC (eye bench, .ci/run on 1649bb8)](eye.png)
 
 ![Layout of the drawn core, 248.2 x 57.8 um, with the mirror return's met4 and met5 strap left out of the picture (make layout-png)](layout.png)
 
+![Layout of the LO buffer, 105.0 x 112.1 um (make layout-png)](layout_rfdac_lobuf.png) ![Layout of the slice driver, 17.5 x 17.1 um (make layout-png)](layout_rfdac_drv.png)
+
+![Layout of the bias block, 132.7 x 59.6 um (make layout-png)](layout_rfdac_bias.png)
+
 ## Designing the balun
 
-The core's output capacitance across OUTP and OUTN is 169.1 fF at code 11 (the model bench's AC block run at tt, .ci/run on ff12d81) and 169.1 fF at code 00 (cout bench, tt, `make ctune` of 2026-12-21), so it barely moves with the data. The balun's primary resonates with that capacitance plus its own tuning capacitance at 2.45 GHz. In the benches the primary has 100 ohm of differential reactance at 2.45 GHz and Q 10, the port is shown as 250 ohm across it, so the tank is 200 ohm and its loaded Q is 2, and a tuning capacitance of 0.470 pF brings code 11 to its largest power (ctune bench at tt, `make ctune` of 2026-12-21; the tuning row of .ci/run on ff12d81 puts it 0.0004 dB from the sweep's best). A current-driven tank loses R_tank over R_port, so a higher port resistance across the primary costs less than a matched design would suggest.
+The core's output capacitance across OUTP and OUTN is 169.1 fF at code 11 (the model bench's AC block run at tt, .ci/run on 1649bb8) and 169.1 fF at code 00 (cout bench, tt, `make ctune` of 2026-12-21), so it barely moves with the data. The balun's primary resonates with that capacitance plus its own tuning capacitance at 2.45 GHz. In the benches the primary has 100 ohm of differential reactance at 2.45 GHz and Q 10, the port is shown as 250 ohm across it, so the tank is 200 ohm and its loaded Q is 2, and a tuning capacitance of 0.470 pF brings code 11 to its largest power (ctune bench at tt, `make ctune` of 2026-12-21; the tuning row of .ci/run on 1649bb8 puts it 0.0004 dB from the sweep's best). A current-driven tank loses R_tank over R_port, so a higher port resistance across the primary costs less than a matched design would suggest.
 
 The primary must be one centre-tapped winding whose halves are coupled, as a real transformer's are. The pairs' currents carry a large common mode at 2f0, and two uncoupled halves let the outputs swing with it. That swing reaches the switch gates through the pairs' overlap and moved codes 01 and 10 about 2% of a step low. The benches couple the halves at k = 0.8, which leaves 6 ohm of common-mode impedance at 2f0. `make ctune` retunes the benches' balun for a changed core.
 
 ## Device voltages
 
-These figures are from the levels bench of .ci/run on ff12d81. The kit on this machine gives no voltage rating for its 1.8 V devices, so the levels bench holds the largest drain-source and drain-gate voltage of any core device to the supply's top, 1.98 V, as two stretch rows. At 1.98 V a device with its terminals on both rails already sits at the bound, so these rows measure how far rail-held nodes ripple past their rails.
+These figures are from the levels bench of .ci/run on 1649bb8. The kit on this machine gives no voltage rating for its 1.8 V devices, so the levels bench holds the largest drain-source and drain-gate voltage of any core device to the supply's top, 1.98 V, as two stretch rows. At 1.98 V a device with its terminals on both rails already sits at the bound, so these rows measure how far rail-held nodes ripple past their rails.
 
 | Figure | tt | Max (corner) | Bound |
 |---|---|---|---|
 | Largest drain-source voltage | 1.800 V | 1.979 V (ff_cold) | 1.98 V, met |
-| Largest drain-gate voltage | 1.819 V | 2.001 V (ff_cold) | 1.98 V, missed |
-| Largest drain-source voltage of the devices on the outputs | 1.576 V | 1.694 V (ff_hot) | none |
+| Largest drain-gate voltage | 1.822 V | 2.004 V (ff_cold) | 1.98 V, missed |
+| Largest drain-source voltage of the devices on the outputs | 1.579 V | 1.696 V (ff_hot) | none |
 
-The range inverter's output is held a millivolt or two off its rails by two long bleed devices, so its ripple stays inside them. The drain-gate figure comes from a steal gate, which dips below VSS while the tail moves at 2f0, and from the RANGE input, which rises 5.6 mV above VDD through the bench's 1 kohm. Three recorded attempts on the drivers brought it to 1.9905 V at best, at the cost of the drivers' edge row, so it stands as out of reach. The drivers as now built split their third stage so that the output NMOS lets go after the PMOS turns on, which took it from 2.003 V to 2.001 V with the edges inside their row (design notes).
+The range inverter's output is held a millivolt or two off its rails by two long bleed devices, so its ripple stays inside them. The drain-gate figure comes from a steal gate, which dips below VSS while the tail moves at 2f0, and from the RANGE input, which rises 5.6 mV above VDD through the bench's 1 kohm. Three recorded attempts on the drivers brought it to 1.9905 V at best, at the cost of the drivers' edge row, so it stands as out of reach. The drivers as now built split their third stage so that the output NMOS lets go after the PMOS turns on, which took it from 2.003 V to 2.001 V with the edges inside their row. The drawn driver, whose wiring slows its output stage's gates, reads 2.004 V (design notes).
 
 ## The model
 
@@ -182,11 +186,11 @@ The range inverter's output is held a millivolt or two off its rails by two long
 - The outputs carry the LO feedthrough as a capacitance, their capacitance to VSS and across, and the pairs' mean conductance while they switch.
 - A stolen tail is drawn from VDD, and the bias and buffer take a static current.
 
-The model bench (`model`) takes every parameter from simulations of the blocks at the same corner, never from the whole circuit that it is compared with. It then runs the levels sequence on the transistors and on the model behind the same balun, in both ranges. Its figure is the largest difference in output power over codes 01, 10 and 11 (.ci/run on ff12d81, model against the transistors with the core extracted):
+The model bench (`model`) takes every parameter from simulations of the blocks at the same corner, never from the whole circuit that it is compared with. It then runs the levels sequence on the transistors and on the model behind the same balun, in both ranges. Its figure is the largest difference in output power over codes 01, 10 and 11 (.ci/run on 1649bb8, model against the transistors with every block extracted):
 
 | Corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|
-| Model less transistors, largest of six (dB) | 0.04 | 0.04 | 0.28 | 0.07 | 0.07 |
+| Model less transistors, largest of six (dB) | 0.05 | 0.09 | 0.28 | 0.04 | 0.08 |
 
 The limit is 1 dB at every corner (aim 0.5 dB). The model does not carry the level errors of mismatch, code 00's leakage beyond the feedthrough, harmonics at the output, the supply's effect on anything but the data threshold, or a range change beyond the data path's lag.
 
@@ -200,36 +204,36 @@ ndac vdd 0 iref lop lon d1 d0 range outp outn rfdac_model
 
 Run it with Gear integration. Under the trapezoidal rule the tail-node states can ring from the first step, and for some cards the time step then collapses to femtoseconds (design notes). The model has no EN pin yet and behaves as the IP with EN high. It also draws its static current with no supply and sources current from IREF when the pin is pulled low, so it does not yet describe a supply ramp, a power-down or a shared reference. Its repairs at those limits follow the drawn IP.
 
-`model/rfdac_CORNER.spice` holds the card that the model bench took at each corner from its block runs, with the core extracted and the other blocks as schematics (.ci/run on ff12d81, written by `make model-cards`). The parameter table below gives the tt card. Without a card the module's defaults are the tt figures.
+`model/rfdac_CORNER.spice` holds the card that the model bench took at each corner from its block runs, with every block extracted (.ci/run on 1649bb8, written by `make model-cards`). The parameter table below gives the tt card. Without a card the module's defaults are the tt figures.
 
 | Parameter | Meaning | tt |
 |---|---|---|
 | i_lsb_high, i_msb_high | LSB and MSB current at the reference current, high range | 1087.5 uA, 2174.9 uA |
 | i_lsb_low, i_msb_low | the same in the low range | 271.9 uA, 543.7 uA |
 | i_ref, v_ref, r_ref | IREF pin: current at which the bit currents hold, its voltage there, and its slope | 100.98 uA, 0.821 V, 1255 ohm |
-| r_in, c_in | LO pin termination, each side to VSS | 49.2 ohm, 160 fF |
-| lo_gain, lo_swing | buffer: small-signal gain from the pins across to the switch gates across, and its limit | 1.740, 0.575 V |
-| lo_bw, lo_bw_idle | buffer pole with every slice conducting, and with none | 4.20 GHz, 4.46 GHz |
+| r_in, c_in | LO pin termination, each side to VSS | 49.0 ohm, 199 fF |
+| lo_gain, lo_swing | buffer: small-signal gain from the pins across to the switch gates across, and its limit | 1.711, 0.586 V |
+| lo_bw, lo_bw_idle | buffer pole with every slice conducting, and with none | 4.05 GHz, 4.29 GHz |
 | v_sw | LO pair's switching voltage across the gates (split 0.88 at v_sw, DC) | 149.6 mV |
-| c_slice | tail capacitance of one conducting slice | 105.6 fF |
-| c_ft | LO feedthrough from each gate line to its own output, less the neutraliser's | 0.19 fF |
-| c_out, c_across | output capacitance to VSS on each side, and across | 253 fF, 42.7 fF |
+| c_slice | tail capacitance of one conducting slice | 105.7 fF |
+| c_ft | LO feedthrough from each gate line to its own output, less the neutraliser's | 0.20 fF |
+| c_out, c_across | output capacitance to VSS on each side, and across | 253 fF, 42.6 fF |
 | g_across | pairs' mean conductance across the outputs while switching | 130 uS |
-| threshold, width | data and RANGE threshold as a share of VDD, and the width of its smooth step | 0.471, 20 mV |
-| tau | first-order lag from a data pin to its tail current | 404 ps |
-| i_static | supply current of the bias and the buffer | 6.62 mA |
+| threshold, width | data and RANGE threshold as a share of VDD, and the width of its smooth step | 0.474, 20 mV |
+| tau | first-order lag from a data pin to its tail current | 546 ps |
+| i_static | supply current of the bias and the buffer | 6.63 mA |
 
 ## Eye
 
-The eye bench sends all 511 symbols of PRBS-9 (two bits a symbol) at 250 Mbaud through the model and through an ideal DAC, whose unit currents are exactly 1 and 2 and switch with no lag, each behind the same balun and an ideal square-law detector (the port voltage squared, averaged over one carrier period). The eye height is the smallest detector output of the upper level less the largest of the lower level, at the one sampling instant in the symbol that opens the worst eye most. The ideal DAC is scaled to the model's full scale, held for 16 ns before the pattern, so the ratio shows only how far the eyes close. At tt the worst eye over the ideal DAC's same eye is 0.9985 (.ci/run on ff12d81), against the stretch row's 0.5. The eyes open fully before the end of each symbol, and the sampling instant that the measurement picks is near that end.
+The eye bench sends all 511 symbols of PRBS-9 (two bits a symbol) at 250 Mbaud through the model and through an ideal DAC, whose unit currents are exactly 1 and 2 and switch with no lag, each behind the same balun and an ideal square-law detector (the port voltage squared, averaged over one carrier period). The eye height is the smallest detector output of the upper level less the largest of the lower level, at the one sampling instant in the symbol that opens the worst eye most. The ideal DAC is scaled to the model's full scale, held for 16 ns before the pattern, so the ratio shows only how far the eyes close. At tt the worst eye over the ideal DAC's same eye is 0.9905 (.ci/run on 1649bb8), against the stretch row's 0.5. The eyes open fully before the end of each symbol, and the sampling instant that the measurement picks is near that end.
 
 ## What is not met
 
-Every row of the specification is met at every corner, on transistors with the core extracted, and the model row and the eye on the model are met too. The power-down rows are met at every corner. Two things stand open:
+Every row of the specification is met at every corner, on transistors with every block extracted, and the model row and the eye on the model are met too. The power-down rows are met at every corner. Two things stand open:
 
-- The core's own configuration holds the LSB current on its resistance-and-capacitance extraction within 1% of the schematic's 1085 uA at tt. It reads 1069.1 uA, 1.5% low, and three recorded attempts (signoff/attempts) reached 1071.3 uA at best. The shift lies mostly in the slices' own source contacts, which a drawn reference diode at the same current a finger shares, and it moves the full-scale power by about 0.13 dB and no level. The row stays in `signoff/pending` until the bias block is drawn.
-- The stretch row on the core's largest drain-gate voltage reads 2.001 V at ff_cold against the supply's top of 1.98 V, and 2.006 V at the fast, cold crossing with high-resistance passives (`make crossings` on d1bb0d6, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
+- The core's own configuration holds the LSB current on its resistance-and-capacitance extraction within 1% of the schematic's 1085 uA at tt. It reads 1069.1 uA, 1.5% low, and three recorded attempts (signoff/attempts) reached 1071.3 uA at best. The shift lies mostly in the slices' own source contacts, which the drawn bias block's reference diode, at the same current a finger, now shares, and it moves the full-scale power by about 0.13 dB and no level. The core's configuration still runs the bias block as a schematic, so the row stays in `signoff/pending` until it is judged on the assembled IP's extraction.
+- The stretch row on the core's largest drain-gate voltage reads 2.004 V at ff_cold against the supply's top of 1.98 V, and 2.005 V at the fast, cold crossing with high-resistance passives (`make crossings` on 800da88, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
 
-The nine crossings of the specification's ranges (`make crossings`, outside CI, tabled in doc/crossings.md) were run on the blocks as they stand. Every row holds there but that stretch row. The thinnest margins are the LO swing, 11.6 mV over its 0.2 V at slow transistors, -40 C and 1.62 V with low passives, the steal window, 17.6 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (13.9 mV at the ss_cold corner), and the drivers' edges, 89 to 141 ps at the corners and crossings against 80 to 150 ps.
+The nine crossings of the specification's ranges (`make crossings`, outside CI, tabled in doc/crossings.md) were run with every block extracted. Every row holds there but that stretch row. The thinnest margins are the LO swing, 12.5 mV over its 0.2 V at slow transistors and 1.62 V with low passives, the steal window, 7.0 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (6.6 mV at the ss_cold corner), the tail headroom, 12.5 mV at ss_cold, and the drivers' edges, 89 to 142 ps at the corners and crossings against 80 to 150 ps.
 
-Not run: latch-up, tap-distance, antenna and density checks on the drawn core (signoff does not run them), substrate coupling (the extraction puts every body on an ideal VSS), and noise (ngspice has no periodic noise analysis, and the transistors are silent in a transient). The startup bench with the LO resolved through the supply ramp runs outside CI (`make startup-lo`).
+Not run: antenna and density checks on the drawn blocks (signoff does not run them; Magic's full rules do hold the tap distance), substrate coupling (the extraction puts every body on an ideal VSS), and noise (ngspice has no periodic noise analysis, and the transistors are silent in a transient). The startup bench with the LO resolved through the supply ramp runs outside CI (`make startup-lo`).

@@ -378,7 +378,7 @@ The three blocks were drawn side by side, and each added its own res_high_po ste
 
 ### Fingers merged into one wide device
 
-`make extract` merged the parallel fingers of the core into one device of many fingers (nf). The buffer's 226 tail fingers merged that way read 0.2633 V of swing at tt against 0.2615 V for Magic's own netlist. The kit's nfet and pfet have one body-resistance network per instance, so the merged device puts every finger's junctions behind one finger's body resistance, which at 4.9 GHz showed 1.93 mS of drain conductance against 0.88 mS for the separate fingers. The same holds in the core: on the levels bench at tt, code 00 in the low range read 61.16 dB below code 11 with the core merged into nf, and 65.56 dB with it merged into copies and unmerged alike, where every figure agreed to four digits or better. `make extract` now merges every block's fingers into m copies of one finger (`merge_fingers.py --copies`), which runs as fast as the nf merge. The copies share one mismatch draw, and the kit scales a device's mismatch by its l w mult, so copies of one finger at mult 1 mismatched as a single finger: the first whole run with them (`.ci/run` on 1649bb8) read the 3 sigma level errors under mismatch at up to 3.86% of a step in the low range, against 1.40% before. The merged copies now carry mult equal to their count as well, and the levels bench's 30 samples at tt read at most 1.35% (`signoff sim signoff/rfdac.toml levels --corner tt --samples 30` on the commit that added it).
+`make extract` merged the parallel fingers of the core into one device of many fingers (nf). The buffer's 226 tail fingers merged that way read 0.2633 V of swing at tt against 0.2615 V for Magic's own netlist. The kit's nfet and pfet have one body-resistance network per instance, so the merged device puts every finger's junctions behind one finger's body resistance, which at 4.9 GHz showed 1.93 mS of drain conductance against 0.88 mS for the separate fingers. The same holds in the core: on the levels bench at tt, code 00 in the low range read 61.16 dB below code 11 with the core merged into nf, and 65.56 dB with it merged into copies and unmerged alike, where every figure agreed to four digits or better. `make extract` now merges every block's fingers into m copies of one finger (`merge_fingers.py --copies`), which runs as fast as the nf merge. The copies share one mismatch draw, and the kit scales a device's mismatch by its l w mult, so copies of one finger at mult 1 mismatched as a single finger: the first whole run with them (`.ci/run` on 1649bb8) read the 3 sigma level errors under mismatch at up to 3.86% of a step in the low range, against 1.40% before. The merged copies now carry mult equal to their count as well, and the levels bench's 30 samples at tt read at most 1.35% (`signoff sim signoff/rfdac.toml levels --corner tt --samples 30` on 800da88).
 
 ### Resistors on the width-specific models
 
@@ -403,3 +403,11 @@ The first cut had substrate taps only at the ends of 82 um rows of MOS capacitor
 The first drawing released the drivers 453.9 ns after EN rose at tt, against 412.6 ns on the schematic, and 21% later at ss_cold. Taking the extracted capacitors off one net at a time showed 35 ns on NDLY, 12 ns on DLY and 7 ns on ENDLY. NDLY is driven by the 0.42/2 um gate with a few uA and ran beside DLY, so the gate moved under its PMOS half, which took NDLY from 13 to 8.5 fF and its coupling to DLY from 2.8 to 1.47 fF. The release is now 445 ns at tt and 355 to 584 ns over the corners (wake_short bench), still within 0.3 ns of the release after a held power-down. ENDLY costs about 0.8 ns of delay a femtofarad, so the top's strap to the twelve drivers lengthens it further. The delay's reset drawn in four 2 um fingers left 105 mV on the node 5 ns after EN fell at ss_hot, against 17 mV on the schematic. In the schematic's 4 um fingers it leaves 53 mV (17.6 mV without the drawn EN, ENB and DLY wiring), far below the gate's threshold.
 
 In the first cut a 0.4 um met3 riser carried the block's whole VSS current to its left pin. VDD now spans the block's width and the VSS riser is 1 um wide. The implants of small neighbouring devices were 0.38 um apart, and they are now bridged. The two faults on the bias block, `delay_reset_weak` and `divider_switch_at_foot`, patched only the schematic, which no bench simulates once the bias is drawn. They now patch the layout script as well and rebuild the extraction (`build = "make extract"`).
+
+### Margins with every block extracted
+
+With the four blocks extracted together, the steal window at ss_cold reads 6.6 mV over its 0.15 V (bias bench, `.ci/run` on 1649bb8), where the buffer's and the bias's own runs, each with the other block as a schematic, read 17.1 and 13.9 mV. The same bench with the fingers merged into one wide device reads 10.7 mV (`signoff sim signoff/rfdac.toml bias --corner ss_cold` on copies of 800da88 with each merge): the drawn buffer's crest is 3.3 mV larger than the schematic buffer's at ss_cold, and the copies of one finger, which Magic's netlist has, move VCM up 4.4 mV and the stolen tail down 6.3 mV. The kit's corner threshold shift carries a term in 1/w of the instance, so a 2 um finger shifts more than a 48 um device of 24 fingers. The swing keeps 12.5 mV at its thinnest crossing (ss_cold_rclow) and the headroom 12.5 mV at ss_cold, so one tail copy less (about 2 to 3 mV each way) would balance the window against the swing. That is left for the next change to the buffer, with every row met as it stands (`make crossings` on 800da88).
+
+### CI's time with the drawn blocks
+
+The three extracted blocks made the whole-circuit benches slower: the levels bench at tt took 55.6 s against 45.6 s with only the core extracted, run side by side. Two changes made room. The RF benches (levels, pam4, drift, steps, rangestep) stepped at most 6.25 ps, because the print step also capped the time step. They now step at most 9 ps and read the envelope on the same 6.25 ps grid. On the design before the drawn blocks, at tt, the levels bench took 20.0 s against 32.7 s (29.1 s and 65.5 s side by side with a 3.125 ps run), pam4 150.7 s against 187.8 s, steps 90.0 s against 118.1 s, and drift with rangestep 3.7 against 5.6 minutes. The level errors moved by at most 0.06% of a step against the 6.25 ps run and lay closer to the 3.125 ps run's than the 6.25 ps run did (err10_high 0.213% at 9 ps, 0.161% at 6.25 ps and 0.190% at 3.125 ps), the code 11 level by 0.02%, the worst transition by 2 ps, the drift by 0.002% of a step and the range settling by 1 ps. The core's peak device voltages read 0.2 mV lower, and the outputs' drain-gate peak 0.9 mV lower. The wake bench ended at 1.06 us, 0.5 us after the slowest corner's release, and now ends at 800 ns. Its waveforms of `.ci/run` on ed1f29b, cut at 800 ns, gave the same settling times within 0.2 ns (ss_hot) and the same overshoots within 0.001%, and the bench at tt took 3.4 minutes. `.ci/run` on 1649bb8, with every block extracted, took 28 minutes 41 seconds on 8 cores and 161 minutes of CPU, against 173 minutes before the drawn blocks.
