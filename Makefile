@@ -100,11 +100,14 @@ layout:
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
 
 # Magic's capacitance-only extraction of each drawn block with its parallel fingers merged, which
-# the benches simulate. The core's own sign-off extracts resistance too, so view=c is set for it.
+# the benches simulate. The core's own sign-off extracts resistance too, so view=c is set for it,
+# and the buffer's and the drivers' simulate the merged copy, so their extraction unsets it.
 # Fingers are merged into copies of one finger, which read as the fingers do, because one wide
 # device puts every finger's junctions behind one body resistance and misreads the tail nodes at
 # the LO's second harmonic (layout/merge_fingers.py).
 EXTRACT_VARS_rfdac_core := -D view=c
+EXTRACT_VARS_rfdac_drv := -D merged=
+EXTRACT_VARS_rfdac_lobuf := -D merged=
 extract: layout
 	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml $(EXTRACT_VARS_$(block)) $(block) && \
 		$(PYTHON) layout/merge_fingers.py --copies build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
