@@ -134,7 +134,7 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 
     make shortpd-lengths
 
-`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the four blocks and compiles the model before signing off. `make signoff` runs the five configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of 1649bb8 with an empty HOME took 28 minutes 41 seconds on 8 cores, with 161 minutes of CPU (user and system time), and on a fresh clone of 19f3154, whose changes since do not touch the benches' netlists outside the mismatch samples, 30 minutes 41 seconds with 190 minutes of CPU. Both ended SIGNOFF PASS on `signoff/rfdac.toml` and on the configurations of the buffer, the drivers and the bias, and the second SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row stands in the pending list. CI's time now sits at about 30 minutes and 180 minutes of CPU (design notes). The whole-circuit RF benches step at most 9 ps and the wake bench ends 260 ns after its slowest release, which made room for the three extracted blocks within the time of the run before them (design notes).
+`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the four blocks and compiles the model before signing off. `make signoff` runs the five configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of 1649bb8 with an empty HOME took 28 minutes 41 seconds on 8 cores, with 161 minutes of CPU (user and system time), and on a fresh clone of 19f3154, whose changes since do not touch the benches' netlists outside the mismatch samples, 30 minutes 41 seconds with 190 minutes of CPU. On a fresh clone of dc603e7, whose buffer and driver configurations simulate the merged extraction as the benches do, it took 24 minutes 15 seconds with 147 minutes of CPU. Each run ended SIGNOFF PASS on `signoff/rfdac.toml` and on the configurations of the buffer, the drivers and the bias, and the last two SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row stands in the pending list. The runs spread by more than their changes explain, so CI's time is read from more than one run (design notes). The whole-circuit RF benches step at most 9 ps and the wake bench ends 260 ns after its slowest release, which made room for the three extracted blocks within the time of the run before them (design notes).
 
 ## Layout of the repository
 

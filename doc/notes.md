@@ -410,4 +410,4 @@ With the four blocks extracted together, the steal window at ss_cold reads 6.6 m
 
 ### CI's time with the drawn blocks
 
-The three extracted blocks made the whole-circuit benches slower: the levels bench at tt took 55.6 s against 45.6 s with only the core extracted, run side by side. Two changes made room. The RF benches (levels, pam4, drift, steps, rangestep) stepped at most 6.25 ps, because the print step also capped the time step. They now step at most 9 ps and read the envelope on the same 6.25 ps grid. On the design before the drawn blocks, at tt, the levels bench took 20.0 s against 32.7 s (29.1 s and 65.5 s side by side with a 3.125 ps run), pam4 150.7 s against 187.8 s, steps 90.0 s against 118.1 s, and drift with rangestep 3.7 against 5.6 minutes. The level errors moved by at most 0.06% of a step against the 6.25 ps run and lay closer to the 3.125 ps run's than the 6.25 ps run did (err10_high 0.213% at 9 ps, 0.161% at 6.25 ps and 0.190% at 3.125 ps), the code 11 level by 0.02%, the worst transition by 2 ps, the drift by 0.002% of a step and the range settling by 1 ps. The core's peak device voltages read 0.2 mV lower, and the outputs' drain-gate peak 0.9 mV lower. The wake bench ended at 1.06 us, 0.5 us after the slowest corner's release, and now ends at 800 ns. Its waveforms of `.ci/run` on ed1f29b, cut at 800 ns, gave the same settling times within 0.2 ns (ss_hot) and the same overshoots within 0.001%, and the bench at tt took 3.4 minutes. `.ci/run` on 1649bb8, with every block extracted, took 28 minutes 41 seconds on 8 cores and 161 minutes of CPU, against 173 minutes before the drawn blocks, and on 19f3154, whose netlists differ only in the mismatch samples' mult, 30 minutes 41 seconds and 190 minutes. The rfdac configuration's rows took 1292 s against 1163 s, every bench a little longer, so the two runs bound the machine's own spread rather than a change. The next saving is in plain sight. The model bench's block runs at ff_cold take about 5 minutes against 40 s at the other corners (its DC sweep and the drivers' transient converge slowly there), and the model bench runs twice, once for its row and once for the range_inverted fault. The block configurations of the buffer and the drivers simulated Magic's unmerged netlist (the buffer bench took 2 minutes against 14 s merged), because `signoff extract` reads the same configuration as `signoff run`. They now name the merged copy through a variable that `make extract` empties for their own extraction, and their rows took 83 s and 71 s in runs of their own, against 282 s and 216 s in `.ci/run` on 19f3154.
+The three extracted blocks made the whole-circuit benches slower: the levels bench at tt took 55.6 s against 45.6 s with only the core extracted, run side by side. Two changes made room. The RF benches (levels, pam4, drift, steps, rangestep) stepped at most 6.25 ps, because the print step also capped the time step. They now step at most 9 ps and read the envelope on the same 6.25 ps grid. On the design before the drawn blocks, at tt, the levels bench took 20.0 s against 32.7 s (29.1 s and 65.5 s side by side with a 3.125 ps run), pam4 150.7 s against 187.8 s, steps 90.0 s against 118.1 s, and drift with rangestep 3.7 against 5.6 minutes. The level errors moved by at most 0.06% of a step against the 6.25 ps run and lay closer to the 3.125 ps run's than the 6.25 ps run did (err10_high 0.213% at 9 ps, 0.161% at 6.25 ps and 0.190% at 3.125 ps), the code 11 level by 0.02%, the worst transition by 2 ps, the drift by 0.002% of a step and the range settling by 1 ps. The core's peak device voltages read 0.2 mV lower, and the outputs' drain-gate peak 0.9 mV lower. The wake bench ended at 1.06 us, 0.5 us after the slowest corner's release, and now ends at 800 ns. Its waveforms of `.ci/run` on ed1f29b, cut at 800 ns, gave the same settling times within 0.2 ns (ss_hot) and the same overshoots within 0.001%, and the bench at tt took 3.4 minutes. `.ci/run` on 1649bb8, with every block extracted, took 28 minutes 41 seconds on 8 cores and 161 minutes of CPU, against 173 minutes before the drawn blocks, and on 19f3154, whose netlists differ only in the mismatch samples' mult, 30 minutes 41 seconds and 190 minutes. The rfdac configuration's rows took 1292 s against 1163 s, every bench a little longer, so the two runs bound the machine's own spread rather than a change. The next saving is in plain sight. The model bench's block runs at ff_cold take about 5 minutes against 40 s at the other corners (its DC sweep and the drivers' transient converge slowly there), and the model bench runs twice, once for its row and once for the range_inverted fault. The block configurations of the buffer and the drivers simulated Magic's unmerged netlist (the buffer bench took 2 minutes against 14 s merged), because `signoff extract` reads the same configuration as `signoff run`. They now name the merged copy through a variable that `make extract` empties for their own extraction, and their rows took 83 s and 71 s in runs of their own, against 282 s and 216 s in `.ci/run` on 19f3154. `.ci/run` on dc603e7, with that change, took 24 minutes 15 seconds and 147 minutes of CPU, its rfdac configuration's rows 1001 s and its faults 333 s.
