@@ -77,12 +77,19 @@ def write(path=None):
     """The cell into build/gds/NAME.gds (or path); prints its size."""
     out = pathlib.Path(path or f"build/gds/{_cell.name}.gds")
     library = gdstk.Library(unit=1e-6, precision=1e-9)
-    library.add(_cell)
+    library.add(_cell, *_cell.dependencies(True))
     out.parent.mkdir(parents=True, exist_ok=True)
     library.write_gds(out)
     (x0, y0), (x1, y1) = _cell.bounding_box()
     print(f"{out}: {x1 - x0:.1f} x {y1 - y0:.1f} um")
     return out
+
+
+def place(block, x, y):
+    """Block build/gds/BLOCK.gds as an instance with its origin at (x, y); returns its outline."""
+    reference = gdstk.Reference(gdstk.read_gds(f"build/gds/{block}.gds")[block], (x, y))
+    _cell.add(reference)
+    return reference.bounding_box()
 
 
 def snap(value):
