@@ -57,10 +57,11 @@ def via3_box(x0, y0, x1, y1):
 for number, x in drivers.items():
     centre = x + 8.75
     rect(MET3, centre - 0.2, CORE_TOP - 0.5, centre + 0.2, DRIVER_Y + 1.0)
+    label(MET3_LABEL, f"s{number}", centre, CORE_TOP + 0.5)
 
 # Data and range lines above the driver row, met2, entered from the right edge. Each driver's
 # D and RANGE inputs come up on met3 to their line. The always-on slices' RANGE goes to VDD.
-RANGE_LINE, D0_LINE, D1_LINE = (D_TOP + 0.3, D_TOP + 0.8), (D_TOP + 1.1, D_TOP + 1.6), (D_TOP + 1.9, D_TOP + 2.4)
+D0_LINE, RANGE_LINE, D1_LINE = (D_TOP + 0.3, D_TOP + 0.8), (D_TOP + 1.4, D_TOP + 1.9), (D_TOP + 2.5, D_TOP + 3.0)
 lines = {"range": RANGE_LINE, "d0": D0_LINE, "d1": D1_LINE}
 starts = {}
 for number, x in drivers.items():
@@ -85,30 +86,36 @@ for name, (y0, y1) in lines.items():
 # bias's benches assume.
 GN_LINE, GP_LINE = (48.3, 49.5), (45.6, 46.8)
 PAD = (81.0, 89.0)
-PAD_WIDTH = 18.0
-for side, line in ((-1, GN_LINE), (1, GP_LINE)):
+PAD_WIDTHS = {"gn": 30.0, "gp": 30.0}
+for name, side, line in (("gn", -1, GN_LINE), ("gp", 1, GP_LINE)):
     stub, drop = CENTRE + side * 8.0, CENTRE + side * 6.5
     rect(MET4, stub - 1.0, PAD[0], stub + 1.0, BUFFER_Y + 1.0)
     if side < 0:
-        rect(MET4, drop + 0.5 - PAD_WIDTH, PAD[0], drop + 0.5, PAD[1])
+        rect(MET4, drop + 0.5 - PAD_WIDTHS[name], PAD[0], drop + 0.5, PAD[1])
     else:
-        rect(MET4, drop - 0.5, PAD[0], drop - 0.5 + PAD_WIDTH, PAD[1])
+        rect(MET4, drop - 0.5, PAD[0], drop - 0.5 + PAD_WIDTHS[name], PAD[1])
+    label(MET4_LABEL, name, drop, sum(PAD) / 2)
     rect(MET4, drop - 0.5, line[0], drop + 0.5, PAD[1])
     via_stack(drop - 0.5, line[0], drop + 0.5, line[1], 2, 4)
 
-# Outputs: met5 from the centre of the core's output pair, down over the core's VDD line and out
-# to the right edge side by side.
-OUTP_LINE, OUTN_LINE = (51.5, 53.5), (53.8, 55.8)
-OUTP_RUN, OUTN_RUN = (35.8, 37.4), (39.0, 40.6)
-for name, x, line, run in (("outp", 122.0, OUTP_LINE, OUTP_RUN), ("outn", 125.2, OUTN_LINE, OUTN_RUN)):
-    via_stack(x, line[0] + 0.2, x + 1.6, line[1] - 0.2, 2, 5)
-    rect(MET5, x, run[0], x + 1.6, line[1] - 0.2)
-    rect(MET5, x, run[0], RIGHT, run[1])
+# Outputs: the core's output pair carried on over its right-hand dummy column, then spread
+# apart as mirror images about the pair's centre line and up to met5, out at the right edge.
+PAIR_END, PAIR_CENTRE = 228.0, 53.65
+OUT_PADS = {"outp": 8.0, "outn": 0.0}
+STACK = (CORE_RIGHT + 0.6, CORE_RIGHT + 2.6)
+for name, side in (("outp", -1), ("outn", 1)):
+    line = sorted(PAIR_CENTRE + side * offset for offset in (0.15, 2.15))
+    run = sorted(PAIR_CENTRE + side * offset for offset in (3.45, 5.45))
+    rect(MET2, PAIR_END - 0.5, line[0], STACK[1], line[1])
+    rect(MET2, STACK[0], min(line[0], run[0]), STACK[1], max(line[1], run[1]))
+    via_stack(STACK[0], run[0], STACK[1], run[1], 2, 5)
+    rect(MET5, STACK[0] - OUT_PADS[name], run[0], RIGHT, run[1])
     label(MET5_LABEL, name, RIGHT - 0.8, sum(run) / 2)
 
 # Bias lines into the core across the gap
-for y0, y1 in ((23.4, 23.9), (27.9, 28.4)):
+for name, (y0, y1) in (("vmir", (23.4, 23.9)), ("vcas", (27.9, 28.4))):
     rect(MET2, BIAS_RIGHT - 0.2, y0, CORE_LEFT + 0.2, y1)
+    label(MET2_LABEL, name, (BIAS_RIGHT + CORE_LEFT) / 2, (y0 + y1) / 2)
 
 # Columns in the gap: the bias's VSS, ENB and the drivers' VSS on met3, each to the star on
 # its own, VDD on met3 upwards, and the buffer's VSS on met4 down to the star.
@@ -206,6 +213,7 @@ via2_at(sum(EN_COLUMN) / 2, 8.65)
 via2_at(sum(EN_COLUMN) / 2, sum(CHANNEL_EN) / 2)
 rect(MET2, EN_COLUMN[0], CHANNEL_EN[0], CORE_RIGHT + 3.3, CHANNEL_EN[1])
 rect(MET2, BIAS_RIGHT - 0.2, 24.35, ENB_COLUMN[1], 25.15)
+label(MET2_LABEL, "enb", BIAS_RIGHT + 1.0, 24.75)
 via2_at(sum(ENB_COLUMN) / 2, 24.75)
 rect(MET3, ENB_COLUMN[0], CHANNEL_ENB[0], ENB_COLUMN[1], 25.15)
 via2_at(sum(ENB_COLUMN) / 2, sum(CHANNEL_ENB) / 2)
@@ -225,15 +233,18 @@ for name, y, column, low in (("enb", 9.25, CORE_RIGHT + 2.1, CHANNEL_ENB[0]),
         via2_at(column, low + 0.25)
 
 # Bias outputs to the buffer and the drivers' delayed enable, up from the bias's top edge
-for x_bias, target in ((86.0, BUFFER_Y + 0.75), (86.7, BUFFER_Y + 80.79), (112.49, BUFFER_Y + 65.49)):
+for name, x_bias, target in (("vcm", 86.0, BUFFER_Y + 0.75), ("vli", 86.7, BUFFER_Y + 80.79),
+                             ("vbt", 112.49, BUFFER_Y + 65.49)):
     x = BIAS_X + x_bias
     rect(MET3, x - 0.2, 59.3, x + 0.2, target + 0.25)
     via2_at(x, target)
     rect(MET2, x - 0.2, target - 0.25, buffer_left + 0.2, target + 0.25)
+    label(MET2_LABEL, name, buffer_left - 1.0, target)
 endly = BIAS_X + 130.3
 rect(MET3, endly - 0.2, 59.3, endly + 0.2, sum(D_EN) / 2 + 0.2)
 via2_at(endly, sum(D_EN) / 2)
 rect(MET2, endly - 0.2, D_EN[0], ROW_LEFT + 0.2, D_EN[1])
+label(MET2_LABEL, "endly", ROW_LEFT - 1.0, sum(D_EN) / 2)
 
 # LO inputs at the buffer's top edge
 for name, x in (("lop", 37.5), ("lon", 67.5)):
