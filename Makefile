@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png antenna clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards
 
 all: test
 
@@ -111,6 +111,15 @@ EXTRACT_VARS_rfdac_lobuf := -D merged=
 extract: layout
 	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml $(EXTRACT_VARS_$(block)) $(block) && \
 		$(PYTHON) layout/merge_fingers.py --copies build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
+
+# Magic's antenna check of one cell of a drawn GDS, with the kit's antenna rules, which the
+# sign-off DRC leaves out. It checks the GDS as it stands, so make layout comes first, and it
+# fails when it finds a violation and when it cannot decide.
+ANTENNA_GDS ?= build/gds/rfdac.gds
+ANTENNA_CELL ?= rfdac
+ANTENNA_RUN ?= build/antenna
+antenna:
+	$(PYTHON) layout/antenna.py $(ANTENNA_GDS) $(ANTENNA_CELL) --run $(ANTENNA_RUN)
 
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
