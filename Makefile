@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards straps straps-update
 
 all: test
 
@@ -111,6 +111,19 @@ EXTRACT_VARS_rfdac_lobuf := -D merged=
 extract: layout
 	$(foreach block,$(BLOCKS),signoff extract signoff/$(block).toml $(EXTRACT_VARS_$(block)) $(block) && \
 		$(PYTHON) layout/merge_fingers.py --copies build/extracted/$(block).spice build/extracted/$(block).merged.spice && ) true
+
+# The straps between the blocks are in no block's extraction, so their capacitance is what the
+# assembled top's extraction holds beyond the blocks' own (layout/straps.py). The benches include
+# tb/straps.spice, which straps-update replaces with the one written here.
+straps: extract
+	$(PYTHON) layout/rfdac.py
+	signoff extract signoff/rfdac_top.toml rfdac
+	$(PYTHON) layout/straps.py write build/extracted/rfdac.spice --blocks build/extracted \
+		--schematic cells/rfdac.spice --out build/straps/straps.spice
+	$(PYTHON) layout/straps.py figures build/straps/straps.spice
+
+straps-update: straps
+	cp build/straps/straps.spice tb/straps.spice
 
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
