@@ -1,6 +1,7 @@
 * Power-mode bench fixture: the whole circuit with EN driven and a reference that the IP can open
 * The including deck drives d1s, d0s, ranges and ens, and may set lo_peak and lo_start after the include.
 .include $ROOT/cells/rfdac.spice
+.include $ROOT/tb/straps.spice
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
 
@@ -36,8 +37,12 @@ rd0 d0s d0 1k
 rrange ranges range 1k
 ren ens en 1k
 
-* vtap reads the core's summed output current at the balun's centre tap
+* the IP, and the straps between its blocks on its nets
 xdut vdd 0 iref lop lon d1 d0 range en outp outn rfdac
+xstraps vdd 0 iref lop lon d1 d0 range en outp outn
++ xdut.vmir xdut.vcas xdut.vcm xdut.vli xdut.vbt xdut.enb xdut.endly xdut.gp xdut.gn xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.s7 xdut.s8 xdut.s9 xdut.s10 xdut.s11 rfdac_straps
+
+* vtap reads the core's summed output current at the balun's centre tap
 vtap vdd tap 0
 xbalun outp outn tap port balun ctune={ctune}
 rport port 0 50

@@ -1,5 +1,6 @@
 * levelsplit: the levels bench's high-range run on eight copies, each with one cause of level error removed
 .include $ROOT/cells/rfdac.spice
+.include $ROOT/tb/straps.spice
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
 
@@ -49,6 +50,8 @@ rd1a d1s d1a 1k
 rd0a d0s d0a 1k
 rranga vdd ranga 1k
 xduta vdd 0 irefa lopa lona d1a d0a ranga vdd outpa outna rfdac
+xstrapsa vdd 0 irefa lopa lona d1a d0a ranga vdd outpa outna
++ xduta.vmir xduta.vcas xduta.vcm xduta.vli xduta.vbt xduta.enb xduta.endly xduta.gp xduta.gn xduta.s0 xduta.s1 xduta.s2 xduta.s3 xduta.s4 xduta.s5 xduta.s6 xduta.s7 xduta.s8 xduta.s9 xduta.s10 xduta.s11 rfdac_straps
 xbaluna outpa outna vdd porta balun ctune={ctune}
 rporta porta 0 50
 
@@ -71,6 +74,8 @@ rd1c d1s d1c 1k
 rd0c d0s d0c 1k
 rrangc vdd rangc 1k
 xdutc vdd 0 irefc lopc lonc d1c d0c rangc vdd outpc outnc rfdac
+xstrapsc vdd 0 irefc lopc lonc d1c d0c rangc vdd outpc outnc
++ xdutc.vmir xdutc.vcas xdutc.vcm xdutc.vli xdutc.vbt xdutc.enb xdutc.endly xdutc.gp xdutc.gn xdutc.s0 xdutc.s1 xdutc.s2 xdutc.s3 xdutc.s4 xdutc.s5 xdutc.s6 xdutc.s7 xdutc.s8 xdutc.s9 xdutc.s10 xdutc.s11 rfdac_straps
 vopc vdd outpc 0
 vonc vdd outnc 0
 
@@ -103,6 +108,8 @@ rd1f d1s d1f 1k
 rd0f d0s d0f 1k
 rrangf vdd rangf 1k
 xdutf vdd 0 ireff lopf lonf d1f d0f rangf vdd outpf outnf rfdac
+xstrapsf vdd 0 ireff lopf lonf d1f d0f rangf vdd outpf outnf
++ xdutf.vmir xdutf.vcas xdutf.vcm xdutf.vli xdutf.vbt xdutf.enb xdutf.endly xdutf.gp xdutf.gn xdutf.s0 xdutf.s1 xdutf.s2 xdutf.s3 xdutf.s4 xdutf.s5 xdutf.s6 xdutf.s7 xdutf.s8 xdutf.s9 xdutf.s10 xdutf.s11 rfdac_straps
 rlpf vdd outpf 100
 rlnf vdd outnf 100
 
@@ -115,6 +122,8 @@ rd1g d1s d1g 1k
 rd0g d0s d0g 1k
 rrangg vdd rangg 1k
 xdutg vdd 0 irefg lopg long d1g d0g rangg vdd outpg outng rfdac
+xstrapsg vdd 0 irefg lopg long d1g d0g rangg vdd outpg outng
++ xdutg.vmir xdutg.vcas xdutg.vcm xdutg.vli xdutg.vbt xdutg.enb xdutg.endly xdutg.gp xdutg.gn xdutg.s0 xdutg.s1 xdutg.s2 xdutg.s3 xdutg.s4 xdutg.s5 xdutg.s6 xdutg.s7 xdutg.s8 xdutg.s9 xdutg.s10 xdutg.s11 rfdac_straps
 xbalung outpg outng vdd portg balun ctune={ctune}
 rportg portg 0 50
 bcmpg outpg vdd i=0.1*((v(outpg)+v(outng))/2-v(vdd))

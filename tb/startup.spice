@@ -1,5 +1,6 @@
 * Start-up bench body: the whole circuit on a supply ramp, with the reference present and late, and EN late
 .include $ROOT/cells/rfdac.spice
+.include $ROOT/tb/straps.spice
 .include $ROOT/tb/balun.spice
 .include $ROOT/tb/ctune.spice
 
@@ -62,9 +63,13 @@ rlon lons lon 50
 vmark mark 0 pwl(0 0 {tlo + 1p} 0 {tlo + 2p} 1)
 rmark mark 0 1k
 
+* the IP, and the straps between its blocks on its nets
+xdut vdd 0 iref lop lon d1 d0 range en outp outn rfdac
+xstraps vdd 0 iref lop lon d1 d0 range en outp outn
++ xdut.vmir xdut.vcas xdut.vcm xdut.vli xdut.vbt xdut.enb xdut.endly xdut.gp xdut.gn xdut.s0 xdut.s1 xdut.s2 xdut.s3 xdut.s4 xdut.s5 xdut.s6 xdut.s7 xdut.s8 xdut.s9 xdut.s10 xdut.s11 rfdac_straps
+
 * the balun's centre-tap feed carries the core's current, decoupled as on a board so that
 * the reading holds no 2f0 ripple
-xdut vdd 0 iref lop lon d1 d0 range en outp outn rfdac
 vfeed vdd feed 0
 rfeed feed tap 1
 cfeed tap 0 1n
