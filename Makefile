@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png antenna clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png antenna clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards straps straps-update
 
 all: test
 
@@ -98,6 +98,7 @@ build/crossings/%.out:
 BLOCKS := rfdac_core rfdac_drv rfdac_lobuf rfdac_bias
 layout:
 	@for block in $(BLOCKS); do $(PYTHON) layout/$$block.py || exit 1; done
+	$(PYTHON) layout/rfdac.py
 
 # Magic's capacitance-only extraction of each drawn block with its parallel fingers merged, which
 # the benches simulate. The core's own sign-off extracts resistance too, so view=c is set for it,
@@ -120,6 +121,18 @@ ANTENNA_CELL ?= rfdac
 ANTENNA_RUN ?= build/antenna
 antenna:
 	$(PYTHON) layout/antenna.py $(ANTENNA_GDS) $(ANTENNA_CELL) --run $(ANTENNA_RUN)
+
+# The straps between the blocks are in no block's extraction, so their capacitance is what the
+# assembled top's extraction holds beyond the blocks' own (layout/straps.py). The benches include
+# tb/straps.spice, which straps-update replaces with the one written here.
+straps: extract
+	signoff extract signoff/rfdac_top.toml rfdac
+	$(PYTHON) layout/straps.py write build/extracted/rfdac.spice --blocks build/extracted \
+		--schematic cells/rfdac.spice --out build/straps/straps.spice
+	$(PYTHON) layout/straps.py figures build/straps/straps.spice
+
+straps-update: straps
+	cp build/straps/straps.spice tb/straps.spice
 
 # their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
 layout-png: layout
