@@ -29,7 +29,7 @@ model-cards:
 # every configuration, whole, as CI runs it. The configurations run side by side, each with its
 # own log, because the core's resistance extraction runs single operating points for minutes
 # while the whole-circuit benches queue for cores.
-signoff: extract model
+signoff: extract model straps
 	@mkdir -p build
 	@for config in $(RUNS); do \
 		log=build/$$(basename $$config .toml).signoff.log; \
@@ -45,7 +45,7 @@ signoff: extract model
 demo: extract
 	signoff sim signoff/rfdac.toml pam4 --corner tt
 
-ci: tables-check test signoff
+ci: tables-check test layout antenna signoff
 
 # balun tuning at code 11, high range, tt: rewrites tb/ctune.spice from the cout and ctune benches
 TUNE_RUNS := build/signoff/rfdac.sim
@@ -126,10 +126,12 @@ antenna:
 # assembled top's extraction holds beyond the blocks' own (layout/straps.py). The benches include
 # tb/straps.spice, which straps-update replaces with the one written here.
 straps: extract
-	signoff extract signoff/rfdac_top.toml rfdac
-	$(PYTHON) layout/straps.py write build/extracted/rfdac.spice --blocks build/extracted \
+	signoff extract signoff/rfdac_top.toml -D view=c rfdac
+	@mkdir -p build/straps
+	cp build/extracted/rfdac.spice build/straps/rfdac.c.spice
+	$(PYTHON) layout/straps.py write build/straps/rfdac.c.spice --blocks build/extracted \
 		--schematic cells/rfdac.spice --out build/straps/straps.spice
-	$(PYTHON) layout/straps.py figures build/straps/straps.spice
+	$(PYTHON) layout/straps.py figures build/straps/straps.spice --blocks build/extracted
 
 straps-update: straps
 	cp build/straps/straps.spice tb/straps.spice

@@ -123,7 +123,7 @@ BIAS_VSS_COLUMN = (-15.0, -13.0)
 ENB_COLUMN = (-12.6, -12.2)
 DRIVER_VSS_COLUMN = (-11.8, -10.3)
 BUFFER_VSS_COLUMN = (-8.0, -3.0)
-VDD_COLUMN = (-4.5, -3.0)
+VDD_COLUMN = (-9.5, -3.0)
 STAR = (BIAS_RIGHT, BOTTOM + 0.5, CORE_LEFT, -0.5)
 CHANNEL_EN, CHANNEL_ENB = (BOTTOM + 0.5, BOTTOM + 1.0), (BOTTOM + 1.3, BOTTOM + 1.8)
 
@@ -200,8 +200,8 @@ for x_start, (y0, y1) in ((CORE_RIGHT - 0.2, (35.8, 40.3)), (ROW_RIGHT - 0.2, D_
     via_stack(VDD_RIGHT[0], y0, VDD_RIGHT[1], y1, 2, 4)
 label(MET4_LABEL, "vdd", sum(VDD_RIGHT) / 2, BUFFER_Y + sum(BUFFER_VDD) / 2)
 
-# Reference, enable and the bias's VDD at the left edge
-for name, (y0, y1) in (("iref", (7.3, 8.1)), ("en", (8.4, 8.9)), ("vdd", (40.9, 42.4))):
+# Reference and enable at the left edge
+for name, (y0, y1) in (("iref", (7.3, 8.1)), ("en", (8.4, 8.9))):
     rect(MET2, LEFT, y0, BIAS_X + 0.2, y1)
     label(MET2_LABEL, name, LEFT + 0.3, (y0 + y1) / 2)
 

@@ -7,7 +7,7 @@ import sys
 from pathlib import Path
 
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15, "a": 1e-18}
-PIECE = re.compile(r"__\d+$")
+PIECE = re.compile(r"__.+$")
 GROUND = "vss"
 STEALS = [f"s{index}" for index in range(12)]
 EXPECTED = ["gp", "gn", "outp", "outn", *STEALS, "d1", "d0"]
@@ -159,20 +159,8 @@ def added(top_path, blocks, schematic_path):
     if missing:
         raise StrapError(f"{top_path}: no net {' '.join(missing)}")
 
-    # The blocks' capacitors are taken on the top's names, so two ports of one block that the top
-    # joins (the bias's VSS and VSSM) hold nothing between them, as in the top's extraction.
     top = [(*nodes, value) for kind, _, nodes, value in top_elements if kind == "c"]
-    own = []
-    for _, instance, nodes, cell in instances:
-        extraction = Path(blocks) / f"{cell}.spice"
-        if not extraction.is_file():
-            raise StrapError(f"no extraction {extraction} for instance {instance}")
-        block_ports, block_elements = one(extraction, cell)
-        if len(block_ports) != len(nodes):
-            raise StrapError(f"{extraction}: {len(block_ports)} ports, but instance {instance} joins {len(nodes)}")
-        joined = dict(zip(block_ports, nodes))
-        for kind, _, (a, b), value in (entry for entry in block_elements if entry[0] == "c"):
-            own.append((joined.get(a, f"{instance}_{a}"), joined.get(b, f"{instance}_{b}"), value))
+    own = own_capacitors(blocks, instances)
 
     top_total, top_pair = loads(top, set(nets))
     own_total, own_pair = loads(own, set(nets))
@@ -207,6 +195,25 @@ def added(top_path, blocks, schematic_path):
     return nets, kept, notes
 
 
+def own_capacitors(blocks, instances):
+    """The blocks' own capacitors as (a, b, farads) on the top's net names.
+
+    Taken on the top's names, two ports of one block that the top joins (the bias's VSS and VSSM)
+    hold nothing between them, as in the top's extraction."""
+    own = []
+    for _, instance, nodes, cell in instances:
+        extraction = Path(blocks) / f"{cell}.spice"
+        if not extraction.is_file():
+            raise StrapError(f"no extraction {extraction} for instance {instance}")
+        block_ports, block_elements = one(extraction, cell)
+        if len(block_ports) != len(nodes):
+            raise StrapError(f"{extraction}: {len(block_ports)} ports, but instance {instance} joins {len(nodes)}")
+        joined = dict(zip(block_ports, nodes))
+        for kind, _, (a, b), value in (entry for entry in block_elements if entry[0] == "c"):
+            own.append((joined.get(a, f"{instance}_{a}"), joined.get(b, f"{instance}_{b}"), value))
+    return own
+
+
 def text(nets, written, header):
     lines = [f"* {line}" for line in header]
     lines.append(f".subckt {STRAPS} {' '.join(nets)}")
@@ -216,7 +223,8 @@ def text(nets, written, header):
     return "\n".join(lines) + "\n"
 
 
-def figures(path):
+def strap_loads(path):
+    """Each net's strap capacitance in fF, from a written straps file."""
     found = subcircuits(path)
     if STRAPS not in found:
         raise StrapError(f"{path}: no subcircuit {STRAPS}")
@@ -234,6 +242,25 @@ def figures(path):
         if a != b:
             load[a] += value * 1e15
             load[b] += value * 1e15
+    return load
+
+
+def extraction_loads(top, blocks, schematic):
+    """Each net's strap capacitance in fF, straight from a top extraction."""
+    nets, written, _ = added(top, blocks, schematic)
+    load = {name: 0.0 for name in nets}
+    for (a, b), value in written.items():
+        load[a] += value
+        load[b] += value
+    return load
+
+
+def figures(path, blocks=None, schematic=None):
+    return budgets(strap_loads(path), blocks, schematic)
+
+
+def budgets(load, blocks=None, schematic=None):
+    """The plan's strap figures from each net's strap capacitance in fF."""
     steals = [load[name] for name in STEALS]
     values = {
         "gp_ff": load["gp"],
@@ -248,6 +275,17 @@ def figures(path):
         "d1_ff": load["d1"],
         "d0_ff": load["d0"],
     }
+
+    # Each steal line whole, from the driver's output to the steal gate: the two blocks' own
+    # wiring and the strap between them. Its edges follow this load.
+    if blocks is not None:
+        nets = top_nets(schematic)
+        _, instances = one(schematic, "rfdac")
+        own_total, _ = loads(own_capacitors(blocks, instances), set(nets))
+        lines = [own_total.get(name, 0.0) * 1e15 + load[name] for name in STEALS]
+        values["steal_line_min_ff"] = min(lines)
+        values["steal_line_max_ff"] = max(lines)
+        values["steal_line_spread_pct"] = spread(min(lines), max(lines), "s0 to s11 lines", mean=sum(lines) / len(lines))
     return values
 
 
@@ -268,7 +306,10 @@ def main(argv=None):
     write.add_argument("--schematic", required=True)
     write.add_argument("--out", required=True)
     figure = commands.add_parser("figures")
-    figure.add_argument("straps")
+    figure.add_argument("straps", nargs="?", help="a written straps file")
+    figure.add_argument("--top", help="or the top's extraction itself, with --blocks")
+    figure.add_argument("--blocks", help="the blocks' extractions, for each steal line whole")
+    figure.add_argument("--schematic", default="cells/rfdac.spice")
     arguments = parser.parse_args(argv)
 
     try:
@@ -283,7 +324,13 @@ def main(argv=None):
             Path(arguments.out).parent.mkdir(parents=True, exist_ok=True)
             Path(arguments.out).write_text(text(nets, written, header))
         else:
-            for name, value in figures(arguments.straps).items():
+            if (arguments.straps is None) == (arguments.top is None) or arguments.top and not arguments.blocks:
+                raise StrapError("figures take a straps file, or --top with --blocks")
+            if arguments.top:
+                load = extraction_loads(arguments.top, arguments.blocks, arguments.schematic)
+            else:
+                load = strap_loads(arguments.straps)
+            for name, value in budgets(load, arguments.blocks, arguments.schematic).items():
                 print(f"{name} = {value:.4f}")
     except (OSError, StrapError) as error:
         print(f"straps: {error}", file=sys.stderr)

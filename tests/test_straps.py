@@ -164,6 +164,29 @@ def test_figures_of_a_written_file(design):
     assert float(values["d0_ff"]) == 0
 
 
+def test_steal_lines_whole(design):
+    # each line is its 1 fF in the core plus its strap, so S3 reads 3 fF against 1 fF elsewhere
+    folder, _, blocks, schematic = design
+    _, out = write(design)
+    result = run("figures", out, "--blocks", blocks, "--schematic", schematic)
+    assert result.returncode == 0, result.stderr
+    values = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(values["steal_line_min_ff"]) == pytest.approx(1)
+    assert float(values["steal_line_max_ff"]) == pytest.approx(3)
+    assert float(values["steal_line_spread_pct"]) == pytest.approx(2 / (14 / 12) * 100, abs=1e-3)
+
+
+def test_figures_straight_from_the_extraction(design):
+    folder, extraction, blocks, schematic = design
+    _, out = write(design)
+    written = run("figures", out, "--blocks", blocks, "--schematic", schematic)
+    direct = run("figures", "--top", extraction, "--blocks", blocks, "--schematic", schematic)
+    assert direct.returncode == 0, direct.stderr
+    assert direct.stdout == written.stdout
+    assert run("figures", "--top", extraction).returncode == 1
+    assert run("figures").returncode == 1
+
+
 def straps_file(path, gp, gn, outp, outn, steals):
     lines = [f".subckt rfdac_straps vss gp gn outp outn d1 d0 {STEALS}"]
     lines += [f"c_gp_vss gp vss {gp}f", f"c_gn_vss gn vss {gn}f", f"c_outp_vss outp vss {outp}f"]
