@@ -80,6 +80,15 @@ for name, (y0, y1) in lines.items():
     rect(MET2, starts[name] - 0.3, y0, RIGHT, y1)
     label(MET2_LABEL, name, RIGHT - 0.3, (y0 + y1) / 2)
 
+# D0 drives four drivers and D1 eight, so D0 carries a met3 pad under a met4 plate on VDD,
+# right of the buffer, which gives the two bits one load and keeps their skew off the source's
+# resistance.
+D0_PAD = (199.0, D_TOP + 4.5, 199.0 + 28.0, D_TOP + 9.5)
+via2_at(D0_PAD[0] + 0.5, sum(D0_LINE) / 2)
+rect(MET3, D0_PAD[0] + 0.3, sum(D0_LINE) / 2 - 0.2, D0_PAD[0] + 0.7, D0_PAD[1])
+rect(MET3, *D0_PAD)
+rect(MET4, D0_PAD[0] - 0.5, D0_PAD[1] - 0.5, RIGHT - 0.5, D0_PAD[3] + 0.5)
+
 # Gate straps: GN and GP leave the buffer's bottom edge on met4 and come down, mirrored about
 # the array's centre, to the centre of the core's gate lines, under the buffer's VSS plate. Each
 # carries a pad under that plate, which holds both lines at the load that the buffer's and the
