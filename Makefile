@@ -136,12 +136,13 @@ straps: extract
 straps-update: straps
 	cp build/straps/straps.spice tb/straps.spice
 
-# their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png)
+# their pictures for the docs, doc/layout_BLOCK.png (the core's is doc/layout.png, the whole IP's doc/layout_rfdac.png)
 layout-png: layout
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_core.gds -rd png=doc/layout.png
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_drv.gds -rd png=doc/layout_rfdac_drv.png -rd width=630 -rd height=615
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_lobuf.gds -rd png=doc/layout_rfdac_lobuf.png -rd width=600 -rd height=640
 	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac_bias.gds -rd png=doc/layout_rfdac_bias.png -rd width=1200 -rd height=560
+	klayout -zz -r layout/picture.py -rd gds=build/gds/rfdac.gds -rd png=doc/layout_rfdac.png -rd width=1200 -rd height=640 -rd straps=1
 
 clean:
 	rm -rf build

@@ -1,4 +1,5 @@
 # PNG of a drawn block; run as: klayout -zz -r layout/picture.py -rd gds=GDS -rd png=PNG [-rd width=W -rd height=H]
+# [-rd straps=1, which shows met4 and met5 too]
 import os
 
 import pya
@@ -8,6 +9,9 @@ SHOWN = {
     (64, 18), (64, 20), (65, 20), (65, 44), (66, 20), (67, 20), (68, 20), (69, 20), (70, 20),
     (78, 44), (86, 20), (89, 44), (125, 44),
 }
+
+if globals().get("straps"):
+    SHOWN |= {(71, 20), (72, 20)}
 
 view = pya.LayoutView()
 view.load_layout(gds, 0)

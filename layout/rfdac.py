@@ -59,9 +59,11 @@ for number, x in drivers.items():
     rect(MET3, centre - 0.2, CORE_TOP - 0.5, centre + 0.2, DRIVER_Y + 1.0)
     label(MET3_LABEL, f"s{number}", centre, CORE_TOP + 0.5)
 
-# Data and range lines above the driver row, met2, entered from the right edge. Each driver's
-# D and RANGE inputs come up on met3 to their line. The always-on slices' RANGE goes to VDD.
-D0_LINE, RANGE_LINE, D1_LINE = (D_TOP + 0.3, D_TOP + 0.8), (D_TOP + 1.4, D_TOP + 1.9), (D_TOP + 2.5, D_TOP + 3.0)
+# Data and range lines above the driver row, met2, entered from the right edge, with a VDD
+# line between each two so that a data edge doesn't kick RANGE. Each driver's D and RANGE
+# inputs come up on met3 to their line. The always-on slices' RANGE goes to VDD.
+D0_LINE, RANGE_LINE, D1_LINE = (D_TOP + 0.3, D_TOP + 0.8), (D_TOP + 1.7, D_TOP + 2.2), (D_TOP + 3.1, D_TOP + 3.6)
+SHIELDS = [(D_TOP + 1.1, D_TOP + 1.4), (D_TOP + 2.5, D_TOP + 2.8)]
 lines = {"range": RANGE_LINE, "d0": D0_LINE, "d1": D1_LINE}
 starts = {}
 for number, x in drivers.items():
@@ -197,6 +199,11 @@ cuts(VIA4, 0.8, 0.8, BUFFER_VSS_COLUMN[0] + 0.31, plate[0] + 0.31, BUFFER_VSS_CO
 rect(MET2, BIAS_RIGHT - 0.2, 40.9, VDD_COLUMN[1], 42.4)
 rect(MET2, VDD_COLUMN[0], 35.8, CORE_LEFT + 0.2, 42.4)
 rect(MET3, VDD_COLUMN[0], 35.8, VDD_COLUMN[1], BUFFER_Y + BUFFER_VDD[1])
+for y0, y1 in SHIELDS:
+    rect(MET2, VDD_COLUMN[0] + 0.5, y0, CORE_RIGHT + 4.0, y1)
+    for x in (VDD_COLUMN[0] + 1.5, VDD_COLUMN[0] + 3.0, VDD_COLUMN[0] + 4.5):
+        rect(MET3, x - 0.2, y0 - 0.05, x + 0.2, y1 + 0.05)
+        cuts((69, 44), 0.2, 0.2, x - 0.1, y0 + 0.05, x + 0.1, y1 - 0.05)
 for y0, y1 in ((35.8, 42.4), D_VDD, (BUFFER_Y + BUFFER_VDD[0], BUFFER_Y + BUFFER_VDD[1])):
     via_stack(VDD_COLUMN[0], y0, VDD_COLUMN[1], y1, 2, 3)
 rect(MET2, VDD_COLUMN[0], D_VDD[0], ROW_LEFT + 0.2, D_VDD[1])
