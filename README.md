@@ -77,7 +77,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 
 Each size has its reason beside the device, mostly a point of the device and gate tables in `tables/`, which `sizing/gen_tables.py` generates from ngspice (`make tables`).
 
-Each block is drawn by its own gdstk script, which draws with the kit's layers, rules and shared steps in `layout/kit.py` (`make layout`), and each has its own configuration of kind analog with DRC, LVS and one row on the block alone. Every bench of `signoff/rfdac.toml` simulates the four blocks' capacitance-only extractions, with their parallel fingers merged into copies of one finger (`make extract`). The top level is not drawn yet, so the straps between the blocks are in no extraction. The buffer and bias benches load GP and GN with the straps' fixed 30 fF each and the driver bench each steal gate with a 10 fF estimate of its strap. The whole-circuit benches include `tb/straps.spice`, the straps' capacitance on the top-level nets, which holds zeros until the top is drawn. `make straps` then takes it from the assembled top's extraction as the capacitance there beyond the blocks' own extractions (`layout/straps.py`) and prints the straps' loads and mismatches, and `make straps-update` copies it to `tb/straps.spice`.
+Each block is drawn by its own gdstk script, which draws with the kit's layers, rules and shared steps in `layout/kit.py`, and each has its own configuration of kind analog with DRC, LVS and one row on the block alone. `layout/rfdac.py` places the four blocks and draws the straps between them by hand (`make layout` draws the blocks and the whole IP). Every bench of `signoff/rfdac.toml` simulates the four blocks' capacitance-only extractions, with their parallel fingers merged into copies of one finger (`make extract`), and the whole-circuit benches add the straps through a generated file, `tb/straps.spice`, included beside the top netlist: `make straps` extracts the assembled top (capacitance only) and `layout/straps.py` writes there each top-level net's capacitance beyond the blocks' own extractions, between two top-level nets where the straps couple them and to VSS for the rest (`make straps-update` copies it into `tb/`). The top's configuration holds the committed file equal to the one rebuilt from the layout. The buffer and bias benches load GP and GN with the straps' fixed 30 fF each, which the drawn straps hold within 10%, and the driver bench each steal gate with a 10 fF estimate of its strap.
 
 The core is drawn by `layout/rfdac_core.py`, 248.2 x 57.8 um. The twelve slices stand in one row in the order 5, 1, 9, 8, 0, 4, 6, 2, 10, 11, 3, 7. Every unit has its centroid at the array's centre, and U0 and the two halves of the MSB have nearly equal second moments, so linear and bowl-shaped gradients both cancel. A full dummy slice column, with every terminal on VSS, stands at each end. Each slice column holds, from the bottom, its mirror segment, cascode, steal device and LO row, and each LO row sits in a ring of substrate tap. A tap runs up every gap between columns, strapped on met1 and contacted to every VSS line it crosses. The decoupling capacitors and the range switch sit under the array. The mirrors return their 3.3 mA through a VSS line strapped on met4 and met5 over the lower half of the core (0.2 ohm from end to end in the rc extraction of `signoff/rfdac_core.toml`, design notes, and left out of the picture), with VSS labelled at both ends. VDD is a 4.5 um met2 line, also labelled at both ends, and every via that carries a slice's current has at least two cuts (current densities in the design notes). The switch-gate and output lines run along the top of the slices as two pairs on met2, with VSS lines on both sides of each pair. `signoff/rfdac_core.toml` holds its DRC, LVS and DC rows on the core's resistance-and-capacitance extraction.
 
@@ -92,6 +92,10 @@ The bias block (`layout/rfdac_bias.py`, 132.7 x 59.6 um) sits at the core's left
 | LO buffer | Driver | Bias |
 |---|---|---|
 | ![Layout of rfdac_lobuf (make layout-png)](doc/layout_rfdac_lobuf.png) | ![Layout of rfdac_drv (make layout-png)](doc/layout_rfdac_drv.png) | ![Layout of rfdac_bias (make layout-png)](doc/layout_rfdac_bias.png) |
+
+The whole IP (`layout/rfdac.py`, 410.0 x 217.1 um) has the bias 14 um left of the core, the twelve drivers abutted in a row on the core's slice columns, the data and range lines above them with a VDD line between each two, and the LO buffer above the array's centre. VSS is a star: its pin is a met4 and met5 pad in the gap between the bias and the core, which only the core's mirror return (from both of its ends) and the bias's reference ground reach on met5, while the bias's other returns, the drivers and the buffer each reach it on their own straps. GP and GN come down as mirror images to the centre of the core's gate lines, each with a pad that holds it at the benches' 30 fF, and the outputs leave the right edge as a mirrored pair on met5. `signoff/rfdac_top.toml` holds the top's DRC and LVS, the straps' budgets from its extraction, its DC rows on its resistance-and-capacitance extraction, and a dropped via on the GP strap that LVS must catch. `make antenna` checks the top against the kit's antenna rules with Magic, which the sign-off command's DRC leaves out. The pins are tabled in the datasheet.
+
+![Layout of the whole IP, with met4 and met5 (make layout-png)](doc/layout_rfdac.png)
 
 ## Tools and commands
 

@@ -36,6 +36,37 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN` (cells/rf
 | EN | input | high for operation, low for power-down, 1.8 V CMOS |
 | OUTP, OUTN | output | open drains, fed from VDD through the balun's centre tap |
 
+## Layout and pins
+
+The IP is drawn whole (`layout/rfdac.py`, `make layout`) in 410.0 x 217.1 um (89,013 um2), with its own DRC and LVS in `signoff/rfdac_top.toml` and no antenna violation under the kit's rules (`make antenna`, Magic). Every pin is a label on metal in the top cell, at the edge given below. Places are measured from the layout's lower-left corner.
+
+| Pin | Edge | Place (um) | Layer | Width (um) |
+|---|---|---|---|---|
+| VDD | right | x 405.5 to 409.5, y 49.5 to 185.2 | met4 | 4.0 |
+| VSS | bottom | x 136.4 to 150.4, y 0 to 13.5 (the star) | met4 and met5 | 14.0 |
+| IREF | left | y 21.7 | met2 | 0.8 |
+| EN | left | y 22.65 | met2 | 0.5 |
+| LOP | top | x 259.5 | met3 | 1.0 |
+| LON | top | x 289.5 | met3 | 1.0 |
+| D0 | right | y 90.45 | met2 | 0.5 |
+| RANGE | right | y 91.85 | met2 | 0.5 |
+| D1 | right | y 93.25 | met2 | 0.5 |
+| OUTP | right | y 62.2 to 64.2 | met5 | 2.0 |
+| OUTN | right | y 71.1 to 73.1 | met5 | 2.0 |
+
+VSS is a star, and its pin is the star's centre. The core's mirror sources and the bias block's reference diode share one branch to it, which nothing else joins, and the buffer, the drivers and the rest of the bias each return on their own strap, so that the buffer's 4 to 6 mA doesn't lift the mirror's ground. Connect the chip's ground to the VSS pad itself and its supply to the VDD strap on the right edge, each sized for about 12 mA. OUTP and OUTN leave as a mirrored pair on met5 and should reach the balun as a pair of equal length.
+
+The straps between the blocks add this capacitance, from the top's capacitance extraction beyond the blocks' own ({{STRAPRUN}}):
+
+| Net | Budget | Drawn |
+|---|---|---|
+| GP, GN | 27 to 30 fF each, equal within 1% | {{GP}} and {{GN}} fF, {{GATEMATCH}}% apart |
+| OUTP, OUTN | at most 20 fF each, equal within 1% | {{OUTP}} and {{OUTN}} fF, {{OUTMATCH}}% apart |
+| the twelve steal lines, driver to gate | equal within 5% | {{STEALMIN}} to {{STEALMAX}} fF, {{STEALSPREAD}}% apart |
+| D1, D0 | one load, so that the bits switch together | {{D1}} and {{D0}} fF, skew {{SKEW}} |
+
+![Layout of the whole IP, with met4 and met5 (make layout-png)](layout_rfdac.png)
+
 ## Operating conditions
 
 | Quantity | Value |

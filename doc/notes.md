@@ -411,3 +411,33 @@ With the four blocks extracted together, the steal window at ss_cold reads 6.6 m
 ### CI's time with the drawn blocks
 
 The three extracted blocks made the whole-circuit benches slower: the levels bench at tt took 55.6 s against 45.6 s with only the core extracted, run side by side. Two changes made room. The RF benches (levels, pam4, drift, steps, rangestep) stepped at most 6.25 ps, because the print step also capped the time step. They now step at most 9 ps and read the envelope on the same 6.25 ps grid. On the design before the drawn blocks, at tt, the levels bench took 20.0 s against 32.7 s (29.1 s and 65.5 s side by side with a 3.125 ps run), pam4 150.7 s against 187.8 s, steps 90.0 s against 118.1 s, and drift with rangestep 3.7 against 5.6 minutes. The level errors moved by at most 0.06% of a step against the 6.25 ps run and lay closer to the 3.125 ps run's than the 6.25 ps run did (err10_high 0.213% at 9 ps, 0.161% at 6.25 ps and 0.190% at 3.125 ps), the code 11 level by 0.02%, the worst transition by 2 ps, the drift by 0.002% of a step and the range settling by 1 ps. The core's peak device voltages read 0.2 mV lower, and the outputs' drain-gate peak 0.9 mV lower. The wake bench ended at 1.06 us, 0.5 us after the slowest corner's release, and now ends at 800 ns. Its waveforms of `.ci/run` on ed1f29b, cut at 800 ns, gave the same settling times within 0.2 ns (ss_hot) and the same overshoots within 0.001%, and the bench at tt took 3.4 minutes. `.ci/run` on 1649bb8, with every block extracted, took 28 minutes 41 seconds on 8 cores and 161 minutes of CPU, against 173 minutes before the drawn blocks, and on 19f3154, whose netlists differ only in the mismatch samples' mult, 30 minutes 41 seconds and 190 minutes. The rfdac configuration's rows took 1292 s against 1163 s, every bench a little longer, so the two runs bound the machine's own spread rather than a change. The next saving is in plain sight. The model bench's block runs at ff_cold take about 5 minutes against 40 s at the other corners (its DC sweep and the drivers' transient converge slowly there), and the model bench runs twice, once for its row and once for the range_inverted fault. The block configurations of the buffer and the drivers simulated Magic's unmerged netlist (the buffer bench took 2 minutes against 14 s merged), because `signoff extract` reads the same configuration as `signoff run`. They now name the merged copy through a variable that `make extract` empties for their own extraction, and their rows took 83 s and 71 s in runs of their own, against 282 s and 216 s in `.ci/run` on 19f3154. `.ci/run` on dc603e7, with that change, took 24 minutes 15 seconds and 147 minutes of CPU, its rfdac configuration's rows 1001 s and its faults 333 s.
+
+## The whole IP assembled
+
+`layout/rfdac.py` places the four drawn blocks and draws every strap between them by hand. Unless a note says otherwise, its figures are from the top's own extraction (`make straps`, `signoff extract signoff/rfdac_top.toml`) and from `signoff sim signoff/rfdac.toml BENCH --samples 0` on main between c96fe80 and the head, 2026-12-21.
+
+### Floor plan
+
+The core sits at its own origin. The bias stands 14 um to its left, at the end where the mirror and cascode lines enter, and the gap between them holds the VSS star and every line that crosses from one to the other. The drivers abut in a row 1 um above the core, each over its own slice column, so that the twelve steal straps are the same 2.5 um of met3. The data and range lines run above the drivers, and the LO buffer sits above them at the array's centre, with the GP and GN pads in between. The IP is 410.0 x 217.1 um, and the area above the bias is left empty, because the plan fixes the bias at the core's end and the buffer over its centre.
+
+### The VSS star
+
+Magic merges every ground that taps the substrate into one net, so LVS can't tell a star from a grid, and the star is in the drawing only. Its centre is a met4 and met5 pad in the foot of the gap between the bias and the core, which is the VSS pin. Only the core's mirror return and the bias's reference ground (VSSM) reach it on met5, across the gap (the Kelvin branch), and the return's far end comes back under the core on met4 and met5. The bias's other VSS, at both ends of its line, the drivers' VSS (a met5 strap over the row's rail, tied at both ends) and the buffer's VSS (its three VSS lines at both ends, up to met5 columns and a met5 plate under the buffer, then met4 down the gap) each reach the pad on their own. VDD is met3 up the gap on the left and met4 down the right edge, which reach both ends of the core's line, of the drivers' rail and of the buffer's line.
+
+### Outputs
+
+The first drawing took the outputs from the centre of the core's output pair up to met5 and ran them over the core's VDD line to the right edge. They carried 26.0 fF each beyond the core's own, against 20 fF. The core's output lines are now carried on over its right-hand dummy column, spread apart outside the core as mirror images about the pair's centre line and taken up to met5 there, which gives 9.21 and 9.14 fF (0.79% apart, a met5 pad of 8 um on OUTP making up what the dummy column's VSS gives OUTN). The outputs are current-driven, so the 13 ohm of the core's output line between the far slices and the tap costs no current, and its 2.6 ps of RC is nothing at 2.45 GHz.
+
+### Gate straps
+
+GN and GP leave the buffer's bottom edge on met4, step in to 6.5 um either side of the array's centre and come down to the core's gate lines there, mirror images of each other. Each carries a met4 pad under the buffer's met5 VSS plate that holds it at the benches' fixed 30 fF. With 18 um pads they read 20.4 and 20.0 fF, and with 30 um pads 28.33 and 28.40 fF (0.25% apart). Each strap crosses one driver, and the one under it picks up 0.44 fF of coupling (s4 under GN, s6 under GP), which makes those two steal straps 0.30 fF against 0.13 fF for the others. A met3 shield on the drivers' VSS under the straps made it worse (0.46 and 0.53 fF), because the shield lies 0.55 um from the driver's S line, and it was taken out. The budget holds the steal lines whole, each from its driver's output to its gate, which read 14.61 to 14.79 fF, 1.18% apart.
+
+### Data and range lines
+
+D0 drives four drivers and D1 eight, and a driver's D input is 5.8 fF, so with equal straps D1 carries about 23 fF more. Through the benches' 1 kohm the twelve steal gates then crossed up to 29 ps apart at tt and 38 ps at ss_cold after both bits switched together. D0 now carries a 28 x 5 um met3 pad under a met4 plate on VDD, right of the buffer, which brings its strap to 62.2 fF against 40.4 fF on D1 and the skew to 0.5 ps at tt and 0.9 ps at ss_cold (dskew bench).
+
+The three lines first ran side by side, 0.6 um apart, with RANGE between the data lines, and took 14.6 and 13.2 fF of coupling from D1 and D0. When both bits switched, RANGE moved by about a quarter of the supply through its 1 kohm, and in the low range the range switch's gate went below VSS: the levels bench read the core's largest drain-gate voltage at 2.086 V at the ff_cold_rchigh crossing against 2.005 V before the top was drawn (`make crossings` on d0c0875). A VDD line now runs between each two of the three lines, which leaves 1.8 and 1.3 fF of coupling and 2.007 V at that crossing (`signoff sim crossings/rfdac.toml levels --corner ff_cold_rchigh` on 18fdced).
+
+### Antennas
+
+The sign-off command's drawn DRC leaves antennas out, so `make antenna` runs Magic's antennacheck with the antenna section of the kit's Magic technology file after a flat extraction (`layout/antenna.py`), and CI runs it on the top. It fails on any violation and when it can't decide (no Magic, no GDS, no such cell, no transistor, a crash, an unread report). The first form flattened before it loaded the cell, so it checked an empty cell, found nothing to extract and still exited 0; the wrapper now demands Magic's own end lines and its markers, and counts the feedback areas against the printed violations. Magic prints a violation only in its debug mode and gives no net, so the wrapper names the gate's net from the flat extraction. The top reads 0 violations on 1778 transistors and 94 gate nets, and the four blocks alone 0 as well. The largest ratios are on block inputs before the top joins them to drains (the bias's VLI on met1 contacts at 17% of the limit).
