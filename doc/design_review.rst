@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The landed IP with its core drawn was read as layout, netlists, waveforms and documents, which gave L1 to L4, M1 to M3, D1 and D2, and the plan's part beyond the specification (power-down, the whole IP drawn, resistance in the core's view, 915 MHz) was reviewed again, which gave P1 to P5. The power-down mode and the redrawn core were then read again, which gave W1 to W5, and a reading of the repairs and of the plan for drawing the other blocks amended W1 and W4 and added W6 and W7. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from ``.ci/run`` on a fresh clone of 27e0753 (2026-12-21) (drawn core extracted, the other blocks as schematics), unless a row names another run. The LO buffer, the drivers and the bias were drawn after W1 to W7, and the rows W3 to W7 name the runs on the drawn blocks. A finding that later work takes is marked open, with what takes it.
+The plan was reviewed before design work by reviewers who had no part in it, working concrete cases from the kit's device data. A second reading of the plan added the case S1. The first cut on transistors was then read as netlists and waveforms, which gave the findings F1 to F6. The landed IP with its core drawn was read as layout, netlists, waveforms and documents, which gave L1 to L4, M1 to M3, D1 and D2, and the plan's part beyond the specification (power-down, the whole IP drawn, resistance in the core's view, 915 MHz) was reviewed again, which gave P1 to P5. The power-down mode and the redrawn core were then read again, which gave W1 to W5, and a reading of the repairs and of the plan for drawing the other blocks amended W1 and W4 and added W6 and W7. The table keeps each fault with its failing case, its severity, the fix and the test or run that covers it. Figures are from ``.ci/run`` on a fresh clone of 27e0753 (2026-12-21) (drawn core extracted, the other blocks as schematics), unless a row names another run. The LO buffer, the drivers and the bias were drawn after W1 to W7, and the rows W3 to W7 name the runs on the drawn blocks. The whole IP was then assembled with its straps, and W3, W6 and W7 name the run on it. A finding that later work takes is marked open, with what takes it.
 
 .. list-table::
    :header-rows: 1
@@ -160,8 +160,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - W3
      - The LSB current on the core's resistance-and-capacitance extraction is judged against a schematic reference diode, which does not share the slices' source-contact drop, and with the return fed from one of its two VSS labels. It reads 1066.2 uA at tt against 1074 to 1096 uA.
      - costs a row
-     - Open: the row is judged on the whole IP's resistance-and-capacitance extraction, with the reference diode's fingers contacted as the mirror segments are and its ground tied to the mirror return. The bias block is now drawn so (its reference row has the core's source line and strips at 25 uA a finger, and its ground is its own pin), and the row moves once the top is assembled.
-     - Open. The row stands in ``signoff/pending`` after three recorded attempts, at 1069.1 uA in ``.ci/run`` on a fresh clone of 1649bb8 (2026-12-21), whose core bench still runs the bias block as a schematic.
+     - The row is judged on the whole IP's resistance-and-capacitance extraction (``signoff/rfdac_top.toml``, bench ``dc``), with the reference diode's fingers contacted as the mirror segments are and its ground (VSSM) joined to the mirror return, whose two ends the top straps to the VSS star. The core's configuration keeps its unit ratios and no longer holds the row, and its out-of-reach record came off the pending list.
+     - Row ``lsb_current`` at tt on the whole IP ({{RUN}}): {{LSB}} uA against 1074.15 to 1095.85 uA, met by {{LSBMARGIN}} uA. Rows ``unit_ratio_high`` and ``unit_ratio_low`` there: {{RATIOH}} and {{RATIOL}}.
    * - W4
      - The buffer bench at ss, 125 C, 1.62 V with low passives read 0.1993 V of swing on the redrawn core, before any strap, and the buffer's output MIM put its bottom plate (about 25 fF) on the switch-gate line.
      - costs a row
@@ -176,9 +176,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the strap's 30 fF on GP and GN the swing at the ss, 125 C, 1.62 V, low-resistance crossing needs more tail copies, and each copy takes about 3.2 mV off the steal window at ss_cold, while the bias bench loaded its buffer with no strap. 64 copies passed both with 0.2 mV and 1 mV to spare.
      - costs a row
      - One fixed strap load, 30 fF a line, in the buffer and bias benches (``tb/strap.spice``). The buffer has a 120 um pair and 113 copies of half the tail diode, whose Vgs falls faster with temperature and rises less with the current of a low-resistance corner, so the swing follows the window. A copy of the reference's mirror device takes the common-mode replica's current out of the divider, whose drop had moved VCM 18 mV with the resistor corner. Each bench prints its margin.
-     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner with every block extracted (``.ci/run`` on a fresh clone of 1649bb8 (2026-12-21)): 24.2, 6.6 and 12.5 mV over their rows at worst (ss_cold). ``make crossings`` on 800da88: 12.5, 7.0 and 14.0 mV at worst (ss_cold_rclow, fs_cold_lv, ss_cold_rclow). At ss_cold the drawn buffer's larger crest took about 3 mV of the window, and merging the extracted fingers into copies of one finger, as Magic's netlist has them, about 4 mV more, because the kit gives a narrow instance a larger corner threshold shift than one wide device (design notes). Supply power at tt 18.72 mW against 24 mW.
+     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner with every block extracted (``.ci/run`` on a fresh clone of 1649bb8 (2026-12-21)): 24.2, 6.6 and 12.5 mV over their rows at worst (ss_cold). ``make crossings`` on 800da88: 12.5, 7.0 and 14.0 mV at worst (ss_cold_rclow, fs_cold_lv, ss_cold_rclow). At ss_cold the drawn buffer's larger crest took about 3 mV of the window, and merging the extracted fingers into copies of one finger, as Magic's netlist has them, about 4 mV more, because the kit gives a narrow instance a larger corner threshold shift than one wide device (design notes). Supply power at tt 18.72 mW against 24 mW. The drawn top holds GP and GN at {{GP}} and {{GN}} fF of strap, the benches' 30 fF within 10% (rows ``gate_strap_gp`` and ``gate_strap_gn`` of ``signoff/rfdac_top.toml``, {{RUN}}).
    * - W7
      - The buffer sinks 4 to 8 mA. If that current entered the mirror return at the centre of the core, with both ends pinned, the centre would rise about 15 mV and the centred low-range slices would lose 10 to 12% of their current, and the bias block's other branches would share the reference diode's ground. The capacitance-only views can't see it.
      - costs several rows, unseen
-     - Open: VSS wired as a star at its pins, with only the mirror sources and the reference diode on one Kelvin branch, and the unit ratio, range ratio and mirror-source drop printed on the whole IP's resistance-and-capacitance extraction. The bias block now brings the reference diode's ground and its decoupling out on a pin of its own (VSSM, a met4 and met5 strap at the height of the core's mirror return that taps no substrate), and the buffer, the drivers and the bias's other branches each return on their own VSS pins. The star and the Kelvin strap follow in the top's assembly.
-     - Open. DRC and LVS of the bias block (``signoff/rfdac_bias.toml``, ``.ci/run`` on a fresh clone of 1649bb8) with VSSM as its own port.
+     - VSS is a star whose centre is the VSS pin, a met4 and met5 pad between the bias and the core. Only the core's mirror return (both ends) and the bias's reference ground (VSSM, which taps no substrate) reach it on met5, and the buffer, the drivers and the bias's other branches each reach it on a strap of their own (``layout/rfdac.py``). The whole IP's DC bench prints the unit ratios, the range step's DC current ratio and the drop across the mirror sources on its resistance-and-capacitance extraction.
+     - Bench ``dc`` of ``signoff/rfdac_top.toml`` at tt ({{RUN}}): unit ratios {{RATIOH}} and {{RATIOL}}, range ratio {{RANGERATIO}}, the mirror sources {{SPREAD}} mV apart and {{OFFSET}} mV above the reference diode's source on average. Magic merges every ground that taps the substrate into one net, so LVS can't see the star, which stands in the drawing (design notes).

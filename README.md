@@ -105,9 +105,18 @@ Compile the Verilog-A model for ngspice (build/model/rfdac.osdi):
 
     make model
 
-Draw the four blocks and extract them, with their parallel fingers merged for the benches:
+Draw the four blocks and the whole IP, and extract the blocks, with their parallel fingers merged for the benches:
 
     make extract
+
+Extract the assembled top and write the straps' capacitance beyond the blocks' own, with the straps' budgets, to build/straps/straps.spice, and copy it to `tb/straps.spice`, which the whole-circuit benches include:
+
+    make straps
+    make straps-update
+
+Check the whole IP against the kit's antenna rules with Magic's antennacheck, which the sign-off command's DRC leaves out (fails on any violation, and when the check can't run):
+
+    make antenna
 
 Retune the balun at code 11 on the extracted core, which rewrites `tb/ctune.spice`:
 
@@ -152,6 +161,6 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 | sizing/, tables/ | the table generator, its lookup and the generated tables |
 | signoff/ | the configuration, the locked limits (copied, never edited) and the pending list |
 | crossings/ | the crossings configuration and the script that tables its runs |
-| layout/ | the kit's layers, rules and shared drawing steps, the script that draws each block, the picture script and the finger merge of the extractions |
+| layout/ | the kit's layers, rules and shared drawing steps, the script that draws each block and the one that assembles the whole IP, the straps' capacitance from the top's extraction, the antenna check, the picture script and the finger merge of the extractions |
 | tests/ | Python tests, and the planted faults in tests/faults/ |
 | doc/ | design review, design notes and plots |
