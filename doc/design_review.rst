@@ -161,7 +161,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - The LSB current on the core's resistance-and-capacitance extraction is judged against a schematic reference diode, which does not share the slices' source-contact drop, and with the return fed from one of its two VSS labels. It reads 1066.2 uA at tt against 1074 to 1096 uA.
      - costs a row
      - The row is judged on the whole IP's resistance-and-capacitance extraction (``signoff/rfdac_top.toml``, bench ``dc``), with the reference diode's fingers contacted as the mirror segments are and its ground (VSSM) joined to the mirror return, whose two ends the top straps to the VSS star. The core's configuration keeps its unit ratios and no longer holds the row, and its out-of-reach record came off the pending list.
-     - Row ``lsb_current`` at tt on the whole IP ({{RUN}}): {{LSB}} uA against 1074.15 to 1095.85 uA, met by {{LSBMARGIN}} uA. Rows ``unit_ratio_high`` and ``unit_ratio_low`` there: {{RATIOH}} and {{RATIOL}}.
+     - Row ``lsb_current`` at tt on the whole IP (``.ci/run`` on a fresh clone of a717ab4 (2026-12-22)): 1079.25 uA against 1074.15 to 1095.85 uA, met by 5.1 uA. Rows ``unit_ratio_high`` and ``unit_ratio_low`` there: 2.0003 and 2.0003.
    * - W4
      - The buffer bench at ss, 125 C, 1.62 V with low passives read 0.1993 V of swing on the redrawn core, before any strap, and the buffer's output MIM put its bottom plate (about 25 fF) on the switch-gate line.
      - costs a row
@@ -176,9 +176,9 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - With the strap's 30 fF on GP and GN the swing at the ss, 125 C, 1.62 V, low-resistance crossing needs more tail copies, and each copy takes about 3.2 mV off the steal window at ss_cold, while the bias bench loaded its buffer with no strap. 64 copies passed both with 0.2 mV and 1 mV to spare.
      - costs a row
      - One fixed strap load, 30 fF a line, in the buffer and bias benches (``tb/strap.spice``). The buffer has a 120 um pair and 113 copies of half the tail diode, whose Vgs falls faster with temperature and rises less with the current of a low-resistance corner, so the swing follows the window. A copy of the reference's mirror device takes the common-mode replica's current out of the divider, whose drop had moved VCM 18 mV with the resistor corner. Each bench prints its margin.
-     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner with every block extracted (``.ci/run`` on a fresh clone of 1649bb8 (2026-12-21)): 24.2, 6.6 and 12.5 mV over their rows at worst (ss_cold). ``make crossings`` on 800da88: 12.5, 7.0 and 14.0 mV at worst (ss_cold_rclow, fs_cold_lv, ss_cold_rclow). At ss_cold the drawn buffer's larger crest took about 3 mV of the window, and merging the extracted fingers into copies of one finger, as Magic's netlist has them, about 4 mV more, because the kit gives a narrow instance a larger corner threshold shift than one wide device (design notes). Supply power at tt 18.72 mW against 24 mW. The drawn top holds GP and GN at {{GP}} and {{GN}} fF of strap, the benches' 30 fF within 10% (rows ``gate_strap_gp`` and ``gate_strap_gn`` of ``signoff/rfdac_top.toml``, {{RUN}}).
+     - Rows ``lo_swing``, ``steal_window`` and ``tail_headroom`` at every corner with every block extracted (``.ci/run`` on a fresh clone of 1649bb8 (2026-12-21)): 24.2, 6.6 and 12.5 mV over their rows at worst (ss_cold). ``make crossings`` on 800da88: 12.5, 7.0 and 14.0 mV at worst (ss_cold_rclow, fs_cold_lv, ss_cold_rclow). At ss_cold the drawn buffer's larger crest took about 3 mV of the window, and merging the extracted fingers into copies of one finger, as Magic's netlist has them, about 4 mV more, because the kit gives a narrow instance a larger corner threshold shift than one wide device (design notes). Supply power at tt 18.72 mW against 24 mW. The drawn top holds GP and GN at 28.48 and 28.55 fF of strap, the benches' 30 fF within 10% (rows ``gate_strap_gp`` and ``gate_strap_gn`` of ``signoff/rfdac_top.toml``, ``.ci/run`` on a fresh clone of a717ab4 (2026-12-22)).
    * - W7
      - The buffer sinks 4 to 8 mA. If that current entered the mirror return at the centre of the core, with both ends pinned, the centre would rise about 15 mV and the centred low-range slices would lose 10 to 12% of their current, and the bias block's other branches would share the reference diode's ground. The capacitance-only views can't see it.
      - costs several rows, unseen
      - VSS is a star whose centre is the VSS pin, a met4 and met5 pad between the bias and the core. Only the core's mirror return (both ends) and the bias's reference ground (VSSM, which taps no substrate) reach it on met5, and the buffer, the drivers and the bias's other branches each reach it on a strap of their own (``layout/rfdac.py``). The whole IP's DC bench prints the unit ratios, the range step's DC current ratio and the drop across the mirror sources on its resistance-and-capacitance extraction.
-     - Bench ``dc`` of ``signoff/rfdac_top.toml`` at tt ({{RUN}}): unit ratios {{RATIOH}} and {{RATIOL}}, range ratio {{RANGERATIO}}, the mirror sources {{SPREAD}} mV apart and {{OFFSET}} mV above the reference diode's source on average. Magic merges every ground that taps the substrate into one net, so LVS can't see the star, which stands in the drawing (design notes).
+     - Bench ``dc`` of ``signoff/rfdac_top.toml`` at tt (``.ci/run`` on a fresh clone of a717ab4 (2026-12-22)): unit ratios 2.0003 and 2.0003, range ratio 3.994, the mirror sources 0.21 mV apart and 0.48 mV above the reference diode's source on average. Magic merges every ground that taps the substrate into one net, so LVS can't see the star, which stands in the drawing (design notes).

@@ -16,38 +16,42 @@ D1 -----> 8 drv -------|--> U1, U2 steal gates                  |
 RANGE --> every drv    +----------------------------------------+
 ```
 
-Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. EN low powers the IP down for a duty-cycled radio: the reference pin is switched open, every bias line is pulled to its off rail, every path from VDD is opened, and the drivers hold every steal gate high, so the IP draws only leakage while the LO runs and the data toggle. On wake-up the drivers wait about 0.45 us (446.3 ns at tt in the wake bench of .ci/run on 1649bb8), until the bias lines have settled, so the mirror line's overshoot goes to VDD and not to the outputs. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
+Every unit is four identical slices. In the low range three slices of each unit have their cascodes off and their steal gates held high, so each conducting slice keeps the same tail capacitance for its current in both ranges. EN low powers the IP down for a duty-cycled radio: the reference pin is switched open, every bias line is pulled to its off rail, every path from VDD is opened, and the drivers hold every steal gate high, so the IP draws only leakage while the LO runs and the data toggle. On wake-up the drivers wait about 0.45 us (446.5 ns at tt in the wake bench of .ci/run on a717ab4, every block extracted, with the straps), until the bias lines have settled, so the mirror line's overshoot goes to VDD and not to the outputs. The balun is a lumped model and the benches' load, not part of the IP. The drivers and the range switch are transistor circuits, so the IP has no logic block, RTL or digital flow.
 
 ## Results
 
-The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its minimum, typical and maximum over the specification's five corners, the power-down mode, the model and how to use it, the notes on designing the balun, and what is not met. Its figures come from one whole run, `.ci/run` on a fresh clone of 1649bb8 of 2026-12-21 (`make ci`, which runs `signoff run` on `signoff/rfdac.toml` and on each drawn block's own configuration), except the mismatch rows, which are from the levels bench's 30 samples on 800da88 (design notes). The table says which view each figure comes from. In `signoff/rfdac.toml` all four blocks are simulated as Magic extracts them (capacitance only, their parallel fingers merged by `make extract`), joined with no strap load, because the top level is not drawn yet. `signoff/rfdac_core.toml` simulates the core alone on its resistance-and-capacitance extraction with the bias block as a schematic. In that run `signoff/rfdac.toml` and the configurations of the buffer, the drivers and the bias ended SIGNOFF PASS, and `signoff/rfdac_core.toml` SIGNOFF FAIL on its dropped-via fault, which crashed its layout script and was mended in c43f667 (design notes); its one open row is listed below. The main figures:
+The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its minimum, typical and maximum over the specification's five corners, the layout and its pins, the power-down mode, the model and how to use it, the notes on designing the balun, and what is not met. Its figures come from one whole run, `.ci/run` on a fresh clone of a717ab4 of 2026-12-22 (`make ci`, which runs `signoff run` on `signoff/rfdac.toml`, on each drawn block's own configuration and on the whole IP's, `signoff/rfdac_top.toml`). The table says which view each figure comes from. In `signoff/rfdac.toml` all four blocks are simulated as Magic extracts them (capacitance only, their parallel fingers merged by `make extract`), with the straps between them from the assembled top's extraction (`tb/straps.spice`). `signoff/rfdac_top.toml` judges the whole IP's DC rows on its resistance-and-capacitance extraction, and `signoff/rfdac_core.toml` the core's unit ratios on its own. In that run every configuration ended SIGNOFF PASS. The main figures:
 
 | Figure | Limit | tt | Worst (corner) | View |
 |---|---|---|---|---|
-| Code 11 power, high range, into the 50 ohm port | at least -10 dBm | -3.19 dBm | -4.08 dBm (ss_hot) | all blocks extracted (c) |
-| Range step | 10.5 to 13.5 dB | 12.05 dB | 11.91 dB (ss_hot) | all blocks extracted (c) |
-| Code 00 below code 11, high / low range | at least 30 dB (aim 40) | 64.7 / 65.6 dB | 49.7 dB (ss_hot, high) | all blocks extracted (c) |
-| Level error, largest of codes 00, 01, 10 in both ranges | within 10% of a step (aim 5%) | 0.25% | 1.62% (code 01, high, ss_hot) | all blocks extracted (c) |
-| Level error under mismatch, mean and 3 sigma of 30 samples, high range | within 10% of a step (aim 5%) | 0.83% (code 01) |  | all blocks extracted (c), on 800da88 |
-| Level error under mismatch, mean and 3 sigma of 30 samples, low range | within 10% of a step (aim 5%) | -1.35% (code 10) |  | all blocks extracted (c), on 800da88 |
-| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.73 ns | 0.75 ns (ss_hot) | all blocks extracted (c) |
-| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) | all blocks extracted (c) |
-| Supply power, high range | at most 24 mW | 18.72 mW | 25.00 mW (ff_cold, no limit there) | all blocks extracted (c) |
-| Supply current with EN low, LO running, data toggling | at most 1 uA | 0.065 uA | 0.34 uA (ff_hot) | all blocks extracted (c) |
-| Wake-up to within 1% of code 11 after EN rises | at most 1 us | 448 ns | 588 ns (ss_hot) | all blocks extracted (c) |
-| Wake-up after a 20 ns power-down, core current within 1% (LO off) | at most 1 us, at most 10% over | 450 ns, 0.0001% over | 612 ns (ss_hot), 0.003% over (ff_cold) | all blocks extracted (c) |
+| Code 11 power, high range, into the 50 ohm port | at least -10 dBm | -3.22 dBm | -4.16 dBm (ss_hot) | all blocks extracted (c), with the straps |
+| Range step | 10.5 to 13.5 dB | 12.04 dB | 11.90 dB (ss_hot) | all blocks extracted (c), with the straps |
+| Code 00 below code 11, high / low range | at least 30 dB (aim 40) | 64.5 / 63.6 dB | 49.8 dB (ss_hot, high) | all blocks extracted (c), with the straps |
+| Level error, largest of codes 00, 01, 10 in both ranges | within 10% of a step (aim 5%) | 0.28% | 1.75% (code 01, high, ss_hot) | all blocks extracted (c), with the straps |
+| Level error under mismatch, mean - 3 sigma to mean + 3 sigma of 30 samples, high range | within 10% of a step (aim 5%) | -0.42 to 0.93% |  | all blocks extracted (c), with the straps |
+| Level error under mismatch, mean - 3 sigma to mean + 3 sigma of 30 samples, low range | within 10% of a step (aim 5%) | -1.34 to 0.96% |  | all blocks extracted (c), with the straps |
+| Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.72 ns | 0.75 ns (ss_cold) | all blocks extracted (c), with the straps |
+| PAM-4 symbol errors, 48 symbols at 250 Mbaud | 0 | 0 | 0 (every corner) | all blocks extracted (c), with the straps |
+| Supply power, high range | at most 24 mW | 18.72 mW | 25.00 mW (ff_cold, no limit there) | all blocks extracted (c), with the straps |
+| Supply current with EN low, LO running, data toggling | at most 1 uA | 0.079 uA | 0.35 uA (ff_hot) | all blocks extracted (c), with the straps |
+| Wake-up to within 1% of code 11 after EN rises | at most 1 us | 448 ns | 589 ns (ss_hot) | all blocks extracted (c), with the straps |
+| Wake-up after a 20 ns power-down, core current within 1% (LO off) | at most 1 us, at most 10% over | 451 ns, 0.0001% over | 612 ns (ss_hot), 0.003% over (ff_cold) | all blocks extracted (c), with the straps |
 | LO swing at the switch gates, each side | at least 0.2 V (project) | 0.262 V | 0.224 V (ss_cold) | buffer extracted (c), buffer bench |
 | Steal-gate edges, 10-90% | 80 to 150 ps (project) | 110.5 / 109.4 ps | 141.6 ps (ss_hot, rising) | drivers extracted (c), driver bench |
+| Skew of the twelve steal gates after D1 and D0 switch together | at most 20 ps (project) | 0.55 ps | 1.21 ps (ss_hot) | all blocks extracted (c), with the straps |
 | MSB over LSB current at DC, high / low range | 2.000 within 0.5% (aim 0.2%) | 2.0001 / 2.0003 | 2.0004 (ss_cold, low) | core alone, rc extraction |
-| LSB current at DC, high range | within 1% of 1085 uA | 1069.1 uA (-1.5%, missed) |  | core alone, rc extraction, bias as schematic |
-| Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.05 dB | 0.28 dB (ss_hot) | model and all blocks extracted (c) |
+| MSB over LSB current at DC, high / low range | 2.000 within 0.5% (project) | 2.0003 / 2.0003 |  | whole IP, rc extraction |
+| LSB current at DC, high range | within 1% of 1085 uA (project) | 1079.25 uA (-0.53%) |  | whole IP, rc extraction |
+| Straps on GP / GN, beyond the blocks' own | 27 to 30 fF, equal within 1% (project) | 28.48 / 28.55 fF (0.25% apart) |  | top's extraction (c) |
+| Straps on OUTP / OUTN, beyond the blocks' own | at most 20 fF, equal within 1% (project) | 9.21 / 9.14 fF (0.79% apart) |  | top's extraction (c) |
+| Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.07 dB | 0.21 dB (ss_hot) | model and all blocks extracted (c), with the straps |
 | Eye on the model over an ideal DAC's, PRBS-9 at 250 Mbaud | at least 0.5 (stretch) | 0.9905 |  | model |
 
-Every row of the specification is built and met. The pending list (`signoff/pending`) holds two rows of our own that three recorded attempts showed out of reach. The first is the LSB current on the core's resistance-and-capacitance extraction, 1.5% below the schematic's where the row allows 1%. The unit ratios, which set the levels, hold 2.000 within 0.02%, and what is left of the shift is the slices' own source contacts, which the drawn reference diode now shares, while the core's configuration still runs the bias as a schematic until the row moves to the assembled IP (design notes). The second is a stretch row on the largest drain-gate voltage of a core device, 2.004 V at ff_cold against the supply's top of 1.98 V, because the kit on this machine states no voltage rating for its 1.8 V devices (datasheet, device voltages).
+Every row of the specification is built and met, and so is every row of our own but one. The pending list (`signoff/pending`) holds that row, a stretch row on the largest drain-gate voltage of a core device, 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, which three recorded attempts showed out of reach and which the kit on this machine can't settle, because it states no voltage rating for its 1.8 V devices (datasheet, device voltages). It also holds the antenna check, which the sign-off command does not make and `make antenna` stands in for, and the parts of the model and the datasheet that follow this work. The LSB current, which missed on the core's own extraction against a schematic reference, is met on the whole IP's, where the drawn reference diode shares the slices' source contacts and its ground is the mirror return's (design review, W3).
 
-![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, extracted core (.ci/run on 1649bb8, make plots)](doc/levels.png)
+![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, every block extracted with the straps (.ci/run on a717ab4, make plots)](doc/levels.png)
 
-![PAM-4 at 250 Mbaud at tt, high range, extracted core (.ci/run on 1649bb8, make plots)](doc/pam4.png)
+![PAM-4 at 250 Mbaud at tt, high range, every block extracted with the straps (.ci/run on a717ab4, make plots)](doc/pam4.png)
 
 ## Ports
 
@@ -59,9 +63,9 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 | IREF | input | 100 uA sunk by the IP from an external reference. In power-down the pin is open and rises to its source's compliance. |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
-| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.17 ns of a change either way at every corner (rangestep bench, .ci/run on 1649bb8, every block extracted) |
-| EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait 355 to 585 ns after EN rises before they release the slices, after a held power-down and after one as short as 5 ns alike (wake and wake_short benches, .ci/run on 1649bb8, every block extracted). |
-| OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap. The drawn core's own capacitance across OUTP-OUTN is 169 fF at code 11 and at code 00 (cout bench, tt, extracted, `make ctune` of 2026-12-21), which the balun's tuning must absorb. The balun's primary must hold the outputs' common mode at 2f0 as a centre-tapped winding does (the benches couple its halves at k = 0.8), because a common mode left free there reaches the switch gates and costs about 2% of a step of level error (design notes). |
+| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.10 ns of a change either way at every corner (rangestep bench, .ci/run on a717ab4, every block extracted with the straps) |
+| EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait 355 to 585 ns after EN rises before they release the slices, after a held power-down and after one as short as 5 ns alike (wake and wake_short benches, .ci/run on a717ab4, every block extracted with the straps). |
+| OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap. The drawn core's own capacitance across OUTP-OUTN is 169 fF at code 11 and at code 00 (cout bench, tt, extracted, `make ctune` of 2026-12-21), which the balun's tuning must absorb, and the top's straps add 9.2 fF from each output to VSS (datasheet, layout and pins). The balun's primary must hold the outputs' common mode at 2f0 as a centre-tapped winding does (the benches couple its halves at k = 0.8), because a common mode left free there reaches the switch gates and costs about 2% of a step of level error (design notes). |
 
 ## Blocks
 
@@ -147,7 +151,7 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 
     make shortpd-lengths
 
-`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws and extracts the four blocks and compiles the model before signing off. `make signoff` runs the five configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of 1649bb8 with an empty HOME took 28 minutes 41 seconds on 8 cores, with 161 minutes of CPU (user and system time), and on a fresh clone of 19f3154, whose changes since do not touch the benches' netlists outside the mismatch samples, 30 minutes 41 seconds with 190 minutes of CPU. On a fresh clone of dc603e7, whose buffer and driver configurations simulate the merged extraction as the benches do, it took 24 minutes 15 seconds with 147 minutes of CPU. Each run ended SIGNOFF PASS on `signoff/rfdac.toml` and on the configurations of the buffer, the drivers and the bias, and the last two SIGNOFF OPEN on `signoff/rfdac_core.toml`, whose one open row stands in the pending list. The runs spread by more than their changes explain, so CI's time is read from more than one run (design notes). The whole-circuit RF benches step at most 9 ps and the wake bench ends 260 ns after its slowest release, which made room for the three extracted blocks within the time of the run before them (design notes).
+`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws the four blocks and the whole IP, checks the whole IP's antennas, extracts the blocks and the top, writes the straps' capacitance and compiles the model before signing off. `make signoff` runs the six configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of a717ab4 with an empty HOME took 29 minutes 54 seconds on 8 cores, with 182.6 minutes of CPU (user and system time), and ended SIGNOFF PASS on every configuration. The whole IP's configuration added about 14 minutes of CPU, most of it the five operating points of its resistance-and-capacitance extraction, about 2 minutes each (design notes). Earlier runs of nearly the same benches spread from 131 to 190 minutes of CPU, so CI's time is read from more than one run (design notes).
 
 ## Layout of the repository
 

@@ -430,7 +430,7 @@ The first drawing took the outputs from the centre of the core's output pair up 
 
 ### Gate straps
 
-GN and GP leave the buffer's bottom edge on met4, step in to 6.5 um either side of the array's centre and come down to the core's gate lines there, mirror images of each other. Each carries a met4 pad under the buffer's met5 VSS plate that holds it at the benches' fixed 30 fF. With 18 um pads they read 20.4 and 20.0 fF, and with 30 um pads 28.33 and 28.40 fF (0.25% apart). Each strap crosses one driver, and the one under it picks up 0.44 fF of coupling (s4 under GN, s6 under GP), which makes those two steal straps 0.30 fF against 0.13 fF for the others. A met3 shield on the drivers' VSS under the straps made it worse (0.46 and 0.53 fF), because the shield lies 0.55 um from the driver's S line, and it was taken out. The budget holds the steal lines whole, each from its driver's output to its gate, which read 14.61 to 14.79 fF, 1.18% apart.
+GN and GP leave the buffer's bottom edge on met4, step in to 6.5 um either side of the array's centre and come down to the core's gate lines there, mirror images of each other. Each carries a met4 pad under the buffer's met5 VSS plate that holds it at the benches' fixed 30 fF. With 18 um pads they read 20.4 and 20.0 fF, and with 30 um pads 28.33 and 28.40 fF (0.25% apart), and 28.48 and 28.55 fF once VDD lines ran between the data lines (`.ci/run` on a717ab4). Each strap crosses one driver, and the one under it picks up 0.44 fF of coupling (s4 under GN, s6 under GP), which makes those two steal straps 0.30 fF against 0.13 fF for the others. A met3 shield on the drivers' VSS under the straps made it worse (0.46 and 0.53 fF), because the shield lies 0.55 um from the driver's S line, and it was taken out. The budget holds the steal lines whole, each from its driver's output to its gate, which read 14.61 to 14.79 fF, 1.18% apart.
 
 ### Data and range lines
 
@@ -441,3 +441,13 @@ The three lines first ran side by side, 0.6 um apart, with RANGE between the dat
 ### Antennas
 
 The sign-off command's drawn DRC leaves antennas out, so `make antenna` runs Magic's antennacheck with the antenna section of the kit's Magic technology file after a flat extraction (`layout/antenna.py`), and CI runs it on the top. It fails on any violation and when it can't decide (no Magic, no GDS, no such cell, no transistor, a crash, an unread report). The first form flattened before it loaded the cell, so it checked an empty cell, found nothing to extract and still exited 0; the wrapper now demands Magic's own end lines and its markers, and counts the feedback areas against the printed violations. Magic prints a violation only in its debug mode and gives no net, so the wrapper names the gate's net from the flat extraction. The top reads 0 violations on 1778 transistors and 94 gate nets, and the four blocks alone 0 as well. The largest ratios are on block inputs before the top joins them to drains (the bias's VLI on met1 contacts at 17% of the limit).
+
+### The whole IP's DC rows
+
+The whole IP's resistance-and-capacitance extraction holds about 121,000 resistors, 103,000 of them on VSS among 4,300 nodes, and Newton's method from zero never converged on it: each operating point ran 100 iterations and then gmin stepping, 211 s at tt, and in one run dynamic gmin stepping failed outright. About 49,000 of the resistors are 1 Mohm to 1e15 ohm, each in parallel with far lower paths. The DC bench (`meas/topdc.py`) leaves those out, after checking that no net is cut without them, and starts with gmin stepping (`noopiter`), which converges in about 2 minutes an operating point. The LSB current read the same to the printed digit with and without them on an extraction where both converged. A DC sweep that carried each code's solution into the next didn't help, because every point still fell back to gmin stepping. The extraction names the mirror segments' sources afresh each run and names only one slice's mirror drain, so the bench finds the mirror fingers by their connections (nfet_01v8 at L 1, gate on the mirror line, one end on VSS), requires twelve segments of eleven fingers and the reference diode's four, and prints their source voltages at code 11.
+
+On the drawn top at tt the LSB current reads 1079.25 uA, 0.5% below the schematic's 1085 uA, against 1069.1 uA on the core's own extraction with a schematic reference, and the unit ratios 2.0003 in both ranges. The mirror segments' sources at code 11 lie 0.21 mV apart, and 0.48 mV above the reference diode's source on average, which at about 0.8% a millivolt is most of what is left of the LSB current's shift (`signoff run signoff/rfdac_top.toml` on 38c56ba).
+
+### CI's time with the whole IP
+
+`.ci/run` on a717ab4, the first with the assembled top, took 29 minutes 54 seconds on 8 cores and 182.6 minutes of CPU, and every configuration ended SIGNOFF PASS. The top's configuration ran its rows in 712 s beside the whole-circuit configuration's 1270 s, so it added CPU but hardly any wall time: five operating points of its resistance-and-capacitance extraction at about 2 minutes each, 52 s of resistance extraction, and the straps' figures, which read the 7.5 MB netlist once for each of the configuration's three corners. The straps' rows are now judged at tt alone, which saves two of those readings. `make straps` (12 s of top extraction) and `make antenna` (44 s) run before the sign-off. The runs before the top spread from 131 to 190 minutes of CPU for nearly the same benches, so the next run's time tells more than this one.
