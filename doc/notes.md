@@ -450,4 +450,4 @@ On the drawn top at tt the LSB current reads 1079.25 uA, 0.5% below the schemati
 
 ### CI's time with the whole IP
 
-`.ci/run` on a717ab4, the first with the assembled top, took 29 minutes 54 seconds on 8 cores and 182.6 minutes of CPU, and every configuration ended SIGNOFF PASS. The top's configuration ran its rows in 712 s beside the whole-circuit configuration's 1270 s, so it added CPU but hardly any wall time: five operating points of its resistance-and-capacitance extraction at about 2 minutes each, 52 s of resistance extraction, and the straps' figures, which read the 7.5 MB netlist once for each of the configuration's three corners. The straps' rows are now judged at tt alone, which saves two of those readings. `make straps` (12 s of top extraction) and `make antenna` (44 s) run before the sign-off. The runs before the top spread from 131 to 190 minutes of CPU for nearly the same benches, so the next run's time tells more than this one.
+`.ci/run` on a717ab4, the first with the assembled top, took 29 minutes 54 seconds on 8 cores and 182.6 minutes of CPU, and every configuration ended SIGNOFF PASS. The top's configuration ran its rows in 712 s beside the whole-circuit configuration's 1270 s, so it added CPU but hardly any wall time: five operating points of its resistance-and-capacitance extraction at about 2 minutes each, 52 s of resistance extraction, and the straps' figures, which read the 7.5 MB netlist once for each of the configuration's three corners. The straps' rows are now judged at tt alone, which saves two of those readings, and `.ci/run` on 2e96baa, with that change and the documents, took 29 minutes 31 seconds and 176.0 minutes of CPU with the same figures. `make straps` (12 s of top extraction) and `make antenna` (44 s) run before the sign-off. The runs before the top spread from 131 to 190 minutes of CPU for nearly the same benches, so the next run's time tells more than this one.
