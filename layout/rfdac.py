@@ -2,7 +2,7 @@
 """Layout of the whole IP, rfdac (cells/rfdac.spice): the four drawn blocks and the straps between them."""
 
 from kit import (
-    MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, MET5, MET5_LABEL, VIA4, cuts, label, place, rect,
+    MET2, MET2_LABEL, MET3, MET3_LABEL, MET4, MET4_LABEL, MET5, MET5_LABEL, VIA2, VIA4, cuts, label, place, rect,
     start, via_stack, write,
 )
 
@@ -46,7 +46,7 @@ def via2_at(x, y):
     """One via2 with its met2 and met3 pads."""
     rect(MET2, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
     rect(MET3, x - 0.2, y - 0.2, x + 0.2, y + 0.2)
-    cuts((69, 44), 0.2, 0.2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
+    cuts(VIA2, 0.2, 0.2, x - 0.1, y - 0.1, x + 0.1, y + 0.1)
 
 
 def via3_box(x0, y0, x1, y1):
@@ -203,7 +203,7 @@ for y0, y1 in SHIELDS:
     rect(MET2, VDD_COLUMN[0] + 0.5, y0, CORE_RIGHT + 4.0, y1)
     for x in (VDD_COLUMN[0] + 1.5, VDD_COLUMN[0] + 3.0, VDD_COLUMN[0] + 4.5):
         rect(MET3, x - 0.2, y0 - 0.05, x + 0.2, y1 + 0.05)
-        cuts((69, 44), 0.2, 0.2, x - 0.1, y0 + 0.05, x + 0.1, y1 - 0.05)
+        cuts(VIA2, 0.2, 0.2, x - 0.1, y0 + 0.05, x + 0.1, y1 - 0.05)
 for y0, y1 in ((35.8, 42.4), D_VDD, (BUFFER_Y + BUFFER_VDD[0], BUFFER_Y + BUFFER_VDD[1])):
     via_stack(VDD_COLUMN[0], y0, VDD_COLUMN[1], y1, 2, 3)
 rect(MET2, VDD_COLUMN[0], D_VDD[0], ROW_LEFT + 0.2, D_VDD[1])
