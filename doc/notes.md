@@ -434,13 +434,13 @@ GN and GP leave the buffer's bottom edge on met4, step in to 6.5 um either side 
 
 ### Data and range lines
 
-D0 drives four drivers and D1 eight, and a driver's D input is 5.8 fF, so with equal straps D1 carries about 23 fF more. Through the benches' 1 kohm the twelve steal gates then crossed up to 29 ps apart at tt and 38 ps at ss_cold after both bits switched together. D0 now carries a 28 x 5 um met3 pad under a met4 plate on VDD, right of the buffer, which brings its strap to 62.2 fF against 40.4 fF on D1 and the skew to 0.5 ps at tt and 0.9 ps at ss_cold (dskew bench).
+D0 drives four drivers and D1 eight, and a driver's D input is 5.8 fF, so with equal straps D1 carries about 23 fF more. Through the benches' 1 kohm the twelve steal gates then crossed up to 29 ps apart at tt and 38 ps at ss_cold after both bits switched together (dskew bench on 7067407, every block extracted, with the straps' file still all zeros). D0 now carries a 28 x 5 um met3 pad under a met4 plate on VDD, right of the buffer, which brings its strap to 62.2 fF against 40.4 fF on D1 (top's extraction, `make straps`) and the skew to 0.5 ps at tt and 0.9 ps at ss_cold (dskew bench on 18fdced, every block extracted, with the straps), 0.26 to 1.21 ps over the corners in `.ci/run` on a717ab4.
 
 The three lines first ran side by side, 0.6 um apart, with RANGE between the data lines, and took 14.6 and 13.2 fF of coupling from D1 and D0. When both bits switched, RANGE moved by about a quarter of the supply through its 1 kohm, and in the low range the range switch's gate went below VSS: the levels bench read the core's largest drain-gate voltage at 2.086 V at the ff_cold_rchigh crossing against 2.005 V before the top was drawn (`make crossings` on d0c0875). A VDD line now runs between each two of the three lines, which leaves 1.8 and 1.3 fF of coupling and 2.007 V at that crossing (`signoff sim crossings/rfdac.toml levels --corner ff_cold_rchigh` on 18fdced).
 
 ### Antennas
 
-The sign-off command's drawn DRC leaves antennas out, so `make antenna` runs Magic's antennacheck with the antenna section of the kit's Magic technology file after a flat extraction (`layout/antenna.py`), and CI runs it on the top. It fails on any violation and when it can't decide (no Magic, no GDS, no such cell, no transistor, a crash, an unread report). The first form flattened before it loaded the cell, so it checked an empty cell, found nothing to extract and still exited 0; the wrapper now demands Magic's own end lines and its markers, and counts the feedback areas against the printed violations. Magic prints a violation only in its debug mode and gives no net, so the wrapper names the gate's net from the flat extraction. The top reads 0 violations on 1778 transistors and 94 gate nets, and the four blocks alone 0 as well. The largest ratios are on block inputs before the top joins them to drains (the bias's VLI on met1 contacts at 17% of the limit).
+The sign-off command's drawn DRC leaves antennas out, so `make antenna` runs Magic's antennacheck with the antenna section of the kit's Magic technology file after a flat extraction (`layout/antenna.py`), and CI runs it on the top. It fails on any violation and when it can't decide (no Magic, no GDS, no such cell, no transistor, a crash, an unread report). The first form flattened before it loaded the cell, so it checked an empty cell, found nothing to extract and still exited 0; the wrapper now demands Magic's own end lines and its markers, and counts the feedback areas against the printed violations. Magic prints a violation only in its debug mode and gives no net, so the wrapper names the gate's net from the flat extraction. The top reads 0 violations on 1778 transistors and 94 gate nets (`.ci/run` on a717ab4), and the four blocks alone 0 as well (`make antenna` on each block's GDS at c96fe80). The largest ratios are on block inputs before the top joins them to drains (the bias's VLI on met1 contacts at 17% of the limit).
 
 ### The whole IP's DC rows
 
@@ -451,3 +451,16 @@ On the drawn top at tt the LSB current reads 1079.25 uA, 0.5% below the schemati
 ### CI's time with the whole IP
 
 `.ci/run` on a717ab4, the first with the assembled top, took 29 minutes 54 seconds on 8 cores and 182.6 minutes of CPU, and every configuration ended SIGNOFF PASS. The top's configuration ran its rows in 712 s beside the whole-circuit configuration's 1270 s, so it added CPU but hardly any wall time: five operating points of its resistance-and-capacitance extraction at about 2 minutes each, 52 s of resistance extraction, and the straps' figures, which read the 7.5 MB netlist once for each of the configuration's three corners. The straps' rows are now judged at tt alone, which saves two of those readings, and `.ci/run` on 2e96baa, with that change and the documents, took 29 minutes 31 seconds and 176.0 minutes of CPU with the same figures. `make straps` (12 s of top extraction) and `make antenna` (44 s) run before the sign-off. The runs before the top spread from 131 to 190 minutes of CPU for nearly the same benches, so the next run's time tells more than this one.
+
+### Straps' capacitance counted twice
+
+The first form of `layout/straps.py` subtracted, port by port, every capacitor that touched a port in the block's own extraction. Where the top joins two ports of one block (the bias's VSS and VSSM, RANGE tied to VDD on drivers 0, 4 and 8) that counted the capacitor between them twice, although the top's extraction holds it inside one net. The blocks' capacitors are now renamed onto the top's nets first, and any that land on a single net are skipped, as in the top (tests/test_straps.py).
+
+### The straps' figures from a file no run checked
+
+The straps' rows first read the committed `tb/straps.spice`, and `signoff sim` refused the bench, because a command that never reads `$SIGNOFF_NETLIST` gives figures that are not the circuit's. The bench now computes the figures from the top's own extraction in the configuration's view (`layout/straps.py figures --top`), which gives the committed file's figures to the fourth digit, and the `[[rebuilt]]` check holds the committed file equal to one rebuilt from the layout. The first form also took a net's rc pieces to be NET__N with a number, where Magic names them NET__label32xt58 and the like, so every piece after the double underscore now folds into its net.
+
+### A deck's supply in its control section
+
+The skew bench first set its half-supply threshold with `{vdd}` inside a `let`, where signoff does not substitute it, and the measurement failed. The bench reads the data source's high level with `meas` instead.
+
