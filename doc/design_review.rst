@@ -26,7 +26,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - Turn-on steps of the tail nodes kicked the cascode line down by 45 to 120 mV, and a RANGE change from low to high dropped it for 3 to 25 ns by charge sharing.
      - costs margin
      - 10 pF of MOS decoupling on the cascode line and 2 pF on the mirror line inside the core, and 20 pF more on the mirror line at the reference diode in the bias block (F6). The levels bench sets RANGE before the run.
-     - Steps bench: the cascode line moves at most 4.0 mV at tt and 6.2 mV at ff_hot (row ``cascode_line``, 10 mV). Rangestep bench: code 11 settles 0.62 ns after RANGE goes high at tt and at most 1.06 ns, and at most 0.77 ns after it goes low (stretch rows). The slow recovery of the first cut was the mirror line's (F6).
+     - Steps bench: the cascode line moves at most 4.0 mV at tt and 6.2 mV at ff_hot (row ``cascode_line``, 10 mV). Rangestep bench: code 11 settles 0.62 ns after leaving its old level when RANGE goes high at tt and at most 1.06 ns, and at most 0.77 ns when it goes low (stretch rows). The slow recovery of the first cut was the mirror line's (F6).
    * - R4
      - The buffer swing follows its load resistor, and the locked slow corners pair slow transistors with high resistors, so CI never sees slow transistors with low resistors.
      - costs margin
@@ -75,8 +75,8 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
    * - F6
      - After a change from code 11 to code 01 the level fell by 1.35% of a step between 4 ns and 200 ns at tt, because a filter resistor left the mirror line recovering from the mirrors' overlap kick with a time constant near 20 ns.
      - costs accuracy
-     - The mirror line is tied straight to the reference diode, with 20 pF of MOS gate on it, so the levels bench reads settled levels.
-     - Row ``drift`` at every corner: 0.53% of a step at tt and 0.82% at ss_hot, against 1%.
+     - The mirror line is tied straight to the reference diode, with 20 pF of MOS gate on it.
+     - Row ``drift`` at every corner, code 11 from the LO's start then code 01: 0.53% of a step at tt and 0.82% at ss_hot, against 1%. After code 00, code 11 rises for about 100 ns and misses that 1% (datasheet).
    * - L1
      - The VSS pin was one label at the left end of the core, and all 3.3 mA of mirror current returned along the array to it. On a resistance-and-capacitance extraction at tt, code 11, the mirror sources sat 2 to 8 mV above the pin, MSB over LSB read 2.0145 and the LSB current 1021 uA against 1085 uA. The capacitance-only view, which the core bench read, could only give exactly 2.000.
      - costs accuracy
@@ -156,7 +156,7 @@ The plan was reviewed before design work by reviewers who had no part in it, wor
      - EN low at ff_hot drew 1.70 uA in the high range against 0.23 uA in the low range. The difference was the core's range inverter, 8 um of pfet_01v8 at L 0.15 with its gate at VDD in the high range, which EN does not reach.
      - costs margin
      - The range inverter's PMOS is 12 um of pfet_01v8_hvt, drawn under HVTP, for about its old drive, and the power-down supply row holds 1 uA at every corner.
-     - Row ``pd_supply`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 0.055 uA at tt and 0.42 uA at most (ff_hot), against 1 uA. Rangestep bench: code 11 settles 1.05 ns after RANGE goes high and 0.75 ns after it goes low at worst (ss_cold), as before. Row ``range``: 11.92 to 12.10 dB.
+     - Row ``pd_supply`` at every corner (``.ci/run`` on a fresh clone of ff12d81 (2026-12-21)): 0.055 uA at tt and 0.42 uA at most (ff_hot), against 1 uA. Rangestep bench: code 11 settles 1.05 ns after leaving its old level when RANGE goes high and 0.75 ns when it goes low at worst (ss_cold), as before. Row ``range``: 11.92 to 12.10 dB.
    * - W3
      - The LSB current on the core's resistance-and-capacitance extraction is judged against a schematic reference diode, which does not share the slices' source-contact drop, and with the return fed from one of its two VSS labels. It reads 1066.2 uA at tt against 1074 to 1096 uA.
      - costs a row

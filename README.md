@@ -27,7 +27,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its
 | Code 11 power, high range, into the 50 ohm port | at least -10 dBm | -3.22 dBm | -4.16 dBm (ss_hot) | all blocks extracted (c), with the straps |
 | Range step | 10.5 to 13.5 dB | 12.04 dB | 11.90 dB (ss_hot) | all blocks extracted (c), with the straps |
 | Code 00 below code 11, high / low range | at least 30 dB (aim 40) | 64.5 / 63.6 dB | 49.8 dB (ss_hot, high) | all blocks extracted (c), with the straps |
-| Level error, largest of codes 00, 01, 10 in both ranges | within 10% of a step (aim 5%) | 0.28% | 1.75% (code 01, high, ss_hot) | all blocks extracted (c), with the straps |
+| Level error, largest of codes 00, 01, 10 in both ranges, read within 20 ns of the LO's start with each code held 5 ns (the levels move after that with how long the LO has run and with the data sent before: datasheet, drift) | within 10% of a step (aim 5%) | 0.28% | 1.75% (code 01, high, ss_hot) | all blocks extracted (c), with the straps |
 | Level error under mismatch, mean - 3 sigma to mean + 3 sigma of 30 samples, high range | within 10% of a step (aim 5%) | -0.42 to 0.93% |  | all blocks extracted (c), with the straps |
 | Level error under mismatch, mean - 3 sigma to mean + 3 sigma of 30 samples, low range | within 10% of a step (aim 5%) | -1.34 to 0.96% |  | all blocks extracted (c), with the straps |
 | Worst 10-90% transition of the twelve code changes | at most 1.2 ns (aim 0.9) | 0.72 ns | 0.75 ns (ss_cold) | all blocks extracted (c), with the straps |
@@ -47,7 +47,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its
 | Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.07 dB | 0.21 dB (ss_hot) | model and all blocks extracted (c), with the straps |
 | Eye on the model over an ideal DAC's, PRBS-9 at 250 Mbaud | at least 0.5 (stretch) | 0.9905 |  | model |
 
-Every row of the specification is built and met, and so is every row of our own but one. The pending list (`signoff/pending`) holds that row, a stretch row on the largest drain-gate voltage of a core device, 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, which three recorded attempts showed out of reach and which the kit on this machine can't settle, because it states no voltage rating for its 1.8 V devices (datasheet, device voltages). It also holds the antenna check, which the sign-off command does not make and `make antenna` stands in for, and the parts of the model and the datasheet that follow this work. The LSB current, which missed on the core's own extraction against a schematic reference, is met on the whole IP's, where the drawn reference diode shares the slices' source contacts and its ground is the mirror return's (design review, W3).
+Every row of the specification is built and met, and so is every row of our own but one. The pending list (`signoff/pending`) holds that row, a stretch row on the largest drain-gate voltage of a core device, 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, which three recorded attempts showed out of reach and which the kit on this machine can't settle, because it states no voltage rating for its 1.8 V devices (datasheet, device voltages). It also holds the antenna check, which the sign-off command does not make and `make antenna` stands in for, the level drift when code 11 follows code 00, which no bench sends yet and which misses the drift row's 1% (datasheet, electrical characteristics), and the parts of the model and the datasheet that follow this work. The LSB current, which missed on the core's own extraction against a schematic reference, is met on the whole IP's, where the drawn reference diode shares the slices' source contacts and its ground is the mirror return's (design review, W3).
 
 ![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, every block extracted with the straps (.ci/run on a717ab4, make plots)](doc/levels.png)
 
@@ -63,7 +63,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN`, in `cell
 | IREF | input | 100 uA sunk by the IP from an external reference. In power-down the pin is open and rises to its source's compliance. |
 | LOP, LON | input | 2.45 GHz LO, 0 dBm available from a 50 ohm source on each side, with no DC level needed. Each pin is terminated by 50 ohm to VSS inside and AC coupled to the buffer, whose inputs are biased from the IP's own bias block. |
 | D1, D0 | input | MSB and LSB, 1.8 V CMOS; a high bit steers its current to the output |
-| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.10 ns of a change either way at every corner (rangestep bench, .ci/run on a717ab4, every block extracted with the straps) |
+| RANGE | input | high selects the high range, low the low range (12 dB down); code 11 settles within 1.10 ns of a change either way at every corner, counted from the envelope leaving its old level, not from the RANGE edge, which leads it by the drivers' and the range switch's delay (rangestep bench, .ci/run on a717ab4, every block extracted with the straps) |
 | EN | input | high for operation, low for power-down, 1.8 V CMOS. Every static current stops while EN is low, and the drivers wait 355 to 585 ns after EN rises before they release the slices, after a held power-down and after one as short as 5 ns alike (wake and wake_short benches, .ci/run on a717ab4, every block extracted with the straps). |
 | OUTP, OUTN | output | open-drain outputs, fed from VDD through the balun's centre tap. The drawn core's own capacitance across OUTP-OUTN is 169 fF at code 11 and at code 00 (cout bench, tt, extracted, `make ctune` of 2026-12-21), which the balun's tuning must absorb, and the top's straps add 9.2 fF from each output to VSS (datasheet, layout and pins). The balun's primary must hold the outputs' common mode at 2f0 as a centre-tapped winding does (the benches couple its halves at k = 0.8), because a common mode left free there reaches the switch gates and costs about 2% of a step of level error (design notes). |
 

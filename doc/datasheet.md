@@ -80,7 +80,7 @@ The straps between the blocks add this capacitance, from the top's capacitance e
 
 ## Electrical characteristics
 
-The figures are from one whole run, `.ci/run` on a fresh clone of a717ab4, 2026-12-22, which runs `signoff run` on `signoff/rfdac.toml`, on each drawn block's own configuration and on the whole IP's. It simulates the four drawn blocks as Magic extracts them (capacitance only), with the straps between them from the assembled top's extraction, at the five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.98 V, fast passives). Minimum and maximum are over those five corners, and the corner is named beside each. Every figure is from the whole circuit on transistors with every block extracted, except three. The LO swing is from the buffer bench, the extracted buffer into copies of the LO pairs with the core's extracted gate-line capacitance and the top level's fixed 30 fF of strap on each line, which the drawn straps hold within 10%. The model row compares the model with the extracted transistors, and the eye is from the model.
+The figures are from one whole run, `.ci/run` on a fresh clone of a717ab4, 2026-12-22, which runs `signoff run` on `signoff/rfdac.toml`, on each drawn block's own configuration and on the whole IP's. It simulates the four drawn blocks as Magic extracts them (capacitance only), with the straps between them from the assembled top's extraction, at the five corners of the specification: tt (1.8 V, 27 C), ss_cold and ss_hot (1.62 V, -40 and 125 C, slow passives), ff_cold and ff_hot (1.98 V, fast passives). Minimum and maximum are over those five corners, and the corner is named beside each. Every figure is from the whole circuit on transistors with every block extracted, except three. The LO swing is from the buffer bench, the extracted buffer into copies of the LO pairs with the core's extracted gate-line capacitance and the top level's fixed 30 fF of strap on each line, which the drawn straps hold within 10%. The model row compares the model with the extracted transistors, and the eye is from the model. The level errors, here and in the mismatch table, are read within 20 ns of the LO's start, with each code held 5 ns (11, 10, 01, 00) and read over the last 1.6 ns of its hold. The levels move after that with how long the LO has run and with the data sent before (the drift row, and the note below the table).
 
 | Parameter | Condition | Min | Typ (tt) | Max | Limit | Bench |
 |---|---|---|---|---|---|---|
@@ -97,14 +97,16 @@ The figures are from one whole run, `.ci/run` on a fresh clone of a717ab4, 2026-
 | Worst 10-90% transition | twelve code changes, both ranges | 0.72 ns (tt) | 0.72 ns | 0.75 ns (ss_cold) | at most 1.2 ns (aim 0.9) | steps |
 | PAM-4 symbol errors | 48 symbols, 250 Mbaud, high range | 0 (every corner) | 0 | 0 (every corner) | 0 | pam4 |
 | Supply power | PAM-4 run, high range | 13.92 mW (ss_hot) | 18.72 mW | 25.00 mW (ff_cold) | at most 24 mW at tt | pam4 |
-| Level drift after a code change | 4 to 200 ns after, % of a step | 0.37 (ff_cold) | 0.48 | 0.85 (ss_hot) | at most 1% | drift |
-| Code 11 settling after RANGE goes high | 10% band | 0.58 ns (ff_cold) | 0.63 ns | 1.10 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
-| Code 11 settling after RANGE goes low | 10% band | 0.68 ns (tt) | 0.68 ns | 0.80 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
+| Level drift after a code change | from code 11, sent from the LO's start, to code 01; 4 to 200 ns after, % of a step | 0.37 (ff_cold) | 0.48 | 0.85 (ss_hot) | at most 1% (project) | drift |
+| Code 11 settling after RANGE goes high | 10% band, from the envelope leaving its old level | 0.58 ns (ff_cold) | 0.63 ns | 1.10 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
+| Code 11 settling after RANGE goes low | 10% band, from the envelope leaving its old level | 0.68 ns (tt) | 0.68 ns | 0.80 ns (ss_cold) | at most 5 ns (stretch) | rangestep |
 | Skew of the steal gates | D1 and D0 switched together through 1 kohm, latest minus earliest 50% crossing | 0.26 ps (ff_cold) | 0.55 ps | 1.21 ps (ss_hot) | at most 20 ps (project) | dskew |
 | LO swing at the switch gates | peak, each side, 0 dBm LO | 0.224 V (ss_cold) | 0.262 V | 0.296 V (ff_cold) | at least 0.2 V (project) | lobuf |
 | Model against transistors | largest of codes 01, 10, 11 in both ranges | 0.03 dB (ff_cold) | 0.07 dB | 0.21 dB (ss_hot) | at most 1 dB (aim 0.5) | model |
 | Largest drain-source voltage, core | both ranges | 1.619 V (ss_hot) | 1.800 V | 1.979 V (ff_cold) | at most 1.98 V (stretch) | levels |
 | Largest drain-gate voltage, core | both ranges | 1.637 V (ss_hot) | 1.819 V | 2.003 V (ff_cold) | at most 1.98 V (stretch) | levels |
+
+The drift row times one change only. After code 00, as in an idle, code 11 comes up low and rises for about 100 ns, and the row's 1% is then missed: when the tails start or stop conducting, the switch-gate common mode and the cascode line are kicked by a few millivolts and recover over tens of nanoseconds, and the tail current follows them. That figure is from a run outside CI (high range, every block extracted, code 00 held 40 ns from the LO's start and then code 11); no bench of the project sends that history.
 
 The eye ratio, from the model at tt, is 0.9905 (stretch, at least 0.5), from the same run.
 
@@ -173,7 +175,7 @@ After a 20 ns power-down at tt with the LO resolved, the port envelope is within
 
 ## Range change
 
-RANGE may change while data is sent. Code 11 settles within 10% of its step 1.10 ns after RANGE goes high (ss_cold) and 0.80 ns after it goes low (ss_cold), at the worst corner (rangestep bench, same run).
+RANGE may change while data is sent. Code 11 settles within 10% of its step 1.10 ns after RANGE goes high (ss_cold) and 0.80 ns after it goes low (ss_cold), at the worst corner (rangestep bench, same run). Both times are counted from the envelope leaving its old level's 10% band, not from the RANGE edge, which leads it by the delay through the drivers and the range switch.
 
 ## Plots
 
@@ -262,9 +264,10 @@ The eye bench sends all 511 symbols of PRBS-9 (two bits a symbol) at 250 Mbaud t
 
 ## What is not met
 
-Every row of the specification is met at every corner, on transistors with every block extracted and the straps between them, and the model row and the eye on the model are met too. The power-down rows are met at every corner, and the whole IP's DC rows on its resistance-and-capacitance extraction at tt. One row of our own stands open:
+Every row of the specification is met at every corner, on transistors with every block extracted and the straps between them, and the model row and the eye on the model are met too. The power-down rows are met at every corner, and the whole IP's DC rows on its resistance-and-capacitance extraction at tt. One row of our own stands open, and one case has no row yet:
 
 - The stretch row on the core's largest drain-gate voltage reads 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, and 2.007 V at the fast, cold crossing with high-resistance passives (`make crossings` on 38c56ba, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
+- The level drift after code 00 has no row or bench: code 11 then rises for about 100 ns, past the drift row's 1% (the note below the electrical table). It stands in `signoff/pending`.
 
 The nine crossings of the specification's ranges (`make crossings`, outside CI, tabled in doc/crossings.md) were run with every block extracted and the straps from the assembled top. Every row holds there but that stretch row. The thinnest margins are the LO swing, 12.5 mV over its 0.2 V at slow transistors and 1.62 V with low passives, the steal window, 7.0 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (6.6 mV at the ss_cold corner), the tail headroom, 12.5 mV at ss_cold, and the drivers' edges, 89 to 142 ps at the corners and crossings against 80 to 150 ps. The LSB current on the whole IP is 5.1 uA above the bottom of its row.
 

@@ -86,7 +86,7 @@ The crossings were run once on the bias and buffer benches, outside CI, with our
 
 ## Level drift after a code change
 
-After a change from code 11 to code 01 the level kept falling for tens of nanoseconds: 1.35% of a step between 4 ns and 200 ns at tt (drift bench). The stolen slices' mirror drains step up by about 65 mV, because the cascode at L 0.15 has strong DIBL, and the mirrors' overlap kicks the mirror line. A 2 kohm filter resistor sat between the reference diode and that line, which carries about 7 pF of mirror gates and MOS decoupling, so the line recovered with a time constant near 20 ns. Moving the reference's cascode gate off VCAS changed nothing (1.35% again), so VCAS was not the path. With the resistor removed the drift fell to 0.64% at tt but read 1.01% at ff_hot. With the line tied straight to the reference diode and 20 pF of MOS gate added on it, the kick is about a fifth of what it was and the drift is 0.41% at tt, 0.33% at ss_cold, 0.68% at ss_hot, 0.31% at ff_cold and 0.57% at ff_hot (drift bench, schematic). The bias block no longer has a separate mirror-line port, and the core's mirror line is the IREF net. The levels bench now reads settled levels, and its code 01 error at tt moved from -1.75% to -2.05% of a step, which is the value that the separating bench finds too.
+After a change from code 11 to code 01 the level kept falling for tens of nanoseconds: 1.35% of a step between 4 ns and 200 ns at tt (drift bench). The stolen slices' mirror drains step up by about 65 mV, because the cascode at L 0.15 has strong DIBL, and the mirrors' overlap kicks the mirror line. A 2 kohm filter resistor sat between the reference diode and that line, which carries about 7 pF of mirror gates and MOS decoupling, so the line recovered with a time constant near 20 ns. Moving the reference's cascode gate off VCAS changed nothing (1.35% again), so VCAS was not the path. With the resistor removed the drift fell to 0.64% at tt but read 1.01% at ff_hot. With the line tied straight to the reference diode and 20 pF of MOS gate added on it, the kick is about a fifth of what it was and the drift is 0.41% at tt, 0.33% at ss_cold, 0.68% at ss_hot, 0.31% at ff_cold and 0.57% at ff_hot (drift bench, schematic). The bias block no longer has a separate mirror-line port, and the core's mirror line is the IREF net. The levels bench's code 01 error at tt moved from -1.75% to -2.05% of a step, which is the value that the separating bench finds too.
 
 ## Systematic level error from the outputs' common mode
 
@@ -340,7 +340,7 @@ The wake_short bench judges every corner on the core's summed current at the bal
 
 ### Range inverter leaked in power-down
 
-EN low at ff_hot drew 1.70 uA in the high range against 0.23 uA in the low range. The difference was the core's range inverter, 8 um of pfet_01v8 at L 0.15 with its gate at VDD in the high range, which EN does not reach. Its PMOS is now 12 um of pfet_01v8_hvt (six fingers, drawn under HVTP), 1.5 times the width for about the old drive, and the pd bench reads 0.254 uA at ff_hot. The rangestep bench at ss_cold, where the PMOS is weakest, reads 1.06 ns after RANGE goes high and 0.75 ns after it goes low, as before. The pd_supply row now holds 1 uA at every corner.
+EN low at ff_hot drew 1.70 uA in the high range against 0.23 uA in the low range. The difference was the core's range inverter, 8 um of pfet_01v8 at L 0.15 with its gate at VDD in the high range, which EN does not reach. Its PMOS is now 12 um of pfet_01v8_hvt (six fingers, drawn under HVTP), 1.5 times the width for about the old drive, and the pd bench reads 0.254 uA at ff_hot. The rangestep bench at ss_cold, where the PMOS is weakest, reads 1.06 ns after RANGE goes high and 0.75 ns after it goes low, counted from the envelope leaving its old level, as before. The pd_supply row now holds 1 uA at every corner.
 
 ### LO swing against the steal window with the strap
 
