@@ -106,9 +106,9 @@ The figures are from one whole run, `.ci/run` on a fresh clone of a717ab4, 2026-
 | Largest drain-source voltage, core | both ranges | 1.619 V (ss_hot) | 1.800 V | 1.979 V (ff_cold) | at most 1.98 V (stretch) | levels |
 | Largest drain-gate voltage, core | both ranges | 1.637 V (ss_hot) | 1.819 V | 2.003 V (ff_cold) | at most 1.98 V (stretch) | levels |
 
-The drift row times one change only. After code 00, as in an idle, code 11 comes up low and rises for about 100 ns, and the row's 1% is then missed: when the tails start or stop conducting, the switch-gate common mode and the cascode line are kicked by a few millivolts and recover over tens of nanoseconds, and the tail current follows them. That figure is from a run outside CI (high range, every block extracted, code 00 held 40 ns from the LO's start and then code 11); no bench of the project sends that history.
-
 The eye ratio, from the model at tt, is 0.9905 (stretch, at least 0.5), from the same run.
+
+The drift row times one change only. After code 00, as in an idle, code 11 comes up low and rises for about 100 ns, and the row's 1% is then missed: when the tails start or stop conducting, the switch-gate common mode and the cascode line are kicked by a few millivolts and recover over tens of nanoseconds, and the tail current follows them. That figure is from a run outside CI (high range, every block extracted, code 00 held 40 ns from the LO's start and then code 11); no bench of the project sends that history.
 
 Mismatch was run at tt with 30 samples of the kit's mismatch models (fixed seeds) in the same run. The low range spreads about twice as much as the high range, because only one slice of each unit conducts there:
 
