@@ -273,9 +273,11 @@ def tap_row(x0, x1, track, implant=PSDM):
 
 
 def tap_column(x, y0, y1, crossings):
-    """Substrate tap up a column gap with a met1 strap over it, and vias into each VSS line it crosses."""
+    """Substrate tap up a column gap with a met1 strap over it, and vias into each VSS line it crosses.
+    The implant passes the tap's ends by 0.15 um, as it does its sides, for the kit's 0.125 um
+    enclosure of a tap by psdm."""
     rect(TAP, x - 0.21, y0, x + 0.21, y1)
-    rect(PSDM, x - 0.36, y0, x + 0.36, y1)
+    rect(PSDM, x - 0.36, y0 - 0.15, x + 0.36, y1 + 0.15)
     cuts(LICON, 0.17, 0.17, x - 0.085, y0 + 0.5, x + 0.085, y1 - 0.1)
     rect(LI, x - 0.085, y0, x + 0.085, y1)
     cuts(MCON, 0.17, 0.19, x - 0.085, y0 + 0.5, x + 0.085, y1 - 0.1)
