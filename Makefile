@@ -4,7 +4,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 RUNS := $(filter-out %.limits.toml,$(CONFIGS))
 CORE_VIEW := extracted core
 
-.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png antenna clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards straps straps-update
+.PHONY: all tables tables-check test signoff demo ci plots layout extract layout-png antenna clean ctune crossings crossing-runs startup-lo shortpd-lengths model model-cards straps straps-update implants
 
 all: test
 
@@ -45,7 +45,7 @@ signoff: extract model straps
 demo: extract
 	signoff sim signoff/rfdac.toml pam4 --corner tt
 
-ci: tables-check test layout antenna signoff
+ci: tables-check test layout antenna implants signoff
 
 # balun tuning at code 11, high range, tt: rewrites tb/ctune.spice from the cout and ctune benches
 TUNE_RUNS := build/signoff/rfdac.sim
@@ -121,6 +121,14 @@ ANTENNA_CELL ?= rfdac
 ANTENNA_RUN ?= build/antenna
 antenna:
 	$(PYTHON) layout/antenna.py $(ANTENNA_GDS) $(ANTENNA_CELL) --run $(ANTENNA_RUN)
+
+# The implants' enclosure of diffusion and tap in each drawn block and in the whole IP, with the
+# kit's rules, which the sign-off DRC leaves out (layout/implants.py). It checks the GDS as it
+# stands, so make layout comes first, and it fails on any violation and when it cannot decide.
+IMPLANT_GDS ?= build/gds
+IMPLANT_CELLS ?= $(BLOCKS) rfdac
+implants:
+	@for cell in $(IMPLANT_CELLS); do $(PYTHON) layout/implants.py $(IMPLANT_GDS)/$$cell.gds $$cell || exit 1; done
 
 # The straps between the blocks are in no block's extraction, so their capacitance is what the
 # assembled top's extraction holds beyond the blocks' own (layout/straps.py). The benches include

@@ -47,7 +47,7 @@ The datasheet, [doc/datasheet.md](doc/datasheet.md), gives every figure with its
 | Verilog-A model against transistors | at most 1 dB (aim 0.5) | 0.07 dB | 0.21 dB (ss_hot) | model and all blocks extracted (c), with the straps |
 | Eye on the model over an ideal DAC's, PRBS-9 at 250 Mbaud | at least 0.5 (stretch) | 0.9905 |  | model |
 
-Every row of the specification is built and met, and so is every row of our own but one. The pending list (`signoff/pending`) holds that row, a stretch row on the largest drain-gate voltage of a core device, 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, which three recorded attempts showed out of reach and which the kit on this machine can't settle, because it states no voltage rating for its 1.8 V devices (datasheet, device voltages). It also holds the antenna check, which the sign-off command does not make and `make antenna` stands in for, the level drift when code 11 follows code 00, which no bench sends yet and which misses the drift row's 1% (datasheet, electrical characteristics), and the parts of the model and the datasheet that follow this work. The LSB current, which missed on the core's own extraction against a schematic reference, is met on the whole IP's, where the drawn reference diode shares the slices' source contacts and its ground is the mirror return's (design review, W3).
+Every row of the specification is built and met, and so is every row of our own but one. The pending list (`signoff/pending`) holds that row, a stretch row on the largest drain-gate voltage of a core device, 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, which three recorded attempts showed out of reach and which the kit on this machine can't settle, because it states no voltage rating for its 1.8 V devices (datasheet, device voltages). It also holds the antenna check and the implants' enclosure of diffusion and tap, which the sign-off command does not make and `make antenna` and `make implants` stand in for, the level drift when code 11 follows code 00, which no bench sends yet and which misses the drift row's 1% (datasheet, electrical characteristics), and the parts of the model and the datasheet that follow this work. The LSB current, which missed on the core's own extraction against a schematic reference, is met on the whole IP's, where the drawn reference diode shares the slices' source contacts and its ground is the mirror return's (design review, W3).
 
 ![Envelope at the port for codes 11, 10, 01 and 00 in each range at the five corners, every block extracted with the straps (.ci/run on a717ab4, make plots)](doc/levels.png)
 
@@ -97,13 +97,13 @@ The bias block (`layout/rfdac_bias.py`, 132.7 x 59.6 um) sits at the core's left
 |---|---|---|
 | ![Layout of rfdac_lobuf (make layout-png)](doc/layout_rfdac_lobuf.png) | ![Layout of rfdac_drv (make layout-png)](doc/layout_rfdac_drv.png) | ![Layout of rfdac_bias (make layout-png)](doc/layout_rfdac_bias.png) |
 
-The whole IP (`layout/rfdac.py`, 410.0 x 217.1 um) has the bias 14 um left of the core, the twelve drivers abutted in a row on the core's slice columns, the data and range lines above them with a VDD line between each two, and the LO buffer above the array's centre. VSS is a star: its pin is a met4 and met5 pad in the gap between the bias and the core, which only the core's mirror return (from both of its ends) and the bias's reference ground reach on met5, while the bias's other returns, the drivers and the buffer each reach it on their own straps. GP and GN come down as mirror images to the centre of the core's gate lines, each with a pad that holds it at the benches' 30 fF, and the outputs leave the right edge as a mirrored pair on met5. `signoff/rfdac_top.toml` holds the top's DRC and LVS, the straps' budgets from its extraction, its DC rows on its resistance-and-capacitance extraction, and a dropped via on the GP strap that LVS must catch. `make antenna` checks the top against the kit's antenna rules with Magic, which the sign-off command's DRC leaves out. The pins are tabled in the datasheet.
+The whole IP (`layout/rfdac.py`, 410.0 x 217.1 um) has the bias 14 um left of the core, the twelve drivers abutted in a row on the core's slice columns, the data and range lines above them with a VDD line between each two, and the LO buffer above the array's centre. VSS is a star: its pin is a met4 and met5 pad in the gap between the bias and the core, which only the core's mirror return (from both of its ends) and the bias's reference ground reach on met5, while the bias's other returns, the drivers and the buffer each reach it on their own straps. GP and GN come down as mirror images to the centre of the core's gate lines, each with a pad that holds it at the benches' 30 fF, and the outputs leave the right edge as a mirrored pair on met5. `signoff/rfdac_top.toml` holds the top's DRC and LVS, the straps' budgets from its extraction, its DC rows on its resistance-and-capacitance extraction, and a dropped via on the GP strap that LVS must catch. `make antenna` checks the top against the kit's antenna rules with Magic, and `make implants` checks each block and the top for the implants' enclosure of diffusion and tap, two sets of the kit's rules that the sign-off command's DRC leaves out. The pins are tabled in the datasheet.
 
 ![Layout of the whole IP, with met4 and met5 (make layout-png)](doc/layout_rfdac.png)
 
 ## Tools and commands
 
-The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. The project also needs ngspice 45, OpenVAF (for the model), Magic, netgen and KLayout (for the drawn blocks), and Python 3.11 with numpy, pytest and gdstk (matplotlib for `make plots` only).
+The sign-off tool `signoff` must be on the PATH. It runs the benches at the locked corners and holds every figure to the specification. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list, `signoff/pending`. The project also needs ngspice 45, OpenVAF (for the model), Magic, netgen and KLayout (for the drawn blocks), and Python 3.11 with numpy, pytest, gdstk and klayout (matplotlib for `make plots` only).
 
 Compile the Verilog-A model for ngspice (build/model/rfdac.osdi):
 
@@ -121,6 +121,10 @@ Extract the assembled top and write the straps' capacitance beyond the blocks' o
 Check the whole IP against the kit's antenna rules with Magic's antennacheck, which the sign-off command's DRC leaves out (fails on any violation, and when the check can't run):
 
     make antenna
+
+Check each drawn block and the whole IP for the implants' 0.125 um enclosure of diffusion and tap (the kit's periphery rules psd.5a, psd.5b, nsd.5a and nsd.5b, butting edges excepted) with KLayout, which the sign-off command's DRC leaves out (fails on any violation, and when the check can't run):
+
+    make implants
 
 Retune the balun at code 11 on the extracted core, which rewrites `tb/ctune.spice`:
 

@@ -38,7 +38,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN` (cells/rf
 
 ## Layout and pins
 
-The IP is drawn whole (`layout/rfdac.py`, `make layout`) in 410.0 x 217.1 um (89,013 um2), with its own DRC and LVS in `signoff/rfdac_top.toml` and no antenna violation under the kit's rules (`make antenna`, Magic). Every pin is a label on metal in the top cell, at the edge given below. Places are measured from the layout's lower-left corner.
+The IP is drawn whole (`layout/rfdac.py`, `make layout`) in 410.0 x 217.1 um (89,013 um2), with its own DRC and LVS in `signoff/rfdac_top.toml` no antenna violation under the kit's rules (`make antenna`, Magic), and no violation of the kit's implant enclosure of diffusion and tap in any block or the top (`make implants`, KLayout, on the layout of 5853425). Every pin is a label on metal in the top cell, at the edge given below. Places are measured from the layout's lower-left corner.
 
 | Pin | Edge | Place (um) | Layer | Width (um) |
 |---|---|---|---|---|
@@ -271,4 +271,4 @@ Every row of the specification is met at every corner, on transistors with every
 
 The nine crossings of the specification's ranges (`make crossings` on 07b0ea9, outside CI, tabled in doc/crossings.md) were run with every block extracted and the straps from the assembled top. Every row holds there but that stretch row. The thinnest margins are the LO swing, 12.5 mV over its 0.2 V at slow transistors and 1.62 V with low passives, the steal window, 7.0 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (6.6 mV at the ss_cold corner), the tail headroom, 12.5 mV at ss_cold, and the drivers' edges, 89 to 142 ps at the corners and crossings against 80 to 150 ps. The LSB current on the whole IP is 5.1 uA above the bottom of its row.
 
-Not run: density checks (signoff runs them only on finished tiles), substrate coupling (the extraction puts every body on an ideal VSS, and Magic merges every ground that taps the substrate, so the VSS star is in the drawing and not in the extraction's connectivity), and noise (ngspice has no periodic noise analysis, and the transistors are silent in a transient). The antenna check is Magic's (`make antenna`), because the sign-off command's DRC leaves antennas out. The startup bench with the LO resolved through the supply ramp runs outside CI (`make startup-lo`).
+Not run: density checks (signoff runs them only on finished tiles), substrate coupling (the extraction puts every body on an ideal VSS, and Magic merges every ground that taps the substrate, so the VSS star is in the drawing and not in the extraction's connectivity), and noise (ngspice has no periodic noise analysis, and the transistors are silent in a transient). The antenna check is Magic's (`make antenna`), and the implants' enclosure of diffusion and tap is checked with KLayout (`make implants`), because the sign-off command's DRC leaves both out. The startup bench with the LO resolved through the supply ramp runs outside CI (`make startup-lo`).

@@ -442,6 +442,10 @@ The three lines first ran side by side, 0.6 um apart, with RANGE between the dat
 
 The sign-off command's drawn DRC leaves antennas out, so `make antenna` runs Magic's antennacheck with the antenna section of the kit's Magic technology file after a flat extraction (`layout/antenna.py`), and CI runs it on the top. It fails on any violation and when it can't decide (no Magic, no GDS, no such cell, no transistor, a crash, an unread report). The first form flattened before it loaded the cell, so it checked an empty cell, found nothing to extract and still exited 0; the wrapper now demands Magic's own end lines and its markers, and counts the feedback areas against the printed violations. Magic prints a violation only in its debug mode and gives no net, so the wrapper names the gate's net from the flat extraction. The top reads 0 violations on 1778 transistors and 94 gate nets (`.ci/run` on a717ab4), and the four blocks alone 0 as well (`make antenna` on each block's GDS at c96fe80). The largest ratios are on block inputs before the top joins them to drains (the bias's VLI on met1 contacts at 17% of the limit).
 
+### Implant enclosure
+
+The sign-off command's drawn DRC runs the kit's KLayout deck `sky130A_mr.drc` and Magic's `drc(full)`. The deck checks the implants' widths, spacings and overlap over active but not their enclosure of it, and Magic checks the butted junctions alone, so neither holds the kit's periphery rules psd.5a, psd.5b, nsd.5a and nsd.5b: 0.125 um of enclosure of diffusion and of tap by the implant over it, except along a butting edge. `make implants` checks them with KLayout's enclosure check on each block and on the top, flattened (`layout/implants.py`), and CI runs it. It fails on any violation and when it can't decide (no GDS, no such cell, no active or no implant in the cell). The substrate tap columns' psdm passes the tap's ends by 0.15 um, as it passes their sides, and the five GDS files read 0 violations (`make layout` and `make implants` on 5853425).
+
 ### The whole IP's DC rows
 
 The whole IP's resistance-and-capacitance extraction holds about 121,000 resistors, 103,000 of them on VSS among 4,300 nodes, and Newton's method from zero never converged on it: each operating point ran 100 iterations and then gmin stepping, 211 s at tt, and in one run dynamic gmin stepping failed outright. About 49,000 of the resistors are 1 Mohm to 1e15 ohm, each in parallel with far lower paths. The DC bench (`meas/topdc.py`) leaves those out, after checking that no net is cut without them, and starts with gmin stepping (`noopiter`), which converges in about 2 minutes an operating point. The LSB current read the same to the printed digit with and without them on an extraction where both converged. A DC sweep that carried each code's solution into the next didn't help, because every point still fell back to gmin stepping. The extraction names the mirror segments' sources afresh each run and names only one slice's mirror drain, so the bench finds the mirror fingers by their connections (nfet_01v8 at L 1, gate on the mirror line, one end on VSS), requires twelve segments of eleven fingers and the reference diode's four, and prints their source voltages at code 11.
