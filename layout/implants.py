@@ -4,7 +4,8 @@
 The kit's periphery rules ask 0.125 um of enclosure of diffusion (psd.5a, nsd.5a) and of tap
 (psd.5b, nsd.5b) by the implant over it, except along a butting edge, where p and n active meet.
 The sign-off DRC runs the kit's KLayout deck sky130A_mr.drc and Magic's drc(full), and neither
-checks these four rules, so this check stands in for them.
+checks this enclosure (Magic gives the four names only to its checks of butted junctions), so
+this check stands in for them.
 
 Prints each violation with its rule and place, then `implants CELL: N violations`. Exits 0 with
 none, 1 with any, and 2 when the check cannot decide (no GDS, no such cell, no active or implant
