@@ -266,9 +266,9 @@ The eye bench sends all 511 symbols of PRBS-9 (two bits a symbol) at 250 Mbaud t
 
 Every row of the specification is met at every corner, on transistors with every block extracted and the straps between them, and the model row and the eye on the model are met too. The power-down rows are met at every corner, and the whole IP's DC rows on its resistance-and-capacitance extraction at tt. One row of our own stands open, and one case has no row yet:
 
-- The stretch row on the core's largest drain-gate voltage reads 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, and 2.007 V at the fast, cold crossing with high-resistance passives (`make crossings` on 07b0ea9, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
+- The stretch row on the core's largest drain-gate voltage reads 2.003 V at ff_cold and 2.001 V at ff_hot against the supply's top of 1.98 V, and 2.007 V at the fast, cold crossing with high-resistance passives (`make crossings` on f3725e6, doc/crossings.md). Three recorded attempts showed it out of reach without breaking the drivers' edge row, so it stays in `signoff/pending` with its best figure. It will mean more once the kit's rating for its 1.8 V devices is available.
 - The level drift after code 00 has no row or bench: code 11 then rises for about 100 ns, past the drift row's 1% (the note below the electrical table). It stands in `signoff/pending`.
 
-The nine crossings of the specification's ranges (`make crossings` on 07b0ea9, outside CI, tabled in doc/crossings.md) were run with every block extracted and the straps from the assembled top. Every row holds there but that stretch row. The thinnest margins are the LO swing, 12.5 mV over its 0.2 V at slow transistors and 1.62 V with low passives, the steal window, 7.0 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (6.6 mV at the ss_cold corner), the tail headroom, 12.5 mV at ss_cold, and the drivers' edges, 89 to 142 ps at the corners and crossings against 80 to 150 ps. The LSB current on the whole IP is 5.1 uA above the bottom of its row.
+The nine crossings of the specification's ranges (`make crossings` on f3725e6, outside CI, tabled in doc/crossings.md) were run with every block extracted and the straps from the assembled top. Every row holds there but that stretch row. The thinnest margins are the LO swing, 12.5 mV over its 0.2 V at slow transistors and 1.62 V with low passives, the steal window, 7.0 mV over its 0.15 V with fast NMOS and slow PMOS at -40 C and 1.62 V (6.6 mV at the ss_cold corner), the tail headroom, 12.5 mV at ss_cold, and the drivers' edges, 89 to 142 ps at the corners and crossings against 80 to 150 ps. The LSB current on the whole IP is 5.1 uA above the bottom of its row.
 
 Not run: density checks (signoff runs them only on finished tiles), substrate coupling (the extraction puts every body on an ideal VSS, and Magic merges every ground that taps the substrate, so the VSS star is in the drawing and not in the extraction's connectivity), and noise (ngspice has no periodic noise analysis, and the transistors are silent in a transient). The antenna check is Magic's (`make antenna`), and the implants' enclosure of diffusion and tap is checked with KLayout (`make implants`), because the sign-off command's DRC leaves both out. The startup bench with the LO resolved through the supply ramp runs outside CI (`make startup-lo`).
