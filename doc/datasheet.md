@@ -38,7 +38,7 @@ The top level is `rfdac VDD VSS IREF LOP LON D1 D0 RANGE EN OUTP OUTN` (cells/rf
 
 ## Layout and pins
 
-The IP is drawn whole (`layout/rfdac.py`, `make layout`) in 410.0 x 217.1 um (89,013 um2), with its own DRC and LVS in `signoff/rfdac_top.toml` no antenna violation under the kit's rules (`make antenna`, Magic), and no violation of the kit's implant enclosure of diffusion and tap in any block or the top (`make implants`, KLayout, on the layout of 5853425). Every pin is a label on metal in the top cell, at the edge given below. Places are measured from the layout's lower-left corner.
+The IP is drawn whole (`layout/rfdac.py`, `make layout`) in 410.0 x 217.1 um (89,013 um2), with its own DRC and LVS in `signoff/rfdac_top.toml`, no antenna violation under the kit's rules (`make antenna`, Magic), and no violation of the kit's implant enclosure of diffusion and tap in any block or the top (`make implants`, KLayout, on the layout of 5853425). Every pin is a label on metal in the top cell, at the edge given below. Places are measured from the layout's lower-left corner.
 
 | Pin | Edge | Place (um) | Layer | Width (um) |
 |---|---|---|---|---|

@@ -444,7 +444,7 @@ The sign-off command's drawn DRC leaves antennas out, so `make antenna` runs Mag
 
 ### Implant enclosure
 
-The sign-off command's drawn DRC runs the kit's KLayout deck `sky130A_mr.drc` and Magic's `drc(full)`. The deck checks the implants' widths, spacings and overlap over active but not their enclosure of it, and Magic's technology file gives these rules' names only to its checks of butted junctions, so neither holds the kit's periphery rules psd.5a, psd.5b, nsd.5a and nsd.5b: 0.125 um of enclosure of diffusion and of tap by the implant over it, except along a butting edge. `make implants` checks them with KLayout's enclosure check on each block and on the top, flattened (`layout/implants.py`), and CI runs it. It fails on any violation and when it can't decide (no GDS, no such cell, no active or no implant in the cell). The substrate tap columns' psdm passes the tap's ends by 0.15 um, as it passes their sides, and the five GDS files read 0 violations (`make layout` and `make implants` on 5853425).
+The sign-off command's drawn DRC runs the kit's KLayout deck `sky130A_mr.drc` and Magic's `drc(full)`. The deck checks the implants' widths, spacings and overlap over active but not their enclosure of it, and Magic's technology file gives these rules' names only to its checks of butted junctions, so neither holds the kit's periphery rules psd.5a, psd.5b, nsd.5a and nsd.5b: 0.125 um of enclosure of diffusion and of tap by the implant over it, except along a butting edge. `make implants` checks them with KLayout's enclosure check on each block and on the top, flattened (`layout/implants.py`), and CI runs it. It fails on any violation and when it can't decide (no GDS, no such cell, no active or no implant in the cell). The substrate tap columns' psdm first stopped flush with the tap's ends, so every column end that met no tap row or bar had no enclosure: 6 violations in the bias, 15 in the core, 2 in the LO buffer and 23 in the top, found by a KLayout run of these rules outside the project on 7389f1f, which the sign-off DRC had passed. The column's psdm now passes the tap's ends by 0.15 um, as it passes its sides, and the five GDS files read 0 violations (`make layout` and `make implants` on 5853425).
 
 ### The whole IP's DC rows
 
