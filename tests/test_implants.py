@@ -2,6 +2,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+import pytest
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "layout"))
 import kit  # noqa: E402
@@ -97,17 +99,11 @@ def test_cell_missing_from_gds_fails(tmp_path):
     assert status == 2 and "no cell other" in out
 
 
-def test_layout_without_active_fails(tmp_path):
-    kit.start("wire")
-    kit.rect(kit.MET2, 0, 0, 50, 0.3)
-    gds = kit.write(tmp_path / "wire.gds")
-    status, out = run(gds, "wire")
-    assert status == 2 and "no diffusion or tap" in out
-
-
-def test_active_without_implant_fails(tmp_path):
+@pytest.mark.parametrize("layer, reason", [(kit.MET2, "no diffusion or tap"), (kit.TAP, "no implant")])
+def test_cell_without_what_the_rules_read_fails(tmp_path, layer, reason):
+    """A cell with metal alone, or with a tap and no implant, leaves the check nothing to decide."""
     kit.start("bare")
-    kit.rect(kit.TAP, 0, 0, 0.42, 2.0)
+    kit.rect(layer, 0, 0, 0.42, 2.0)
     gds = kit.write(tmp_path / "bare.gds")
     status, out = run(gds, "bare")
-    assert status == 2 and "no implant" in out
+    assert status == 2 and reason in out
