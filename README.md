@@ -155,7 +155,7 @@ Run the wake-up bench of a short power-down with EN low for 2, 3, 4, 5, 10, 50, 
 
     make shortpd-lengths
 
-`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws the four blocks and the whole IP, checks the whole IP's antennas, extracts the blocks and the top, writes the straps' capacitance and compiles the model before signing off. `make signoff` runs the six configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of a717ab4 with an empty HOME took 29 minutes 54 seconds on 8 cores, with 182.6 minutes of CPU (user and system time), and ended SIGNOFF PASS on every configuration. On a fresh clone of 2e96baa, whose changes since are the documents and the straps' rows judged at one corner, it took 29 minutes 31 seconds and 176.0 minutes of CPU, with the same figures and verdicts. The whole IP's configuration added about 14 minutes of CPU, most of it the five operating points of its resistance-and-capacitance extraction, about 2 minutes each (design notes). Earlier runs of nearly the same benches spread from 131 to 190 minutes of CPU, so CI's time is read from more than one run (design notes).
+`.ci/run` checks that ngspice, OpenVAF, Magic, netgen and KLayout are present, installs the Python packages (gdstk among them) and calls `make ci`, which draws the four blocks and the whole IP, checks the whole IP's antennas and each block's and the whole IP's implant enclosure, extracts the blocks and the top, writes the straps' capacitance and compiles the model before signing off. `make signoff` runs the six configurations side by side and prints each one's log when all are done. `.ci/run` on a fresh clone of a717ab4 with an empty HOME took 29 minutes 54 seconds on 8 cores, with 182.6 minutes of CPU (user and system time), and ended SIGNOFF PASS on every configuration. On a fresh clone of 2e96baa, whose changes since are the documents and the straps' rows judged at one corner, it took 29 minutes 31 seconds and 176.0 minutes of CPU, with the same figures and verdicts. The whole IP's configuration added about 14 minutes of CPU, most of it the five operating points of its resistance-and-capacitance extraction, about 2 minutes each (design notes). Earlier runs of nearly the same benches spread from 131 to 190 minutes of CPU, so CI's time is read from more than one run (design notes).
 
 ## Layout of the repository
 
